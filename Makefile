@@ -1,0 +1,53 @@
+# KAHLA build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+RTL_BUILD := build/rtl
+
+.PHONY: all rtl rtl-bench test unit signoff sim sweep-blocks clean
+
+all: rtl
+
+# LOGIC
+rtl: $(RTL_BUILD)/kahla_ctrl.vvp $(RTL_BUILD)/kahla_ctrl_synth.log
+
+# image that d_cosim loads in the analog benches
+$(RTL_BUILD)/kahla_ctrl.vvp: rtl/kahla_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -o $@ $<
+
+$(RTL_BUILD)/kahla_ctrl_synth.log: rtl/kahla_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	yosys -q -l $@.part -p "read_slang $<; synth -top kahla_ctrl; check -assert; stat"
+	mv $@.part $@
+
+rtl-bench:
+	SIGNOFF_DIR=$(RTL_BUILD)/bench $(PYTHON) scripts/rtl_bench.py
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: rtl unit
+	set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+signoff: rtl
+	$(SIGNOFF) run signoff/kahla.toml
+
+# one bench at one corner while designing, e.g. make sim BENCH=convert CORNER=ff_hot
+sim: rtl
+	$(SIGNOFF) sim signoff/kahla.toml $(BENCH) --corner $(CORNER)
+
+# block benches that carry no row, at every corner; figures go to doc/sweeps.rst by hand
+sweep-blocks: rtl
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/kahla.toml comparator --corner $$corner; \
+	done
+	$(SIGNOFF) sim signoff/kahla.toml gidl --corner ff_hot
+
+clean:
+	rm -rf build

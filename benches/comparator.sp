@@ -1,0 +1,142 @@
+comparator and sample_hold trip level against input
+
+* SUPPLIES AND BIAS
+.param slope = {vdd < 1.7 ? 5.1e3 : (vdd > 1.9 ? 8.4e3 : 6.5e3)}
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vdd}
+vslp SLEEP 0 0
+vddb VDDB 0 {vdd}
+xbias VDDB 0 SLEEP WAKE_NEG VBP VBN VCAS bias
+vwk WAKE_SRC 0 {vdd}
+rwk WAKE_SRC WAKE_NEG 10k
+
+* INPUT AND SAMPLE-HOLD
+* eight clock cycles of tracking, then the ramp is released one cycle later
+vin VIN_SRC 0 0
+rin VIN_SRC VIN 10k
+vsmp SAMPLE 0 pwl(0 {vdd} 3.125u {vdd} 3.127u 0)
+xsh VIN HOLD SAMPLE 0 sample_hold
+
+* RAMP
+* a slow triangle replaces the ramp for the hysteresis run
+.param tri = 0
+iramp 0 RAMP {slope*10p*(1-tri)}
+itri 0 RAMP pwl(0 0 3.518u 0 3.52u {tri*5n} 83.52u {tri*5n} 83.54u {-tri*5n} 163.5u {-tri*5n})
+cramp RAMP 0 10p
+vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
+xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPARATOR AND LOAD
+xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP WAKE_NEG VBP VBN comparator
+xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save VDDA RAMP HOLD COMP VIN xdut.cs i(vdda)
+
+* pair margin with both inputs at 0 V
+op
+set tp = $curplot
+setplot const
+let vsup = {$tp}.v(vdda)
+let pm1 = @m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pm2 = @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_margin = pm1
+let pair_dvth = (@m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vth] - @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vth])*1e3
+if pm2 < pm1
+  let pair_margin = pm2
+end
+destroy $tp
+
+* ramp slope of the corner
+let slope = 6.5e3
+if vsup < 1.7
+  let slope = 5.1e3
+end
+if vsup > 1.9
+  let slope = 8.4e3
+end
+let trel = 3.518e-6
+
+* TRIP LEVEL AGAINST INPUT
+let npts = 17
+let offs = vector(npts)
+let vins = vector(npts)
+let k = 0
+let failed = 0
+let supply_current = 0
+let tail_margin = 0
+while k < npts
+  let vi = 0.55*k/(npts-1)
+  alter vin dc = vi
+  let tstop = trel + (vi + 0.04)/slope
+  tran 10n $&tstop 0 20n
+  meas tran ttrip when v(comp)=0.9 rise=1 from=$&trel
+  let vtrip = 1
+  if ttrip > trel
+    meas tran vtrip find v(ramp) at=$&ttrip
+    meas tran iavg avg i(vdda) from=1u to=3u
+    meas tran vcs find v(xdut.cs) at=$&ttrip
+  else
+    let iavg = 0
+    let vcs = 0
+  end
+  set tp = $curplot
+  setplot const
+  let vt = {$tp}.vtrip
+  if vt > 0.9
+    let failed = failed + 1
+  end
+  let offs[k] = (vt - vi)*1e3
+  let vins[k] = vi
+  if k = 0
+    let supply_current = -{$tp}.iavg*1e6
+  end
+  if k = npts - 1
+    let tail_margin = vsup - {$tp}.vcs
+  end
+  destroy $tp
+  let k = k + 1
+end
+let omin = vecmin(offs)
+let omax = vecmax(offs)
+let flat = omax - omin
+let endfit = offs[0] + (offs[npts-1] - offs[0])*vins/vins[npts-1]
+let dev = offs - endfit
+let inl = vecmax(abs(dev))
+print offs
+
+* HYSTERESIS AND FALLING THRESHOLD WITH HOLD AT 0 V
+alter vin dc = 0
+alterparam tri = 1
+reset
+tran 10n 163u 0 20n
+meas tran trise when v(comp)=0.9 rise=1 from=$&trel
+let vrise = 1
+let vfall = -1
+if trise > trel
+  meas tran vrise find v(ramp) at=$&trise
+  meas tran tfall when v(comp)=0.9 fall=1 from=$&trise
+  if tfall > trise
+    meas tran vfall find v(ramp) at=$&tfall
+  end
+end
+set tp = $curplot
+setplot const
+let hysteresis = ({$tp}.vrise - {$tp}.vfall)*1e3
+let fall_threshold = {$tp}.vfall*1e3
+destroy $tp
+
+echo "trip_offset_min_mv = $&omin"
+echo "trip_offset_max_mv = $&omax"
+echo "trip_flatness_mv = $&flat"
+echo "trip_inl_mv = $&inl"
+echo "trip_failures = $&failed"
+echo "hysteresis_mv = $&hysteresis"
+echo "fall_threshold_mv = $&fall_threshold"
+echo "tail_margin_v = $&tail_margin"
+echo "pair_margin_v = $&pair_margin"
+echo "pair_dvth_mv = $&pair_dvth"
+echo "supply_current_ua = $&supply_current"
+.endc
+.end

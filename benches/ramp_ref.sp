@@ -1,0 +1,54 @@
+* ramp_ref loop gain, broken at VG between the amplifier output and the ramp mirror gates
+
+* SUPPLIES AND CONTROLS
+vdd vdda 0 {vdd}
+vrf vref_src 0 {vref}
+rrf vref_src vref 1k
+vwk wake_neg 0 {vdd}
+vsl sleep 0 0
+vrs reset 0 0
+
+* VOLTAGE INJECTION COPY
+xbv vdda 0 sleep wake_neg vbpv vbnv vcasv bias
+vamp vampv 0 {vdd}
+xav vampv 0 vref sleep wake_neg vbpv vbnv vgxv irefv ramp_ref
+vinj vgyv vgxv dc 0 ac 1
+virf irefr irefv 0
+xrv vdda 0 vgyv reset wake_neg rampv vcasv irefr ramp
+cwv vgxv 0 5f
+clv rampv 0 30f
+
+* CURRENT INJECTION COPY
+xbi vdda 0 sleep wake_neg vbpi vbni vcasi bias
+xai vdda 0 vref sleep wake_neg vbpi vbni vgxi irefi ramp_ref
+vmeas vgxi vgyi dc 0
+iinj 0 vgyi dc 0 ac 1
+xri vdda 0 vgyi reset wake_neg rampi vcasi irefi ramp
+cwi vgxi 0 5f
+cli rampi 0 30f
+
+.control
+set num_threads=1
+op
+let vg_v = v(vgxv)
+let vrt_v = v(xav.nrt)
+let iref_ua = 1e6*i(virf)
+let amp_ua = -1e6*i(vamp)
+echo "vg_v = $&vg_v"
+echo "vrt_v = $&vrt_v"
+echo "iref_ua = $&iref_ua"
+echo "amp_supply_ua = $&amp_ua"
+ac dec 40 10 100meg
+let tv = -v(vgxv)/v(vgyv)
+let ti = -i(vmeas)/(i(vmeas)+1)
+let tl = (tv*ti-1)/(tv+ti+2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac dc_gain_db find tdb at=10
+meas ac dc_phase find tph at=10
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_ugf find tph when tdb=0 fall=1
+let pm = 180 + ph_ugf
+echo "phase_margin_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,53 @@
+* Beta-multiplier bias with start-up, cascode line and sleep gating.
+
+.subckt bias VDDA VSS SLEEP WAKE_NEG VBP VBN VCAS
+
+* BETA MULTIPLIER
+xmp1 nd1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBP unit, 1 uA at tt
+xmp2 nd2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1 nd1 VBN foot VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN unit
+* four units, K = 4
+xmn2a nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2b nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2c nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2d nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb nrs foot VSS sky130_fd_pr__res_high_po w=0.35 l=71 ; sets 1.0 uA at tt
+
+* diode connections, opened in sleep
+xdn1 nd1 VDDA sw1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn2 sw1 WAKE_NEG VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp1 nd2 VDDA sw2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp2 sw2 WAKE_NEG VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CASCODE LINE
+xmc ndc VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.3 V over a ramp cascode
+xmcn ndc VBN foot VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc1 ndc VDDA sw3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc2 sw3 WAKE_NEG VCAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* START-UP
+xsu1 nst VBN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, W=0.42 bin fails at ss
+xsu2 nst VBN foot VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the pull-up once biased
+xsu3 VBP nst foot VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FOOTER
+* Stack devices here and in ramp_ref are 0.5 um long. With L = 0.15 their sources floated
+* to 1.77 V in sleep at ff_hot, which put 2.02 V across the gated device below.
+xft1 foot VDDA nft VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV at 3 uA
+xft2 nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SLEEP PULL-DOWNS
+xpd1 VBP SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2 VBN SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DECOUPLING
+xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccs VDDA VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* WELL DIODES
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
+
+.ends bias

@@ -1,0 +1,68 @@
+* Two-stage ramp comparator with a folded first stage, built-in offset and hysteresis.
+.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP WAKE_NEG VBP VBN
+
+* TAIL AND INPUT PAIR
+* eight tail units, 8 uA at tt
+xtail cs VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 96 um2 each for about 1.6 mV pair mismatch; wells on the common source
+xinr d1 RAMP cs cs sky130_fd_pr__pfet_01v8_lvt w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xinh d2 HOLD cs cs sky130_fd_pr__pfet_01v8_lvt w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* OFFSET AND HYSTERESIS
+* about 0.35 uA pulled from the hold side sets the designed offset
+xoff d2 VBN sn VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 60 nA fed to the hold side once X falls, for about 3 mV of hysteresis
+xhys hs VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhsw d2 x hs VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FOLDED CASCODE
+* long loads carry 0.33 uA and add little mismatch
+xld1 o1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld2 o2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcas1 o1 vcn d1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas2 o2 vcn d2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sinks mirror the ramp side; W/L of 1 keeps o1 under 0.8 V at ss_cold
+xsnk1 d1 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk2 d2 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* sink mirror diode, opened in sleep
+xgnk o1 VDDA gnm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgng gnm WAKE_NEG gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnp gn SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sink footer, shared by both sinks
+xsfk sn VDDA sfm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfg sfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CASCODE BIAS
+* long diode puts the fold nodes near 0.18 V, under the pair at ff_hot
+xvcp vcd VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcd vcd vcn vs VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvck vcd VDDA vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcg vcm WAKE_NEG vcn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcl vcn SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvfk vs VDDA vfm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvfg vfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SECOND STAGE
+* small input device keeps the o2 node light for a short delay
+xp2 x VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 x o2 s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2k s2 VDDA s2m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2g s2m WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT INVERTER ON VDDD
+* L = 0.5 to cut the off-state leakage at ff_hot
+xop COMP x VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xon COMP x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DECOUPLING
+xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* WELLS
+* p-well and deep n-well under the five gated devices and their stacks
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=50
+.ends

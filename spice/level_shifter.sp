@@ -1,0 +1,23 @@
+.subckt level_shifter VDDA VDDD VSS VNEG IN OUT
+
+* INPUT INVERTER ON THE LOGIC RAIL
+xinp inb IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinn inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CROSS-COUPLED STAGE, VNEG TO VDDA
+* minimum widths keep the charge per edge small, since two of these switch at 10 kHz in sleep
+* long pull-downs let the pull-ups win at 1.62 V against 2.23 V of gate drive
+xpa x inb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb xb IN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna x xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb xb x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT DRIVER
+* its pull-down takes the gated gate lines to VNEG
+xop OUT xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon OUT xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DEEP N-WELL
+* about 7 x 8 um around a 5 x 6 um p-well at VNEG; the p-well junction is in vneg_wells
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30
+.ends

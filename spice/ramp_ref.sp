@@ -1,0 +1,58 @@
+* Two-stage amplifier that holds VREF across R_REF by driving the ramp mirror gate line VG.
+
+.subckt ramp_ref VDDA VSS VREF SLEEP WAKE_NEG VBP VBN VG IREF
+
+* INPUT STAGE
+xtail ntail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA keeps gm1 low
+xpa nda VREF ntail ntail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.27 V tail margin at ss_cold
+xpb n1 nrt ntail ntail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna nda nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long L for gain
+xnb n1 nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* load diode, opened in sleep
+xdd1 nda VDDA nsw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdd2 nsw WAKE_NEG nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input stage footer
+xf1a nf1 VDDA nf1b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1b nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT STAGE
+* The gated pair sits between the driver and VG, so that VG can be pulled to VSS in sleep
+* with the driver still on, and no VDDA to VSS path is left without a gated device.
+xdrv nx n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so n1 stays below the pair's drain limit at ff_hot
+xos1 nx VDDA nos VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide to pass VG up to 1.15 V at ff_hot
+xos2 nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp nx VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, about 0.1 uA
+xsk1 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units, 3 uA at tt for gm2
+xsk2 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsk3 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPENSATION
+* Cc hangs on nx, which the keeper holds at VDDA in sleep like n1, so the cap keeps
+* nearly its active voltage through sleep and wake needs no slewing.
+xcc nc n1 sky130_fd_pr__cap_mim_m3_1 w=57 l=57 ; 6.5 pF
+xrz nx nc VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; LHP zero near the crossover
+
+* REFERENCE BRANCH
+xfr1 IREF VDDA nfr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr2 nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R_REF, 0.96 Mohm for 0.52 uA at tt
+xrr1 nrt nr1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr2 nr1 nr2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr3 nr2 nr3 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr4 nr3 nr4 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr5 nr4 nr5 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr6 nr5 nr6 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr7 nr6 nr7 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrr8 nr7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
+
+* SLEEP PULL-DOWNS
+xpd1 nmg SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WELL DIODES
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36
+
+.ends ramp_ref

@@ -1,0 +1,14 @@
+.subckt vneg_wells VDDA VNEG
+
+* The kit's p-well to deep n-well diode has a series resistance of about 1e-11 ohm at these
+* areas. With its anode on a node other than ground, ngspice's transient loses charge through
+* it (microamps of false current), so these junctions are simulated in DC only.
+
+* P-WELLS AT VNEG
+* pump switches, 8 x 10 um
+xpump VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=36
+* three level shifters, 5 x 6 um each
+xshift1 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
+xshift2 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
+xshift3 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
+.ends
