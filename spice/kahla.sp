@@ -14,14 +14,7 @@ xshph1 VDDA VDDD VSS vneg ph1 ph1_neg level_shifter
 xshph2 VDDA VDDD VSS vneg ph2 ph2_neg level_shifter
 xpump VDDA VSS VREF vneg ph1_neg ph2_neg pump
 
-* BIAS AND RAMP
-xbias VDDA VSS sleep wake_neg vbp vbn vcas bias
-xref VDDA VSS VREF sleep wake_neg vbp vbn vg iref ramp_ref
-xramp VDDA VSS vg reset wake_neg ramp vcas iref ramp
-
-* SAMPLING AND COMPARISON
-xsh VIN hold sample VSS sample_hold
-xcomp VDDA VDDD VSS ramp hold COMP sleep wake_neg vbp vbn comparator
+xcore VDDA VDDD VSS VREF VIN COMP sample reset sleep wake_neg kahla_core
 
 * ESTIMATED WIRE LOADS
 * about 0.15 fF/um of metal 2 to 4 over the routes of a 300 x 300 um macro
@@ -35,6 +28,22 @@ cw_wake_neg wake_neg VSS 45f
 cw_ph1_neg ph1_neg VSS 10f
 cw_ph2_neg ph2_neg VSS 10f
 cw_vneg vneg VSS 30f
+cw_comp COMP VSS 10f
+cw_vin VIN VSS 10f
+.ends
+
+.subckt kahla_core VDDA VDDD VSS VREF VIN COMP SAMPLE RESET SLEEP WAKE_NEG
+
+* BIAS AND RAMP
+xbias VDDA VSS SLEEP WAKE_NEG vbp vbn vcas bias
+xref VDDA VSS VREF SLEEP WAKE_NEG vbp vbn vg iref ramp_ref
+xramp VDDA VSS vg RESET WAKE_NEG ramp vcas iref ramp
+
+* SAMPLING AND COMPARISON
+xsh VIN hold SAMPLE VSS sample_hold
+xcomp VDDA VDDD VSS ramp hold COMP SLEEP WAKE_NEG vbp vbn comparator
+
+* ESTIMATED WIRE LOADS
 cw_vbp vbp VSS 30f
 cw_vbn vbn VSS 30f
 cw_vcas vcas VSS 15f
@@ -42,6 +51,4 @@ cw_vg vg VSS 15f
 cw_iref iref VSS 10f
 cw_ramp ramp VSS 15f
 cw_hold hold VSS 10f
-cw_comp COMP VSS 10f
-cw_vin VIN VSS 10f
 .ends

@@ -1,0 +1,31 @@
+* MACRO UNDER TEST WITH ITS LOGIC
+* A deck that includes this drives vdda, vddd, rst_source, wake_source, start_source and
+* vin_source, and reads v(done), v(codev), v(ready) and the supply currents.
+.include $ROOT/spice/kahla.sp
+.include $ROOT/benches/include/kahla_logic.inc
+
+* REFERENCE
+vref vref_source 0 {vref}
+rref vref_source vref 100
+
+* CLOCK, 2.56 MHz with 2 ns edges through 50 ohm
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 193.3125n 390.625n)
+rclk clk_source clk 50
+cclk clk 0 20f
+
+* HOST PINS THROUGH 1 KOHM
+rrst rst_source rst_n 1k
+rwake wake_source wake 1k
+rstart start_source start 1k
+crst rst_n 0 20f
+cwake wake 0 20f
+cstart start 0 20f
+
+* INPUT THROUGH 10 KOHM
+rvin vin_source vin 10k
+
+xdut vdda vddd 0 vref vin comp sample_l reset_l sleep_l ph1_l ph2_l kahla
+
+* CODE READOUT
+bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)
++ +64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9))/{vdd}

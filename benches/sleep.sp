@@ -1,0 +1,62 @@
+KAHLA sleep current, VNEG and gate-to-drain stress through sleep entry, sleep and wake
+
+.include $ROOT/benches/include/kahla_bench.inc
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* Awake from 1 us, asleep from 25 us, awake again from 430 us. The divider refreshes at
+* CLK/16 for 100 us after the sleep entry, and the figures average the two whole 10 kHz
+* refresh periods that follow.
+.ic v(xdut.vneg)=-0.23
+vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd} 25u {vdd} 25.002u 0 430u 0 430.002u {vdd})
+vstart start_source 0 0
+vvin vin_source 0 0.25
+
+* P-WELLS AT VNEG, IN DC
+* These diodes cannot sit on the pumped VNEG node (see spice/vneg_wells.sp). They run on
+* their own sources at the nominal VNEG, and their VDDA current is added to the macro's.
+vwells_a wells_a 0 {vdd}
+vwells_n wells_n 0 -0.25
+xwells wells_a wells_n vneg_wells
+
+.control
+set num_threads=1
+save i(vwells_a) i(vdda) i(vref) i(vddd) v(xdut.vneg) v(ph1_l) v(xdut.wake_neg) v(xdut.xcore.xcomp.gnm) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vcm) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m) v(xdut.xcore.xbias.sw1) v(xdut.xcore.vbn) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft) v(xdut.xcore.xref.nsw) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) v(xdut.xcore.xramp.nrs)
+tran 50n 460u
+
+* two whole refresh periods from the first PH1 edge after the fast refresh
+meas tran t_first when v(ph1_l)=0.9 rise=1 td=130u
+meas tran t_last when v(ph1_l)=0.9 rise=3 td=130u
+meas tran ivdda avg i(vdda) from=t_first to=t_last
+meas tran ivref avg i(vref) from=t_first to=t_last
+meas tran ivddd avg i(vddd) from=t_first to=t_last
+meas tran iwells avg i(vwells_a) from=t_first to=t_last
+let wells_na = -iwells*1e9
+echo "vneg_wells_na = $&wells_na"
+meas tran vneg_first avg v(xdut.vneg) from=t_first to='t_first+100u'
+meas tran vneg_second avg v(xdut.vneg) from='t_last-100u' to=t_last
+meas tran vneg_v avg v(xdut.vneg) from=t_first to=t_last
+let current_na = -(ivdda + ivref)*1e9 + wells_na
+let logic_na = -ivddd*1e9
+let vneg_drift_mv = abs(vneg_second - vneg_first)*1e3
+echo "current_na = $&current_na"
+let vdda_na = -ivdda*1e9
+echo "vdda_na = $&vdda_na"
+echo "logic_current_na = $&logic_na"
+echo "vneg_v = $&vneg_v"
+echo "vneg_drift_mv = $&vneg_drift_mv"
+
+* GATE TO DRAIN STRESS
+* both terminals of every gated nfet_01v8 against its gate line, over the whole run
+let gate_drain_max_v = 0
+foreach node xdut.xcore.xcomp.gnm xdut.xcore.xcomp.gn xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vcm xdut.xcore.xcomp.vcn xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.sw1 xdut.xcore.vbn xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xbias.nft xdut.xcore.xref.nsw xdut.xcore.xref.nmg xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs
+  let stress = vecmax(abs(v(xdut.wake_neg) - v($node)))
+  if stress > gate_drain_max_v
+    let gate_drain_max_v = stress
+  end
+end
+echo "gate_drain_max_v = $&gate_drain_max_v"
+.endc
+.end

@@ -1,0 +1,29 @@
+KAHLA conversion started 20.0 us after wake, against the settled code
+
+.include $ROOT/benches/include/kahla_bench.inc
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* The macro starts asleep with the reservoir charged, wakes at 10.0 us and gets START at
+* exactly 30.0 us. START then stays high for the calibration pair and the settled code.
+.ic v(xdut.vneg)=-0.23
+vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vwake wake_source 0 pwl(0 0 10u 0 10.002u {vdd})
+vstart start_source 0 pwl(0 0 30u 0 30.002u {vdd})
+
+* INPUT
+vvin vin_source 0 pwl(0 0.250 90u 0.250 90.1u 0.0625 215u 0.0625 215.1u 0.4375
++ 340u 0.4375 340.1u 0.250)
+
+.control
+set num_threads=1
+save v(done) v(codev) v(ready)
+tran 50n 532u
+meas tran ready_at when v(ready)=0.9 rise=1
+let ready_after_wake_us = (ready_at - 10u)*1e6
+echo "ready_after_wake_us = $&ready_after_wake_us"
+linearize v(done) v(codev)
+wrdata codes.txt v(done) v(codev)
+.endc
+.end
