@@ -16,17 +16,22 @@ vstart start_source 0 pwl(0 0 24.8u 0 24.802u {vdd})
 vvin vin_source 0 pwl(0 0.0625 85u 0.0625 85.1u 0.010 210u 0.010 210.1u 0.250
 + 335u 0.250 335.1u 0.490 460u 0.490 460.1u 0.4375)
 
-* ANALOG POWER OVER THE FIVE CONVERSIONS, VDDD APART
-.meas tran ivdda avg i(vdda) from=25u to=650u
-.meas tran ivref avg i(vref) from=25u to=650u
-.meas tran ivddd avg i(vddd) from=25u to=650u
-.meas tran active_power_uw param='-(ivdda*vdd + ivref*vref)*1e6'
-.meas tran logic_power_uw param='-ivddd*vdd*1e6'
-
 .control
 set num_threads=1
-save v(done) v(codev)
+save v(done) v(codev) i(vdda) i(vref) i(vddd) v(vdda) v(vref_source)
 tran 50n 652u
+
+* analog power over the five conversions, VDDD apart
+meas tran ivdda avg i(vdda) from=25u to=650u
+meas tran ivref avg i(vref) from=25u to=650u
+meas tran ivddd avg i(vddd) from=25u to=650u
+meas tran vsupply avg v(vdda) from=25u to=650u
+meas tran vreference avg v(vref_source) from=25u to=650u
+let active_power_uw = -(ivdda*vsupply + ivref*vreference)*1e6
+let logic_power_uw = -ivddd*vsupply*1e6
+echo "active_power_uw = $&active_power_uw"
+echo "logic_power_uw = $&logic_power_uw"
+
 linearize v(done) v(codev)
 wrdata codes.txt v(done) v(codev)
 .endc

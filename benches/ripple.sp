@@ -28,8 +28,18 @@ vvin vin_source 0 pwl(0 0.0625 85u 0.0625 85.1u 0.4375 210u 0.4375 210.1u 0.250)
 
 .control
 set num_threads=1
-save v(done) v(codev)
+save v(done) v(codev) v(vdda) v(vddd)
 tran 50n 927u
+
+* the square reached both rails through the conversions
+meas tran vdda_top max v(vdda) from=401u to=925u
+meas tran vdda_bottom min v(vdda) from=401u to=925u
+meas tran vddd_top max v(vddd) from=401u to=925u
+meas tran vddd_bottom min v(vddd) from=401u to=925u
+let ripple_vdda_mv = (vdda_top - vdda_bottom)*1e3
+let ripple_vddd_mv = (vddd_top - vddd_bottom)*1e3
+echo "ripple_vdda_mv = $&ripple_vdda_mv"
+echo "ripple_vddd_mv = $&ripple_vddd_mv"
 linearize v(done) v(codev)
 wrdata codes.txt v(done) v(codev)
 .endc

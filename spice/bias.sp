@@ -28,7 +28,9 @@ xdc2 sw3 WAKE_NEG VCAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * START-UP
 xsu1 nst VBN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, W=0.42 bin fails at ss
 xsu2 nst VBN foot VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the pull-up once biased
-xsu3 VBP nst foot VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xsu3 returns to VSS and not to foot. In sleep nst is high, so from foot it gave the branches'
+* leakage a path round the footer through VBP and its pull-down.
+xsu3 VBP nst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOOTER
 * Stack devices here and in ramp_ref are 0.5 um long. With L = 0.15 their sources floated
@@ -47,7 +49,9 @@ xccs VDDA VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
+* Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
+* from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=13.48 perim=15.12 ; p-well 2.88 x 4.68 um, xft2 xdn2 xdp2 xdc2 and tap
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=33.3 perim=23.36 ; deep n-well 4.94 x 6.74 um round that p-well
 
 .ends bias

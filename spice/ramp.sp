@@ -45,7 +45,7 @@ xrs2 nrs WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xcvg VDDA VG sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=12 perim=14
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=3.16 perim=7.12 ; p-well 1.88 x 1.68 um, xrs2 and tap
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=14.74 perim=15.36 ; deep n-well 3.94 x 3.74 um round that p-well
 
 .ends ramp

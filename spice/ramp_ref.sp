@@ -52,7 +52,7 @@ xpd1 nmg SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=13.48 perim=15.12 ; p-well 2.88 x 4.68 um, xos2 xf1b xfr2 xdd2 and tap
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=33.3 perim=23.36 ; deep n-well 4.94 x 6.74 um round that p-well
 
 .ends ramp_ref

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+specification and the plan alone. They worked concrete cases through it and reported only
+faults they could show. A second reading of the plan found three more cases (R16 to R18).
+Each fault is kept here with the fix that was made and the run that covers it.
+
+Status is taken from the schematic runs of ``signoff run signoff/kahla.toml`` and the block
+benches named in each row. "Open" means the fault is not yet closed by a passing run, and
+its row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - READY rose 52 cycles after WAKE, so a START 20.0 us after WAKE was ignored and the
+       wake row had no code.
+     - serious
+     - READY 46 cycles after the synchronized WAKE, at most 18.75 us after the pin.
+     - rtl bench, four WAKE phases with START at 20.0 us; wake bench at every corner.
+     - closed: rtl failures 0; READY 18.52 us after WAKE at tt; wake error 0 LSB at all
+       three corners. The planted fault logic_ready_late (52 cycles) is caught.
+   * - R2
+     - PMOS lines at VDDA in sleep left every path blocked by an off pfet, so the gated
+       leakage ratio would be near 1.
+     - serious
+     - Every sleep path through a gated nfet_01v8 under a stack device; PMOS lines pulled
+       to VSS.
+     - leak bench at ff_hot.
+     - open: ratio 5.8 against 20. The gating works (the gated device alone gives 82), but
+       junction floors at VDDA set about 50 pA.
+   * - R3
+     - Devices joining a VDDA line to a VNEG line saw 2.05 to 2.23 V.
+     - serious
+     - Stack devices over every gated device; VNEG-side devices thick oxide;
+       gate_drain_max_v over every gated device.
+     - sleep bench at every corner, through entry, sleep and wake.
+     - open: 2.01 V at ff_hot on a comparator footer switch (L=0.15 stack device);
+       1.81 V at tt and 1.63 V at ss_cold.
+   * - R4
+     - Diode-connected NMOS on gated lines had drains at VNEG, which shifted thresholds and
+       mirror ratios.
+     - serious
+     - Diode connections opened in sleep; no signal-side NMOS terminal reaches VNEG.
+     - bias bench from dead with VNEG at 0 V; convert active power at tt.
+     - closed: start-up at most 5.11 us; active power about 29 uW at tt.
+   * - R5
+     - Standard pfet pairs had no tail headroom at ss_cold; an lvt pair with diode loads
+       sat in triode at ff_hot; a one-stage ramp_ref amplifier could not reach its pass gate.
+     - serious
+     - lvt pairs with the n-well on the common source; folded comparator; two-stage
+       ramp_ref amplifier.
+     - comparator bench (trip level at 17 inputs, tail and pair margins); ramp_ref bench;
+       convert at every corner.
+     - closed for the comparator: tail margin 0.38 V at ss_cold, pair margin 80 mV at
+       ff_hot. The ramp_ref output reaches 1.15 V at ff_hot, not the planned 1.3 V, with
+       110 mV above its operating point.
+   * - R6
+     - The model left out the trip level against VIN.
+     - serious
+     - Trip level at 16 or more inputs for each corner in the model.
+     - model bench (not built).
+     - open with the model. The comparator bench already prints the trip level at 17
+       inputs.
+   * - R7
+     - Codes corrected separately and quantized could read 1.08 LSB of model disagreement.
+     - serious
+     - One calibration pair of the same transistor run corrects every code of a row.
+     - benches/post/adc_codes.py and its tests; model bench (not built).
+     - closed for the transistor rows; open with the model.
+   * - R8
+     - A ripple budget of 0.6 LSB exceeded one raw code at ss_cold, and a dropout after the
+       trip moved the code by two samples.
+     - serious
+     - True shift under one raw code; 2 to 5 mV hysteresis; ripple on VDDA and VDDD; four
+       phases.
+     - ripple bench at every corner, four phases; comparator bench hysteresis.
+     - closed: shift 0 raw codes at all three corners; hysteresis 2.9 to 3.2 mV.
+   * - R9
+     - Rounding D to 8 bits gives DNL up to 0.68.
+     - moderate
+     - D kept with a fractional bit; IEEE 1241 on raw transitions.
+     - model bench (not built).
+     - open with the model.
+   * - R10
+     - The VNEG load budget left out shifter and flying-plate charge, so VNEG drooped by
+       27 to 41 mV.
+     - moderate
+     - Every charge that lands on VNEG counted; two 5 pF flying capacitors.
+     - sleep bench vneg_v.
+     - VNEG settles at -0.218 V at ff_hot, 32 mV above the nominal -0.25 V, because the
+       two phase shifters take about 2.2 nA. Sleep current still meets its limit.
+   * - R11
+     - The reservoir let VNEG step 0.1 to 0.2 V at sleep entry and recover slowly.
+     - moderate
+     - Reservoir sized by charge; CLK/16 refresh for 16 periods after reset and sleep
+       entry; figures averaged once VNEG is within 5 mV.
+     - rtl bench checks the fast refresh; sleep bench prints vneg_drift_mv.
+     - closed: rtl failures 0; VNEG moves 0.1 mV between the two measured periods at
+       ff_hot.
+   * - R12
+     - Burst, wake and sleep runs did not fit the CPU budget at the assumed cost per cycle.
+     - moderate
+     - .ic on the reservoir; the measured cost per cycle sets each bench's length.
+     - doc/cpu.rst.
+     - closed: see doc/cpu.rst.
+   * - R13
+     - The comparator's second stage floated in sleep and its inverter could draw 10 uA.
+     - moderate
+     - Every node defined in sleep; COMP rests low.
+     - comparator block run at ff_hot; sleep bench.
+     - closed: COMP low in sleep; the comparator's VDDD inverter leaks 3.5 pA at ff_hot.
+   * - R14
+     - The nfet model has no GIDL, so the sweep finds the drain junction floor.
+     - moderate
+     - Sweep with drain areas; gated devices sized with the floor in view.
+     - gidl bench at ff_hot.
+     - closed: the floor is the drain junction (0.135 pA for W=1); the current reaches
+       twice the floor at -0.257 V, so VNEG = -0.25 V sits at the knee.
+   * - R15
+     - Buffers on VDDA would leak about 0.5 nA each at 70 C.
+     - moderate
+     - Logic-to-analog buffers on VDDD.
+     - sleep bench measures VDDA and VDDD apart.
+     - closed: VDDD draws 2.8 nA at ff_hot in sleep, outside the analog figure.
+   * - R16
+     - With +5 mV effective offset and 5 mV hysteresis the comparator stays high after the
+       ramp resets at VIN = 0 V, and the next conversion latches about three raw codes low.
+     - serious
+     - Designed offset near +15 mV; the falling threshold at VIN = 0 V at least 2 mV above
+       the reset ramp at every corner and mismatch sample.
+     - comparator bench, rows comparator_release and comparator_release_mismatch.
+     - closed: at least 5.5 mV over the corners and 3.2 mV over four mismatch samples.
+   * - R17
+     - A host could not tell when START was accepted again, and an over-range conversion
+       gave no DONE.
+     - moderate
+     - READY low from an accepted START to cycle 319; DONE also at cycle 316 with OVR; the
+       next accepted START clears OVR.
+     - rtl bench (odd START times, over-range, OVR clearing).
+     - closed: rtl failures 0.
+   * - R18
+     - A ripple row calibrated under ripple cancels the gain shift it should measure.
+     - moderate
+     - The calibration pair and the reference mid-scale code are converted on a quiet
+       supply, and that pair corrects all four rippled codes.
+     - ripple bench.
+     - closed: the bench converts the pair and the reference before the ripple starts.

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+Figures are from schematic runs at the corner named.
+
+Simulator and kit
+-----------------
+
+Junction floor was gmin
+   The first drain-current sweep of the gated nfet_01v8 (benches/gidl.sp, ff_hot) found a
+   floor of 2.1 pA, flat below -0.3 V. Cause: ngspice places gmin (1e-12 S) across every
+   junction, which gives 1.98 pA at 1.98 V. Fix: ``gmin=1e-15`` for every run in
+   signoff/kahla.toml. The floor is now the drain junction, 0.135 pA.
+
+VNEG p-well diodes lose charge in the transient
+   With the kit's p-well to deep n-well diode on VNEG, the pump's output decayed towards
+   0 V within each phase, and a capacitor on such a diode drifted from -0.25 V to -15 V in
+   20 us. Cause: the diode's series resistance is 0.9 nohm times the model's area unit,
+   about 1e-11 ohm at our areas, and ngspice's transient loses charge through the node
+   behind it. A diode whose anode is on ground (the p-wells at VSS, every deep n-well to
+   substrate diode) is unaffected. Fix: the junctions of the p-wells at VNEG are held in
+   spice/vneg_wells.sp and simulated on their own sources at the nominal VNEG. The sleep
+   bench adds their VDDA current to the macro's.
+
+The co-simulation cannot be restarted
+   An operating point before the transient left the Icarus model with no ports in the
+   transient ("mismatched input counts 5/0"). Fix: one analysis for each deck that runs
+   the logic.
+
+Clock edges counted twice
+   In the first co-simulation READY rose after 10.55 us instead of about 19.9 us. Cause:
+   the adc_bridge on CLK had in_low 0.5 V and in_high 1.3 V, so each edge passed through X,
+   which Verilog counts as an edge. Fix: one threshold (0.9 V) on every logic input bridge.
+
+Icarus reported known values as unknown
+   The first logic bench run gave 5871 false failures. Cause: ``$isunknown`` on a
+   concatenation inside a task returns 1 in Icarus 13. Fix: both logic benches test with
+   ``^vector === 1'bx``.
+
+Poly resistor sheet value
+   R_REF and the bias resistor were first sized for about 2 kohm/sq, which is
+   res_xhigh_po's value. The kit's res_high_po model gives about 325 ohm/sq. Both were
+   resized from the model.
+
+Logic
+-----
+
+Logic bench missed an early trip check
+   A test change that began checking the comparator at cycle 9, before ramp release,
+   passed the bench. Cause: the comparator stand-in never held COMP high before release.
+   Fix: a negative stand-in input keeps COMP high from the start of sampling, and the
+   bench expects code 0.
+
+Level shifters and pump
+-----------------------
+
+Level shifter latch did not flip
+   With pull-ups of W=0.42 L=0.5 against pull-downs of W=0.42 L=1, the latch held at tt
+   and ss_cold and drew 15 uA. Cause: the thick-oxide pull-downs see 2.23 V of gate drive
+   against 1.8 V on the pull-ups. Fix: pull-ups W=0.84, pull-downs L=4.
+
+Level shifter charge per refresh
+   Each shifter takes about 110 fC from VDDA per refresh period at every corner, so the two
+   phase shifters draw about 2.2 nA at 10 kHz, over the 1.5 nA that the sleep budget gives
+   the three shifters. Smaller latch devices made it worse (157 fC with L=8 pull-downs,
+   which load the latch nodes). The outputs were cut to one for each shifter. The macro's
+   sleep current still meets its limit, and the overrun is carried in the sleep budget.
+
+Comparator
+----------
+
+Sinks in triode
+   Long sinks (W=3 L=12) pushed the mirror line to 0.99 V and into triode, above what the
+   nfet opening switch passes at ss_cold. Fix: W=6 L=6, which keeps the line at 0.75 V or
+   below.
+
+Pair margin lost
+   Wider cascodes raised the fold nodes, and the pair margin at ff_hot fell to 12 mV. Fix:
+   cascodes W=2 L=1 and the cascode-bias diode at L=6, giving 80 mV.
+
+Slow second stage
+   A second-stage input of W=4 L=4 loaded the first stage with about 150 fF, so the delay
+   was about 1.2 us and the offset at 0 V input 28 mV. Fix: W=1 L=1.
+
+Hold-node gain error
+   The pair's gate charge coupled the common-source node, which follows VIN, onto HOLD: a
+   3.5% gain error with 5 pF. Fix: 15 pF, giving 1.3 to 1.5%. The gain error leaves 6 to
+   8 mV of raw spread in the trip level over 0 to 0.55 V, which the two-point correction
+   removes. The end-point residue is 0.08 to 0.26 mV.
+
+Output inverter leakage on VDDD
+   The output inverter at L=0.15 leaked 20.8 nA from VDDD at ff_hot in sleep. Fix: L=0.5,
+   giving 3.5 pA.
+
+Falling threshold too low
+   With a 10 pF hold capacitor and a smaller offset, one mismatch sample's falling
+   threshold at VIN = 0 V was 1.89 mV, under the 2 mV that releases the comparator after
+   ramp reset. Fix: 15 pF and the offset restored, giving at least 3.1 mV.
+
+Bias and ramp reference
+-----------------------
+
+Reference loop did not regulate at ff_hot
+   V(R_REF) sat at 0.42 V. Cause: the W=4 L=1 driver could not be turned off, since the
+   first-stage output cannot rise above about 0.95 V at ff_hot. Fix: driver W=2 L=2 and a
+   three-unit sink on VG.
+
+Reference loop phase margin
+   The first loop had 13 to 16 degrees of phase margin and then a flat loop gain near
+   0 dB above 1 MHz. Cause: a right-half-plane zero, with gm1 Rz times the pass stage gain
+   (about 7.4) too large. Fix: tail 0.5 uA, second stage 3 uA, Cc 6.5 pF, Rz 90 kohm.
+
+Slow reference after wake
+   The reference current was 36% high 20 us after wake. Cause: Cc joined the first-stage
+   output, at VDDA in sleep, to VG, at 0 V in sleep, so about 1 uA had to recharge about
+   10 pF. Fix: Cc hangs on the driver drain, which a small keeper holds at VDDA in sleep.
+
+Gate-drain stress on a footer in sleep
+   An L=0.15 stack device let its source float to 1.77 V with no current flowing, which put
+   2.02 V across the gated device below it at ff_hot. Fix: stack devices at L=0.5 in bias,
+   ramp_ref and ramp, which brings the worst footer drain to 1.65 V.
+
+Model bin failure
+   A DC sweep at ss stopped with a fatal model error for a pfet W=0.42 L=20 (Pclm < 0 in
+   that bin). Fix: the start-up pull-up is W=1 L=20.
+
+VG ceiling at ff_hot
+   The ramp_ref amplifier reaches 1.15 V on VG at ff_hot, 110 mV above its operating point
+   but short of the 1.3 V in the headroom budget. The gated output pair sets the ceiling.
+   This is still open.
