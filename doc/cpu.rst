@@ -1,0 +1,70 @@
+CPU cost
+========
+
+The benches were timed one at a time at tt with ``/usr/bin/time`` around ``ngspice -b`` on the
+decks that ``signoff run signoff/kahla.toml`` wrote for the schematic (one thread, 8-core
+machine, other jobs running beside them). The leak bench exists at ff_hot only and was timed
+there. The comparator figure is from its own runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Clock cycles
+     - CPU time (s)
+     - CPU per cycle (ms)
+   * - convert
+     - 652 us
+     - 1669
+     - 148
+     - 89
+   * - burst
+     - 1300 us
+     - 3328
+     - 282
+     - 85
+   * - ripple
+     - 927 us
+     - 2373
+     - 236
+     - 100
+   * - wake
+     - 532 us
+     - 1362
+     - 109
+     - 80
+   * - sleep
+     - 460 us
+     - 1178
+     - 97
+     - 83
+   * - leak (ff_hot)
+     - 2 x 60 us
+     -
+     - 2.7
+     -
+   * - bias
+     - 80 us
+     -
+     - 11
+     -
+   * - ramp_ref
+     - AC
+     -
+     - 2.1
+     -
+   * - comparator
+     - about 1.4 ms
+     -
+     - 20 to 30
+     -
+
+One clock cycle of the whole macro with its logic costs about 85 ms of CPU at tt, and the
+supply square of the ripple bench raises it to 100 ms. The longest run, the burst, takes
+4.7 CPU minutes, under the 10 minutes allowed for one full-circuit transient.
+
+A whole ``signoff run`` starts 17 macro runs (convert at three corners and four mismatch
+samples, wake, sleep and ripple at three corners, and the burst) beside the block benches,
+about 45 CPU minutes from the figures above. Its spec check took 766 s of wall time on
+8 cores.
