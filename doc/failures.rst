@@ -65,7 +65,9 @@ Level shifter charge per refresh
    phase shifters draw about 2.2 nA at 10 kHz, over the 1.5 nA that the sleep budget gives
    the three shifters. Smaller latch devices made it worse (157 fC with L=8 pull-downs,
    which load the latch nodes). The outputs were cut to one for each shifter. The macro's
-   sleep current still meets its limit, and the overrun is carried in the sleep budget.
+   sleep current still meets its limit. The same charge lands on VNEG, which settles at
+   -0.218 V at ff_hot, 32 mV above the nominal -0.25 V where the budget allows 25 mV. This
+   is still open.
 
 Comparator
 ----------
@@ -101,6 +103,11 @@ Falling threshold too low
 Bias and ramp reference
 -----------------------
 
+Start-up path round the bias footer
+   The start-up device that pulls VBP returned to the branches' footer node, and its gate
+   is held high in sleep. The branches' leakage then bypassed the gated footer into VBP and
+   its pull-down (8.1 pA at ff_hot). Fix: the start-up device returns to VSS.
+
 Reference loop did not regulate at ff_hot
    V(R_REF) sat at 0.42 V. Cause: the W=4 L=1 driver could not be turned off, since the
    first-stage output cannot rise above about 0.95 V at ff_hot. Fix: driver W=2 L=2 and a
@@ -125,7 +132,43 @@ Model bin failure
    A DC sweep at ss stopped with a fatal model error for a pfet W=0.42 L=20 (Pclm < 0 in
    that bin). Fix: the start-up pull-up is W=1 L=20.
 
+Comparator switch stacks too short
+   With L=0.15, the stack devices of the comparator's two opening switches let their
+   sources float to 1.79 V in sleep at ff_hot, which put 2.01 to 2.05 V across the gated
+   devices. Fix: L=0.5, as in the other blocks.
+
 VG ceiling at ff_hot
    The ramp_ref amplifier reaches 1.15 V on VG at ff_hot, 110 mV above its operating point
    but short of the 1.3 V in the headroom budget. The gated output pair sets the ceiling.
    This is still open.
+
+Gated-core leakage ratio
+------------------------
+
+The row needs the core's sleep current with the gated gates at 0 V to be at least 20 times
+that with them at VNEG, at ff_hot. The first cut read 5.8 (51.6 pA gated, 301 pA open) in
+the leak bench. A split of the sleep operating point by device found 29 pA in the deep
+n-well diodes, 8.1 pA through the start-up path above, 11.6 pA in n+ junctions of NMOS on
+nodes held near VDDA by the PMOS that are on in sleep, and only about 1.5 pA in the gated
+devices themselves.
+
+Attempt 1
+   Start-up path fixed, and the well diodes re-estimated as one minimum deep n-well island
+   for each block from the kit's rules (16.2 pA in all). Ratio 9.03 (31.1 pA gated,
+   280.6 pA open). Kept.
+
+Attempt 2
+   Narrower footers where they do not limit the open current. Ratio 9.53, but the bias
+   footer node moved by 3 mV, which raised every VSS-referenced mirror (the ramp_ref
+   amplifier by 5%) and lowered the comparator's designed offset by 0.5 mV. Reverted.
+
+Attempt 3
+   Gated devices that limit the open current made three times wider. Ratio 11.8, with the
+   sleep current of the core up to 36.5 pA. Not adopted, because ungated NMOS above the
+   footers still limit the open current, and each added micron brings its own junction and
+   well area.
+
+Bounds on the same netlist: every island at the 3 x 3 um minimum gives 12.0, and no well
+diodes at all give 18.8. Cause: NMOS bias lines are pulled to VSS in sleep, so an ungated
+NMOS at 0 V sits above most footers and sets the open current. The row stays pending at
+9.03.
