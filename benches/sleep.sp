@@ -23,12 +23,12 @@ xwells wells_a wells_n vneg_wells
 
 .control
 set num_threads=1
-save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.vneg) v(ph1_l) v(xdut.wake_neg) v(xdut.xcore.xcomp.gnm) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vcm) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m) v(xdut.xcore.xbias.sw1) v(xdut.xcore.vbn) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft) v(xdut.xcore.xref.nsw) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) v(xdut.xcore.xramp.nrs)
+save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.vneg) v(xdut.ph1_l) v(xdut.wake_neg) v(xdut.xcore.xcomp.gnm) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vcm) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m) v(xdut.xcore.xbias.sw1) v(xdut.xcore.vbn) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft) v(xdut.xcore.xref.nsw) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) v(xdut.xcore.xramp.nrs)
 tran 50n 460u
 
 * two whole refresh periods from the first PH1 edge after the fast refresh
-meas tran t_first when v(ph1_l)=0.9 rise=1 td=130u
-meas tran t_last when v(ph1_l)=0.9 rise=3 td=130u
+meas tran t_first when v(xdut.ph1_l)=0.9 rise=1 td=130u
+meas tran t_last when v(xdut.ph1_l)=0.9 rise=3 td=130u
 meas tran ivdda avg i(vdda) from=t_first to=t_last
 meas tran ivref avg i(vref) from=t_first to=t_last
 meas tran ivddd avg i(vddd) from=t_first to=t_last

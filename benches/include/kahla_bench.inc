@@ -1,8 +1,7 @@
-* MACRO UNDER TEST WITH ITS LOGIC
+* MACRO UNDER TEST
 * A deck that includes this drives vdda, vddd, rst_source, wake_source, start_source and
 * vin_source, and reads v(done), v(codev), v(ready) and the supply currents.
 .include $ROOT/spice/kahla.sp
-.include $ROOT/benches/include/kahla_logic.inc
 
 * REFERENCE
 vref vref_source 0 {vref}
@@ -24,7 +23,13 @@ cstart start 0 20f
 * INPUT THROUGH 10 KOHM
 rvin vin_source vin 10k
 
-xdut vdda vddd 0 vref vin comp sample_l reset_l sleep_l ph1_l ph2_l kahla
+xdut vdda vddd 0 vref vin clk rst_n wake start
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ovr ready kahla
+
+* HOST LOADS
+cdone done 0 10f
+covr ovr 0 10f
+cready ready 0 10f
 
 * CODE READOUT
 bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)

@@ -71,9 +71,9 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit for each block, and kahla.sp, the top level and gated core |
+| spice/ | one hand-written subcircuit for each block, and kahla.sp, the macro with its logic in co-simulation and the gated core |
 | rtl/ | kahla_ctrl.sv, the control logic |
-| benches/ | ngspice decks, one for each bench; include/ holds the macro bench and the logic co-simulation, post/ the code correction |
+| benches/ | ngspice decks, one for each bench; include/ holds the macro's bench fixture, post/ the code correction |
 | scripts/ | the logic bench command |
 | tests/ | unit tests, the logic testbenches (rtl/) and planted faults (faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
