@@ -43,6 +43,13 @@ Poly resistor sheet value
    res_xhigh_po's value. The kit's res_high_po model gives about 325 ohm/sq. Both were
    resized from the model.
 
+Top-level net shorted to the WAKE pin
+   When the logic moved into spice/kahla.sp, its WAKE port took the same name as the
+   internal net from the VDDD inverter that feeds the WAKE_NEG level shifter, because
+   ngspice names are not case-sensitive. The inverter then fought the pin, WAKE_NEG fell
+   0.8 us before SLEEP rose, and the comparator's mirror line floated to 1.87 V with its
+   gated switch at VNEG (2.03 V across it at tt). Fix: the internal net is named awake.
+
 Logic
 -----
 
