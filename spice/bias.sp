@@ -1,5 +1,3 @@
-* Beta-multiplier bias with start-up, cascode line and sleep gating.
-
 .subckt bias VDDA VSS SLEEP WAKE_NEG VBP VBN VCAS
 
 * BETA MULTIPLIER
@@ -36,12 +34,17 @@ xsu3 VBP nst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * Stack devices here and in ramp_ref are 0.5 um long. With L = 0.15 their sources floated
 * to 1.77 V in sleep at ff_hot, which put 2.02 V across the gated device below.
 xft1 foot VDDA nft VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV at 3 uA
-xft2 nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers on a shared drain for the leakage ratio
+xft2a nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xft2b nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
-* SLEEP PULL-DOWNS
+* SLEEP LEVELS
 xpd1 VBP SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd2 VBN SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* VBN is pulled up in sleep, so every NMOS on it is on and the gated footer alone blocks each
+* branch. The nfet pull-up stops near VDDA - Vt (1.72 V at ff_hot), which keeps the gated
+* switch on VBN within its gate-to-drain limit.
+xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DECOUPLING
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -51,7 +54,7 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * WELL DIODES
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
 * from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=13.48 perim=15.12 ; p-well 2.88 x 4.68 um, xft2 xdn2 xdp2 xdc2 and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=33.3 perim=23.36 ; deep n-well 4.94 x 6.74 um round that p-well
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b xdn2 xdp2 xdc2 and tap
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
 
 .ends bias

@@ -1,5 +1,3 @@
-* Two-stage amplifier that holds VREF across R_REF by driving the ramp mirror gate line VG.
-
 .subckt ramp_ref VDDA VSS VREF SLEEP WAKE_NEG VBP VBN VG IREF
 
 * INPUT STAGE
@@ -15,14 +13,17 @@ xdd2 nsw WAKE_NEG nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * input stage footer
 xf1a nf1 VDDA nf1b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf1b nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1ba nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xf1bb nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * OUTPUT STAGE
 * The gated pair sits between the driver and VG, so that VG can be pulled to VSS in sleep
 * with the driver still on, and no VDDA to VSS path is left without a gated device.
 xdrv nx n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so n1 stays below the pair's drain limit at ff_hot
 xos1 nx VDDA nos VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide to pass VG up to 1.15 V at ff_hot
-xos2 nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers on a shared drain, as in xf1b and xfr2, for the leakage ratio
+xos2a nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xos2b nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xkp nx VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, about 0.1 uA
 xsk1 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units, 3 uA at tt for gm2
 xsk2 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,7 +37,8 @@ xrz nx nc VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; LHP zero near the crossove
 
 * REFERENCE BRANCH
 xfr1 IREF VDDA nfr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfr2 nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr2a nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xfr2b nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 * R_REF, 0.96 Mohm for 0.52 uA at tt
 xrr1 nrt nr1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrr2 nr1 nr2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
@@ -47,12 +49,15 @@ xrr6 nr5 nr6 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrr7 nr6 nr7 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrr8 nr7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
-* SLEEP PULL-DOWNS
-xpd1 nmg SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SLEEP LEVELS
+* nmg follows VBN up in sleep, so the input stage is blocked by its footer alone. A pull-up
+* from VDDA cannot sink, and left nmg to ride up with nf1 to 2.8 V at sleep entry, while the
+* switch hands the gate charge of xna and xnb to the decoupled VBN.
+xsw1 VBN SLEEP nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=13.48 perim=15.12 ; p-well 2.88 x 4.68 um, xos2 xf1b xfr2 xdd2 and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=33.3 perim=23.36 ; deep n-well 4.94 x 6.74 um round that p-well
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b xdd2 and tap
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
 
 .ends ramp_ref
