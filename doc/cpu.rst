@@ -4,7 +4,7 @@ CPU cost
 The benches were timed one at a time at tt with ``/usr/bin/time`` around ``ngspice -b`` on the
 decks that ``signoff run signoff/kahla.toml`` wrote for the schematic (one thread, 8-core
 machine, other jobs running beside them). The leak bench exists at ff_hot only and was timed
-there. The comparator figure is from its own runs at each corner.
+there.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,12 @@ there. The comparator figure is from its own runs at each corner.
    * - comparator
      - about 1.4 ms
      -
-     - 20 to 30
+     - 20
+     -
+   * - gidl (DC)
+     -
+     -
+     - 0.2
      -
 
 One clock cycle of the whole macro with its logic costs about 85 ms of CPU at tt, and the

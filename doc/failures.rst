@@ -176,6 +176,28 @@ Attempt 3
    well area.
 
 Bounds on the same netlist: every island at the 3 x 3 um minimum gives 12.0, and no well
-diodes at all give 18.8. Cause: NMOS bias lines are pulled to VSS in sleep, so an ungated
-NMOS at 0 V sits above most footers and sets the open current. The row stays pending at
-9.03.
+diodes at all give 18.8. Cause: NMOS bias lines were pulled to VSS in sleep, so an ungated
+NMOS at 0 V sat above most footers and set the open current.
+
+Fix
+   In sleep the NMOS lines are driven up instead (VBN and the comparator's mirror and
+   cascode lines by nfet pull-ups on SLEEP, ramp_ref's load line switched to VBN), so
+   every device above a footer is on and the gated device alone blocks each branch. The
+   footers that set the open current became two fingers on a shared drain, which adds
+   subthreshold width without drain junction. Ratio 22.05 (38.3 pA gated, 845 pA open).
+   The sleep current rose from 3.66 to 4.02 nA at ff_hot, part of it the pull-ups still
+   charging about 3.4 pF of line capacitance inside the measured window.
+
+Lines bootstrapped above VDDA at sleep entry
+   With the first pull-ups, the ramp_ref load line reached 2.8 V and the comparator's
+   mirror line 2.7 V at sleep entry, and the sleep bench read 3.04 V of gate-to-drain
+   stress. Cause: an nfet pull-up cannot sink, and the gate charge of the mirror devices
+   followed their sources as those rose once the footers turned off. Fix: 1 pF on the
+   comparator's mirror line, and the ramp_ref load line switched to the decoupled VBN.
+
+Switch middle nodes close to the stress limit
+   The middle nodes of the NMOS opening switches now have high lines on both sides in
+   sleep and sit at 1.72 to 1.74 V, which gives 1.95 V across the gated switch at ff_hot
+   with VNEG at -0.218 V (about 1.98 V at the nominal -0.25 V). A longer stack device
+   (L=1) moved the worst node elsewhere (1.96 V) and was reverted. Lower pull-up levels
+   cost ratio (L=4 pull-ups give 21.7). The margin is still small.
