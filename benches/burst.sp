@@ -23,7 +23,7 @@ vvin vin_source 0 pwl(0 0.0625 90.08u 0.0625 90.18u 0.4375 215.08u 0.4375 215.18
 set num_threads=1
 save v(done) v(codev) v(xdut.sleep_l)
 tran 50n 1300u
-meas tran asleep_at when v(xdut.sleep_l)=0.9 rise=1
+meas tran asleep_at when v(xdut.sleep_l)=0.9 rise=1 td=20u
 let sleep_again_us = asleep_at*1e6
 echo "sleep_again_us = $&sleep_again_us"
 linearize v(done) v(codev)

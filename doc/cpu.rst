@@ -71,5 +71,5 @@ supply square of the ripple bench raises it to 100 ms. The longest run, the burs
 
 A whole ``signoff run`` starts 17 macro runs (convert at three corners and four mismatch
 samples, wake, sleep and ripple at three corners, and the burst) beside the block benches,
-about 45 CPU minutes from the figures above. Its spec check took 766 s of wall time on
-8 cores.
+about 45 CPU minutes from the figures above. In CI at revision ddba0cb the spec check took
+434 s of wall time on 8 cores, and the whole of ``.ci/run`` 7.5 minutes.

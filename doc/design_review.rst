@@ -6,8 +6,8 @@ specification and the plan alone. They worked concrete cases through it and repo
 faults they could show. A second reading of the plan found three more cases (R16 to R18).
 Each fault is kept here with the fix that was made and the run that covers it.
 
-Status is taken from the schematic runs of ``signoff run signoff/kahla.toml`` and the block
-benches named in each row. "Open" means the fault is not yet closed by a passing run, and
+Status is taken from the schematic run of ``signoff run signoff/kahla.toml`` at revision
+ddba0cb and from the block benches named in each row (``signoff sim``). "Open" means the fault is not yet closed by a passing run, and
 its row stands in signoff/pending.
 
 .. list-table::
@@ -35,23 +35,23 @@ its row stands in signoff/pending.
      - Every sleep path through a gated nfet_01v8 under a stack device; PMOS lines pulled
        to VSS.
      - leak bench at ff_hot.
-     - open: ratio 5.8 against 20. The gating works (the gated device alone gives 82), but
-       junction floors at VDDA set about 50 pA.
+     - closed: ratio 22.0 (38.3 pA gated, 845 pA open). NMOS lines are driven up in
+       sleep, so the gated device alone blocks each branch.
    * - R3
      - Devices joining a VDDA line to a VNEG line saw 2.05 to 2.23 V.
      - serious
      - Stack devices over every gated device; VNEG-side devices thick oxide;
        gate_drain_max_v over every gated device.
      - sleep bench at every corner, through entry, sleep and wake.
-     - open: 2.01 V at ff_hot on a comparator footer switch (L=0.15 stack device);
-       1.81 V at tt and 1.63 V at ss_cold.
+     - closed with little margin: 1.95 V at ff_hot on the middle node of a bias opening
+       switch, 1.72 V at tt and 1.53 V at ss_cold.
    * - R4
      - Diode-connected NMOS on gated lines had drains at VNEG, which shifted thresholds and
        mirror ratios.
      - serious
      - Diode connections opened in sleep; no signal-side NMOS terminal reaches VNEG.
      - bias bench from dead with VNEG at 0 V; convert active power at tt.
-     - closed: start-up at most 5.11 us; active power about 29 uW at tt.
+     - closed: start-up at most 5.07 us; active power 29.0 uW at tt.
    * - R5
      - Standard pfet pairs had no tail headroom at ss_cold; an lvt pair with diode loads
        sat in triode at ff_hot; a one-stage ramp_ref amplifier could not reach its pass gate.
@@ -83,7 +83,8 @@ its row stands in signoff/pending.
      - True shift under one raw code; 2 to 5 mV hysteresis; ripple on VDDA and VDDD; four
        phases.
      - ripple bench at every corner, four phases; comparator bench hysteresis.
-     - closed: shift 0 raw codes at all three corners; hysteresis 2.9 to 3.2 mV.
+     - closed: shift 0 raw codes at all three corners with 50 mV measured on both rails;
+       hysteresis 2.9 to 3.2 mV.
    * - R9
      - Rounding D to 8 bits gives DNL up to 0.68.
      - moderate
@@ -138,7 +139,7 @@ its row stands in signoff/pending.
      - Designed offset near +15 mV; the falling threshold at VIN = 0 V at least 2 mV above
        the reset ramp at every corner and mismatch sample.
      - comparator bench, rows comparator_release and comparator_release_mismatch.
-     - closed: at least 5.5 mV over the corners and 3.2 mV over four mismatch samples.
+     - closed: at least 5.56 mV over the corners and 3.42 mV over four mismatch samples.
    * - R17
      - A host could not tell when START was accepted again, and an over-range conversion
        gave no DONE.

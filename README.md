@@ -20,30 +20,33 @@ edges. The host corrects the raw code with two calibration conversions.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads,
-in the run `signoff run signoff/kahla.toml` of this revision. No layout is drawn yet, and
-there is no model yet.
+Every figure below is from the schematic, with junction areas and estimated wire loads, in
+the run `signoff run signoff/kahla.toml` of revision ddba0cb (CI's `make test`). No layout
+is drawn yet, and there is no model yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.62 | 0.39 | met |
-| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.35 to 0.65 | | | met |
+| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.26 | 0.39 | met |
+| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.37 to 0.65 | | | met |
 | raw codes over 0 to 0.5 V | ≥ 256 | 400 | 484 | 327 | met |
 | burst from sleep, eight-step staircase | ±2 LSB | 0.64 | | | met |
-| analog active power | ≤ 150 uW | 29 | | | met |
-| sleep current, VDDA plus VREF | ≤ 10 nA | 3.48 | 3.40 | 3.68 | met |
-| sleep current at typical (stretch) | ≤ 1 nA | 3.48 | | | not met |
-| gated-core leakage ratio | ≥ 20 | | | 5.8 | not met |
-| gate-to-drain stress of gated devices | ≤ 1.98 V | 1.81 | 1.63 | 2.01 | not met |
+| analog active power | ≤ 150 uW | 29.0 | | | met |
+| sleep current, VDDA plus VREF | ≤ 10 nA | 3.83 | 3.77 | 4.02 | met |
+| sleep current at typical (stretch) | ≤ 1 nA | 3.83 | | | not met |
+| gated-core leakage ratio | ≥ 20 | | | 22.0 | met |
+| gate-to-drain stress of gated devices | ≤ 1.98 V | 1.72 | 1.53 | 1.95 | met |
 | conversion 20.0 us after wake | ±2 LSB | 0 | 0 | 0 | met |
 | mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | met |
-| bias start-up | ≤ 10 us | 4.77 | 5.11 | 4.03 | met |
-| VREF/R_REF loop phase margin | ≥ 45 deg | 57.0 | 59.1 | 59.8 | met |
+| bias start-up | ≤ 10 us | 4.75 | 5.07 | 4.01 | met |
+| VREF/R_REF loop phase margin | ≥ 45 deg | 56.5 | 58.7 | 59.0 | met |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
+| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 5.99 | 5.56 | 6.82 | met |
+| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 3.42 to 7.42 | | | met |
 | INL, DNL, model agreement | | | | | model not built |
 | logic flow: violations, slack | | | | | flow not built |
 
-Rows that are not met stand in signoff/pending with their reasons.
+The last two lines stand in signoff/pending with the parts that are not built yet. VNEG
+settles at -0.218 V at ff_hot in sleep, and the comparator draws 9.2 uA at tt.
 
 ## Commands
 
