@@ -23,7 +23,9 @@ xwells wells_a wells_n vneg_wells
 
 .control
 set num_threads=1
-save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.vneg) v(xdut.ph1_l) v(xdut.wake_neg) v(xdut.xcore.xcomp.gnm) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vcm) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m) v(xdut.xcore.xbias.sw1) v(xdut.xcore.vbn) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft) v(xdut.xcore.xref.nsw) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) v(xdut.xcore.xramp.nrs)
+* both terminals of every gated nfet_01v8 that is not on VSS
+set gated_nodes = ( xdut.xcore.xcomp.gnm xdut.xcore.xcomp.gn xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vcm xdut.xcore.xcomp.vcn xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.sw1 xdut.xcore.vbn xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xbias.nft xdut.xcore.xref.nsw xdut.xcore.xref.nmg xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
+save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.vneg) v(xdut.ph1_l) v(xdut.wake_neg) $gated_nodes
 tran 50n 460u
 
 * two whole refresh periods from the first PH1 edge after the fast refresh
@@ -55,7 +57,7 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 let gate_off_active = v(xdut.wake_neg) lt (0.95*v(vdda))
 let gate_drain_max_v = 0
 let gate_active_max_v = 0
-foreach node xdut.xcore.xcomp.gnm xdut.xcore.xcomp.gn xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vcm xdut.xcore.xcomp.vcn xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.sw1 xdut.xcore.vbn xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xbias.nft xdut.xcore.xref.nsw xdut.xcore.xref.nmg xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs
+foreach node $gated_nodes
   let across = abs(v(xdut.wake_neg) - v($node))
   let stress = vecmax(across*gate_off_active)
   if stress > gate_drain_max_v
