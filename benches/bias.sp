@@ -5,9 +5,11 @@ vdda supa 0 pwl(0 0 2u {vdd})
 vwka wka_src 0 pwl(0 0 2u {vdd})
 rwka wka_src wka 10k
 vsla sla 0 0
-xba supa 0 sla wka vbpa vbna vcasa bias
-xaa supa 0 vref sla wka vbpa vbna vga irefa ramp_ref
-xra supa 0 vga sla wka rampa vcasa irefa ramp
+vawa awka_src 0 pwl(0 0 2u {vdd})
+rawa awka_src awka 100
+xba supa 0 vref sla awka wka vbpa vbna vcasa vstka bias
+xaa supa 0 vref sla awka wka vbpa vbna vstka vga irefa ramp_ref
+xra supa 0 vga sla wka vstka rampa vcasa irefa ramp
 xpla supa vbpa supa supa sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpma supa vbpa supa supa sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnla 0 vbna 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,9 +26,11 @@ vwkb wkb_src 0 pwl(0 0 20u 0 20.02u {vdd})
 rwkb wkb_src wkb 10k
 vslb slb_src 0 pwl(0 0 2u {vdd} 20u {vdd} 20.002u 0)
 rslb slb_src slb 100
-xbb supb 0 slb wkb vbpb vbnb vcasb bias
-xab supb 0 vref slb wkb vbpb vbnb vgb irefb ramp_ref
-xrb supb 0 vgb slb wkb rampb vcasb irefb ramp
+vawb awkb_src 0 pwl(0 0 20u 0 20.002u {vdd})
+rawb awkb_src awkb 100
+xbb supb 0 vref slb awkb wkb vbpb vbnb vcasb vstkb bias
+xab supb 0 vref slb awkb wkb vbpb vbnb vstkb vgb irefb ramp_ref
+xrb supb 0 vgb slb wkb vstkb rampb vcasb irefb ramp
 xplb supb vbpb supb supb sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpmb supb vbpb supb supb sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlb 0 vbnb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,9 +47,11 @@ vwkc wkc_src 0 pwl(0 -0.25 20u -0.25 20.02u {vdd})
 rwkc wkc_src wkc 10k
 vslc slc_src 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
 rslc slc_src slc 100
-xbc supc 0 slc wkc vbpc vbnc vcasc bias
-xac supc 0 vref slc wkc vbpc vbnc vgc irefc ramp_ref
-xrc supc 0 vgc slc wkc rampc vcasc irefc ramp
+vawc awkc_src 0 pwl(0 0 20u 0 20.002u {vdd})
+rawc awkc_src awkc 100
+xbc supc 0 vref slc awkc wkc vbpc vbnc vcasc vstkc bias
+xac supc 0 vref slc awkc wkc vbpc vbnc vstkc vgc irefc ramp_ref
+xrc supc 0 vgc slc wkc vstkc rampc vcasc irefc ramp
 xplc supc vbpc supc supc sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpmc supc vbpc supc supc sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlc 0 vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58

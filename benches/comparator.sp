@@ -6,7 +6,9 @@ vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
 vslp SLEEP 0 0
 vddb VDDB 0 {vdd}
-xbias VDDB 0 SLEEP WAKE_NEG VBP VBN VCAS bias
+vaw AWAKE 0 {vdd}
+vrf VREF 0 {vref}
+xbias VDDB 0 VREF SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK bias
 vwk WAKE_SRC 0 {vdd}
 rwk WAKE_SRC WAKE_NEG 10k
 
@@ -27,7 +29,7 @@ vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
 xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR AND LOAD
-xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP WAKE_NEG VBP VBN comparator
+xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN comparator
 xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 
 .control

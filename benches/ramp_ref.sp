@@ -6,24 +6,25 @@ vrf vref_src 0 {vref}
 rrf vref_src vref 1k
 vwk wake_neg 0 {vdd}
 vsl sleep 0 0
+vaw awake 0 {vdd}
 vrs reset 0 0
 
 * VOLTAGE INJECTION COPY
-xbv vdda 0 sleep wake_neg vbpv vbnv vcasv bias
+xbv vdda 0 vref sleep awake wake_neg vbpv vbnv vcasv vstkv bias
 vamp vampv 0 {vdd}
-xav vampv 0 vref sleep wake_neg vbpv vbnv vgxv irefv ramp_ref
+xav vampv 0 vref sleep awake wake_neg vbpv vbnv vstkv vgxv irefv ramp_ref
 vinj vgyv vgxv dc 0 ac 1
 virf irefr irefv 0
-xrv vdda 0 vgyv reset wake_neg rampv vcasv irefr ramp
+xrv vdda 0 vgyv reset wake_neg vstkv rampv vcasv irefr ramp
 cwv vgxv 0 5f
 clv rampv 0 30f
 
 * CURRENT INJECTION COPY
-xbi vdda 0 sleep wake_neg vbpi vbni vcasi bias
-xai vdda 0 vref sleep wake_neg vbpi vbni vgxi irefi ramp_ref
+xbi vdda 0 vref sleep awake wake_neg vbpi vbni vcasi vstki bias
+xai vdda 0 vref sleep awake wake_neg vbpi vbni vstki vgxi irefi ramp_ref
 vmeas vgxi vgyi dc 0
 iinj 0 vgyi dc 0 ac 1
-xri vdda 0 vgyi reset wake_neg rampi vcasi irefi ramp
+xri vdda 0 vgyi reset wake_neg vstki rampi vcasi irefi ramp
 cwi vgxi 0 5f
 cli rampi 0 30f
 

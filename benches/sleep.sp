@@ -8,7 +8,7 @@ vddd vddd 0 {vdd}
 * Awake from 1 us, asleep from 25 us, awake again from 430 us. The divider refreshes at
 * CLK/16 for 100 us after the sleep entry, and the figures average the two whole 10 kHz
 * refresh periods that follow.
-.ic v(xdut.vneg)=-0.23
+.ic v(xdut.xcontrol.vneg)=-0.23
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd} 25u {vdd} 25.002u 0 430u 0 430.002u {vdd})
 vstart start_source 0 0
@@ -24,22 +24,22 @@ xwells wells_a wells_n vneg_wells
 .control
 set num_threads=1
 * both terminals of every gated nfet_01v8 that is not on VSS
-set gated_nodes = ( xdut.xcore.xcomp.gnm xdut.xcore.xcomp.gn xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vcm xdut.xcore.xcomp.vcn xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.sw1 xdut.xcore.vbn xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xbias.nft xdut.xcore.xref.nsw xdut.xcore.xref.nmg xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
-save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.vneg) v(xdut.ph1_l) v(xdut.wake_neg) $gated_nodes
+set gated_nodes = ( xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.nft xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
+save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.wake_neg) $gated_nodes
 tran 50n 460u
 
 * two whole refresh periods from the first PH1 edge after the fast refresh
-meas tran t_first when v(xdut.ph1_l)=0.9 rise=1 td=130u
-meas tran t_last when v(xdut.ph1_l)=0.9 rise=3 td=130u
+meas tran t_first when v(xdut.xcontrol.ph1_l)=0.9 rise=1 td=130u
+meas tran t_last when v(xdut.xcontrol.ph1_l)=0.9 rise=3 td=130u
 meas tran ivdda avg i(vdda) from=t_first to=t_last
 meas tran ivref avg i(vref) from=t_first to=t_last
 meas tran ivddd avg i(vddd) from=t_first to=t_last
 meas tran iwells avg i(vwells_a) from=t_first to=t_last
 let wells_na = -iwells*1e9
 echo "vneg_wells_na = $&wells_na"
-meas tran vneg_first avg v(xdut.vneg) from=t_first to='t_first+100u'
-meas tran vneg_second avg v(xdut.vneg) from='t_last-100u' to=t_last
-meas tran vneg_v avg v(xdut.vneg) from=t_first to=t_last
+meas tran vneg_first avg v(xdut.xcontrol.vneg) from=t_first to='t_first+100u'
+meas tran vneg_second avg v(xdut.xcontrol.vneg) from='t_last-100u' to=t_last
+meas tran vneg_v avg v(xdut.xcontrol.vneg) from=t_first to=t_last
 let current_na = -(ivdda + ivref)*1e9 + wells_na
 let logic_na = -ivddd*1e9
 let vneg_drift_mv = abs(vneg_second - vneg_first)*1e3

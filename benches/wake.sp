@@ -7,7 +7,7 @@ vddd vddd 0 {vdd}
 
 * The macro starts asleep with the reservoir charged, wakes at 10.0 us and gets START at
 * exactly 30.0 us. START then stays high for the calibration pair and the settled code.
-.ic v(xdut.vneg)=-0.23
+.ic v(xdut.xcontrol.vneg)=-0.23
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 10u 0 10.002u {vdd})
 vstart start_source 0 pwl(0 0 30u 0 30.002u {vdd})

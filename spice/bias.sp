@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS SLEEP WAKE_NEG VBP VBN VCAS
+.subckt bias VDDA VSS VREF SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK
 
 * BETA MULTIPLIER
 xmp1 nd1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBP unit, 1 uA at tt
@@ -12,16 +12,15 @@ xmn2d nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xrb nrs foot VSS sky130_fd_pr__res_high_po w=0.35 l=71 ; sets 1.0 uA at tt
 
 * diode connections, opened in sleep
-xdn1 nd1 VDDA sw1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdn2 sw1 WAKE_NEG VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp1 nd2 VDDA sw2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp2 sw2 WAKE_NEG VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The opening switches block no path to VSS, so they take the logic-level AWAKE and not
+* WAKE_NEG. Both their sides sit near VDDA in sleep, which a gate at VNEG could not stand.
+xdn VBN AWAKE nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp VBP AWAKE nd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CASCODE LINE
 xmc ndc VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.3 V over a ramp cascode
 xmcn ndc VBN foot VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdc1 ndc VDDA sw3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc2 sw3 WAKE_NEG VCAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc VCAS AWAKE ndc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP
 xsu1 nst VBN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, W=0.42 bin fails at ss
@@ -31,9 +30,7 @@ xsu2 nst VBN foot VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xsu3 VBP nst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOOTER
-* Stack devices here and in ramp_ref are 0.5 um long. With L = 0.15 their sources floated
-* to 1.77 V in sleep at ff_hot, which put 2.02 V across the gated device below.
-xft1 foot VDDA nft VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV at 3 uA
+xft1 foot VSTK nft VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV at 3 uA
 * two fingers on a shared drain for the leakage ratio
 xft2a nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xft2b nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
@@ -46,6 +43,13 @@ xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * switch on VBN within its gate-to-drain limit.
 xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* STACK GATE LINE
+* VSTK is VDDA while awake and VREF in sleep. A stack gate at VDDA let the gated drain float
+* up to VDDA - Vt (1.65 to 1.77 V at ff_hot), 1.90 to 2.02 V from VNEG. At VREF the stack
+* still passes the open-gate leakage at ff_hot, and the gated drain stays under VREF.
+xstp VSTK SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstn VSTK SLEEP VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * DECOUPLING
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccs VDDA VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -54,7 +58,7 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * WELL DIODES
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
 * from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b xdn2 xdp2 xdc2 and tap
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b and tap
 xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
 
 .ends bias

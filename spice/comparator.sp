@@ -1,4 +1,4 @@
-.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP WAKE_NEG VBP VBN
+.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN
 
 * TAIL AND INPUT PAIR
 * eight tail units, 8 uA at tt
@@ -24,15 +24,13 @@ xcas2 o2 vcn d2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xsnk1 d1 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsnk2 d2 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* sink mirror diode, opened in sleep
-xgnk o1 VDDA gnm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 keeps gnm near 1.69 V in sleep
-xgng gnm WAKE_NEG gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The sink and cascode lines are pulled up in sleep, so each branch is blocked by its footer
-* alone. The nfet pull-ups stop near VDDA - Vt, within the limit of the gated switches on them.
+* sink mirror diode, opened in sleep on the logic level, as it blocks no path to VSS
+xgng o1 AWAKE gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink and cascode lines are pulled up in sleep, so each branch is blocked by its footer alone.
 xgnu VDDA SLEEP gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sink footer, shared by both sinks
-xsfk sn VDDA sfm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfk sn VSTK sfm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two fingers on a shared drain, as in every footer here, for the leakage ratio
 xsfga sfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xsfgb sfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
@@ -41,10 +39,9 @@ xsfgb sfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd
 * long diode puts the fold nodes near 0.18 V, under the pair at ff_hot
 xvcp vcd VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcd vcd vcn vs VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvck vcd VDDA vcm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 keeps vcm near 1.69 V in sleep
-xvcg vcm WAKE_NEG vcn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcg vcd AWAKE vcn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcu VDDA SLEEP vcn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvfk vs VDDA vfm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvfk vs VSTK vfm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvfga vfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xvfgb vfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
@@ -52,7 +49,7 @@ xvfgb vfm WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 p
 * small input device keeps the o2 node light for a short delay
 xp2 x VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 x o2 s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2k s2 VDDA s2m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2k s2 VSTK s2m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2ga s2m WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xs2gb s2m WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
@@ -68,8 +65,4 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * as sn rose at sleep entry
 xcgn gn VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 xcvc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* WELLS
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=24.34 perim=19.76 ; p-well 5.2 x 4.68 um, xsfga-b xs2ga-b xgng xvcg xvfga-b and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=48.93 perim=28 ; deep n-well 7.26 x 6.74 um round that p-well
 .ends

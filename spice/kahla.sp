@@ -1,10 +1,30 @@
 .subckt kahla VDDA VDDD VSS VREF VIN CLK RST_N WAKE START
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
+xcontrol VDDA VDDD VSS VREF CLK RST_N WAKE START comp
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
++ sample reset sleep awake wake_neg kahla_control
+xcore VDDA VDDD VSS VREF VIN comp sample reset sleep awake wake_neg kahla_core
+
+* ESTIMATED WIRE LOADS
+* about 0.15 fF/um of metal 2 to 4 over the routes of a 300 x 300 um macro
+cw_sample sample VSS 15f
+cw_reset reset VSS 20f
+cw_sleep sleep VSS 40f
+cw_awake awake VSS 5f
+cw_wake_neg wake_neg VSS 45f
+cw_comp comp VSS 10f
+cw_vin VIN VSS 10f
+.ends
+
+* LOGIC, NEGATIVE RAIL AND GATE DRIVE
+.subckt kahla_control VDDA VDDD VSS VREF CLK RST_N WAKE START COMP
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
++ SAMPLE RESET SLEEP AWAKE WAKE_NEG
 
 * CONTROL LOGIC IN ICARUS
 * Bridges on the logic inputs use one threshold, because a gap between in_low and in_high
 * makes each edge pass through X, which Verilog counts as an extra edge.
-alogic_in [CLK RST_N WAKE START comp] [dclk drst_n dwake dstart dcomp] kahla_logic_in
+alogic_in [CLK RST_N WAKE START COMP] [dclk drst_n dwake dstart dcomp] kahla_logic_in
 .model kahla_logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
 actrl [dclk drst_n dwake dstart dcomp]
 + [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
@@ -16,47 +36,40 @@ alogic_host [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcod
 .model kahla_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9
 
 * LOGIC TO ANALOG BUFFERS ON VDDD
-xbsample sample_l VSS VSS VDDD VDDD sample sky130_fd_sc_hd__buf_1
-xbreset reset_l VSS VSS VDDD VDDD reset sky130_fd_sc_hd__buf_1
-xbsleep sleep_l VSS VSS VDDD VDDD sleep sky130_fd_sc_hd__buf_1
-xbwake sleep_l VSS VSS VDDD VDDD awake sky130_fd_sc_hd__inv_1
+xbsample sample_l VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_1
+xbreset reset_l VSS VSS VDDD VDDD RESET sky130_fd_sc_hd__buf_1
+xbsleep sleep_l VSS VSS VDDD VDDD SLEEP sky130_fd_sc_hd__buf_1
+xbwake sleep_l VSS VSS VDDD VDDD AWAKE sky130_fd_sc_hd__inv_1
 xbph1 ph1_l VSS VSS VDDD VDDD ph1 sky130_fd_sc_hd__buf_1
 xbph2 ph2_l VSS VSS VDDD VDDD ph2 sky130_fd_sc_hd__buf_1
 
 * NEGATIVE RAIL AND GATE DRIVE
-xshwake VDDA VDDD VSS vneg awake wake_neg level_shifter
+xshwake VDDA VDDD VSS vneg AWAKE WAKE_NEG level_shifter
 xshph1 VDDA VDDD VSS vneg ph1 ph1_neg level_shifter
 xshph2 VDDA VDDD VSS vneg ph2 ph2_neg level_shifter
 xpump VDDA VSS VREF vneg ph1_neg ph2_neg pump
 
-xcore VDDA VDDD VSS VREF VIN comp sample reset sleep wake_neg kahla_core
-
 * ESTIMATED WIRE LOADS
-* about 0.15 fF/um of metal 2 to 4 over the routes of a 300 x 300 um macro
-cw_sample sample VSS 15f
-cw_reset reset VSS 20f
-cw_sleep sleep VSS 40f
-cw_awake awake VSS 5f
 cw_ph1 ph1 VSS 5f
 cw_ph2 ph2 VSS 5f
-cw_wake_neg wake_neg VSS 45f
 cw_ph1_neg ph1_neg VSS 10f
 cw_ph2_neg ph2_neg VSS 10f
 cw_vneg vneg VSS 30f
-cw_comp comp VSS 10f
-cw_vin VIN VSS 10f
 .ends
 
-.subckt kahla_core VDDA VDDD VSS VREF VIN COMP SAMPLE RESET SLEEP WAKE_NEG
+.subckt kahla_core VDDA VDDD VSS VREF VIN COMP SAMPLE RESET SLEEP AWAKE WAKE_NEG
 
 * BIAS AND RAMP
-xbias VDDA VSS SLEEP WAKE_NEG vbp vbn vcas bias
-xref VDDA VSS VREF SLEEP WAKE_NEG vbp vbn vg iref ramp_ref
-xramp VDDA VSS vg RESET WAKE_NEG ramp vcas iref ramp
+xbias VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vcas vstk bias
+xref VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vstk vg iref ramp_ref
+xramp VDDA VSS vg RESET WAKE_NEG vstk ramp vcas iref ramp
 
 * SAMPLING AND COMPARISON
 xsh VIN hold SAMPLE VSS sample_hold
-xcomp VDDA VDDD VSS ramp hold COMP SLEEP WAKE_NEG vbp vbn comparator
+xcomp VDDA VDDD VSS ramp hold COMP SLEEP AWAKE WAKE_NEG vstk vbp vbn comparator
+
+* WELL JUNCTIONS OF THE DRAWN CELLS
+xwells VDDA VSS core_wells
 
 * ESTIMATED WIRE LOADS
 cw_vbp vbp VSS 30f
@@ -66,4 +79,5 @@ cw_vg vg VSS 15f
 cw_iref iref VSS 10f
 cw_ramp ramp VSS 15f
 cw_hold hold VSS 10f
+cw_vstk vstk VSS 20f
 .ends

@@ -1,4 +1,4 @@
-.subckt ramp VDDA VSS VG RESET WAKE_NEG RAMP VCAS IREF
+.subckt ramp VDDA VSS VG RESET WAKE_NEG VSTK RAMP VCAS IREF
 
 * MIRROR OUTPUT GROUP
 xmo1 nso VG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, 32.5 nA, long L for mismatch
@@ -35,17 +35,14 @@ xcp3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcp4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * RESET
-* RESET is high in sleep, so the reset device is the stack device over the gated one.
-xrs1 RAMP RESET nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=1 for low leakage on RAMP
+* RESET stays at VDDD in sleep, so a stack device on VSTK holds the gated drain low.
+xrs1 RAMP RESET nrm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=1 for low leakage on RAMP
+xrs3 nrm VSTK nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two fingers on a shared drain for the leakage ratio
 xrs2a nrs WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xrs2b nrs WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * GATE LINE DECOUPLING
 xcvg VDDA VG sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
-
-* WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=3.9 perim=8 ; p-well 2.32 x 1.68 um, xrs2a xrs2b and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=16.38 perim=16.24 ; deep n-well 4.38 x 3.74 um round that p-well
 
 .ends ramp

@@ -1,4 +1,4 @@
-.subckt ramp_ref VDDA VSS VREF SLEEP WAKE_NEG VBP VBN VG IREF
+.subckt ramp_ref VDDA VSS VREF SLEEP AWAKE WAKE_NEG VBP VBN VSTK VG IREF
 
 * INPUT STAGE
 xtail ntail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA keeps gm1 low
@@ -8,11 +8,10 @@ xna nda nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xnb n1 nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load diode, opened in sleep
-xdd1 nda VDDA nsw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdd2 nsw WAKE_NEG nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdd nda AWAKE nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input stage footer
-xf1a nf1 VDDA nf1b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1a nf1 VSTK nf1b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf1ba nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xf1bb nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
@@ -20,7 +19,7 @@ xf1bb nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 
 * The gated pair sits between the driver and VG, so that VG can be pulled to VSS in sleep
 * with the driver still on, and no VDDA to VSS path is left without a gated device.
 xdrv nx n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so n1 stays below the pair's drain limit at ff_hot
-xos1 nx VDDA nos VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide to pass VG up to 1.15 V at ff_hot
+xos1 nx VSTK nos VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide to pass VG up to 1.15 V at ff_hot
 * two fingers on a shared drain, as in xf1b and xfr2, for the leakage ratio
 xos2a nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xos2b nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
@@ -36,7 +35,7 @@ xcc nc n1 sky130_fd_pr__cap_mim_m3_1 w=57 l=57 ; 6.5 pF
 xrz nx nc VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; LHP zero near the crossover
 
 * REFERENCE BRANCH
-xfr1 IREF VDDA nfr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr1 IREF VSTK nfr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfr2a nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xfr2b nfr WAKE_NEG nrt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 * R_REF, 0.96 Mohm for 0.52 uA at tt
@@ -57,7 +56,7 @@ xsw1 VBN SLEEP nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b xdd2 and tap
+xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b and tap
 xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
 
 .ends ramp_ref
