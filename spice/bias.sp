@@ -61,4 +61,7 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b and tap
 xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
 
+* n-well of every PMOS here, about 12 x 30 um
+xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=360 perim=84
+
 .ends bias

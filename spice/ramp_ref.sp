@@ -59,4 +59,8 @@ xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b and tap
 xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
 
+* N-WELLS
+xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50 ; tail, driver and keeper, about 10 x 15 um
+xnwp VSS ntail sky130_fd_pr__model__parasitic__diode_ps2nw area=96 perim=40 ; input pair on its common source, about 8 x 12 um
+
 .ends ramp_ref
