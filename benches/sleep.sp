@@ -52,19 +52,22 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 
 * GATE TO DRAIN STRESS
 * Every terminal of every gated nfet_01v8 against its gate line, through sleep entry, sleep
-* and wake: at every point where the gate line is below 95% of VDDA. With the gate at VDDA
-* these are ordinary devices and reach VDDA, which is printed apart.
-let gate_off_active = v(xdut.wake_neg) lt (0.95*v(vdda))
+* and wake, at every point where the gate line or the terminal is outside VSS to VDDA. Inside
+* the rails these are ordinary devices and reach at most VDDA, which is printed apart. A
+* window of "gate below 95% of VDDA" counted the gate's last rise towards VDDA over a
+* terminal at 0 V, 1.88 V at ff_hot, as stress.
+let gate_outside = (v(xdut.wake_neg) lt 0) or (v(xdut.wake_neg) gt v(vdda))
 let gate_drain_max_v = 0
 let gate_active_max_v = 0
 foreach node $gated_nodes
+  let outside = gate_outside or (v($node) lt 0) or (v($node) gt v(vdda))
   let across = abs(v(xdut.wake_neg) - v($node))
-  let stress = vecmax(across*gate_off_active)
+  let stress = vecmax(across*outside)
   if stress > gate_drain_max_v
     let gate_drain_max_v = stress
     set worst_node = $node
   end
-  let active = vecmax(across*(1 - gate_off_active))
+  let active = vecmax(across*(1 - outside))
   if active > gate_active_max_v
     let gate_active_max_v = active
   end
