@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl rtl-bench test unit signoff sim sweep-blocks clean
+.PHONY: all rtl rtl-bench test unit signoff sim sweep-blocks mismatch clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ sweep-blocks: rtl
 	  $(SIGNOFF) sim signoff/kahla.toml comparator --corner $$corner; \
 	done
 	$(SIGNOFF) sim signoff/kahla.toml gidl --corner ff_hot
+
+# mismatch spread at tt, beyond the four samples of CI; figures go to doc/mismatch.rst by hand
+mismatch: rtl
+	$(SIGNOFF) sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
+	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
 
 clean:
 	rm -rf build

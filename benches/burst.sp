@@ -5,8 +5,9 @@ KAHLA burst from sleep: wake, calibration pair, eight-step staircase, sleep
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* The macro starts asleep with the reservoir charged, wakes at 10 us, converts ten times
-* back to back from the START edge at 30.0 us, and sleeps again from 1285 us.
+* The operating point is taken with every logic output low, which is the logic's reset state,
+* so the macro starts in a settled sleep with the reservoir charged. It wakes at 10 us,
+* converts ten times back to back from the START edge at 30.0 us, and sleeps again from 1285 us.
 .ic v(xdut.xcontrol.vneg)=-0.23
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 10u 0 10.002u {vdd} 1285u {vdd} 1285.002u 0)
@@ -21,9 +22,10 @@ vvin vin_source 0 pwl(0 0.0625 90.08u 0.0625 90.18u 0.4375 215.08u 0.4375 215.18
 
 .control
 set num_threads=1
-save v(done) v(codev) v(xdut.xcontrol.sleep_l)
+save v(done) v(codev) v(xdut.xcontrol.awake_l) v(xdut.xcore.vbn)
 tran 50n 1300u
-meas tran asleep_at when v(xdut.xcontrol.sleep_l)=0.9 rise=1 td=20u
+meas tran vbn_before_wake_v find v(xdut.xcore.vbn) at=9.9u
+meas tran asleep_at when v(xdut.xcontrol.awake_l)=0.9 fall=1 td=20u
 let sleep_again_us = asleep_at*1e6
 echo "sleep_again_us = $&sleep_again_us"
 linearize v(done) v(codev)

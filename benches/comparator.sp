@@ -8,7 +8,7 @@ vslp SLEEP 0 0
 vddb VDDB 0 {vdd}
 vaw AWAKE 0 {vdd}
 vrf VREF 0 {vref}
-xbias VDDB 0 VREF SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK bias
+xbias VDDB 0 SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK bias
 vwk WAKE_SRC 0 {vdd}
 rwk WAKE_SRC WAKE_NEG 10k
 

@@ -12,7 +12,7 @@ vawq awq_src 0 pwl(0 0 1u 0 1.002u {vdd})
 rawq awq_src awq 100
 vrsq rsq_src 0 pwl(0 {vdd} 21u {vdd} 21.002u 0 140u 0 140.002u {vdd} 160u {vdd} 160.002u 0)
 rrsq rsq_src rsq 100
-xbq supq 0 vref slq awq wkq vbpq vbnq vcasq vstkq bias
+xbq supq 0 slq awq wkq vbpq vbnq vcasq vstkq bias
 xaq supq 0 vref slq awq wkq vbpq vbnq vstkq vgq irefq ramp_ref
 virq irefq_r irefq 0
 xrq supq 0 vgq rsq wkq vstkq rampq vcasq irefq_r ramp
@@ -27,7 +27,7 @@ vslr slr_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rslr slr_src slr 100
 vawr awr_src 0 pwl(0 0 1u 0 1.002u {vdd})
 rawr awr_src awr 100
-xbr supr 0 vref slr awr wkr vbpr vbnr vcasr vstkr bias
+xbr supr 0 slr awr wkr vbpr vbnr vcasr vstkr bias
 xar supr 0 vref slr awr wkr vbpr vbnr vstkr vgr irefr ramp_ref
 xrr supr 0 vgr rsq wkr vstkr rampr vcasr irefr ramp
 xlr 0 rampr cmr cmr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,7 +35,7 @@ vcmr cmr 0 1
 
 * DC COPY, ramp node held by a source
 vddd supd 0 {vdd}
-xbd supd 0 vref 0 supd supd vbpd vbnd vcasd vstkd bias
+xbd supd 0 0 supd supd vbpd vbnd vcasd vstkd bias
 xad supd 0 vref 0 supd supd vbpd vbnd vstkd vgd irefd ramp_ref
 xrd supd 0 vgd 0 supd vstkd rampd vcasd irefd ramp
 xld 0 rampd cmd cmd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

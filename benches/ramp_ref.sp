@@ -10,7 +10,7 @@ vaw awake 0 {vdd}
 vrs reset 0 0
 
 * VOLTAGE INJECTION COPY
-xbv vdda 0 vref sleep awake wake_neg vbpv vbnv vcasv vstkv bias
+xbv vdda 0 sleep awake wake_neg vbpv vbnv vcasv vstkv bias
 vamp vampv 0 {vdd}
 xav vampv 0 vref sleep awake wake_neg vbpv vbnv vstkv vgxv irefv ramp_ref
 vinj vgyv vgxv dc 0 ac 1
@@ -20,7 +20,7 @@ cwv vgxv 0 5f
 clv rampv 0 30f
 
 * CURRENT INJECTION COPY
-xbi vdda 0 vref sleep awake wake_neg vbpi vbni vcasi vstki bias
+xbi vdda 0 sleep awake wake_neg vbpi vbni vcasi vstki bias
 xai vdda 0 vref sleep awake wake_neg vbpi vbni vstki vgxi irefi ramp_ref
 vmeas vgxi vgyi dc 0
 iinj 0 vgyi dc 0 ac 1

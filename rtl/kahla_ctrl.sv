@@ -12,8 +12,8 @@ module kahla_ctrl (
     output logic       ovr,
     output logic       ready,
     output logic       sample,
-    output logic       reset,
-    output logic       sleep,
+    output logic       reset_n,
+    output logic       awake,
     output logic       ph1,
     output logic       ph2
 );
@@ -58,11 +58,12 @@ module kahla_ctrl (
 
     assign sleep_entry = was_awake && !wake_sync;
 
-    // Gate the registered controls with the synchronized wake so that sleep, reset,
+    // Gate the registered controls with the synchronized wake so that awake, reset_n,
     // sample and ready change on the same edge. Only one input of each gate moves on
-    // any edge, so the outputs cannot glitch.
-    assign sleep  = !wake_sync;
-    assign reset  = reset_q || !wake_sync;
+    // any edge, so the outputs cannot glitch. Every output to the analog is low in reset,
+    // so outputs that are still low before the logic runs leave the macro asleep.
+    assign awake   = wake_sync;
+    assign reset_n = !reset_q && wake_sync;
     assign sample = sample_q && wake_sync;
     assign ready  = ready_q && wake_sync;
 

@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS VREF SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK
+.subckt bias VDDA VSS SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK
 
 * BETA MULTIPLIER
 xmp1 nd1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; VBP unit, 1 uA at tt
@@ -44,11 +44,12 @@ xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STACK GATE LINE
-* VSTK is VDDA while awake and VREF in sleep. A stack gate at VDDA let the gated drain float
-* up to VDDA - Vt (1.65 to 1.77 V at ff_hot), 1.90 to 2.02 V from VNEG. At VREF the stack
-* still passes the open-gate leakage at ff_hot, and the gated drain stays under VREF.
-xstp VSTK SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstn VSTK SLEEP VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A stack gate at VDDA let the gated drain float up to VDDA - Vt, 1.65 to 1.71 V at ff_hot,
+* so 1.90 to 1.96 V from VNEG. VSTK sits one threshold lower, which leaves the gated drain
+* near VDDA - 2 Vt in sleep. The drain must stay high, because the open-gate leakage that the
+* leakage ratio compares against falls with it. VSTK has no pull-down and draws no current.
+xstd VDDA VDDA VSTK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds VSTK through supply steps
 
 * DECOUPLING
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -58,8 +59,9 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * WELL DIODES
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
 * from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
+* The ring is tied to VSS, so both junctions are unbiased.
+xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b and tap
+xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
 
 * n-well of every PMOS here, about 12 x 30 um
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=360 perim=84

@@ -28,18 +28,19 @@ alogic_in [CLK RST_N WAKE START COMP] [dclk drst_n dwake dstart dcomp] kahla_log
 .model kahla_logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
 actrl [dclk drst_n dwake dstart dcomp]
 + [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ ddone dovr dready dsample dreset dsleep dph1 dph2] kahla_ctrl_model
++ ddone dovr dready dsample dreset_n dawake dph1 dph2] kahla_ctrl_model
 .model kahla_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kahla_ctrl.vvp"]
-alogic_out [dsample dreset dsleep dph1 dph2] [sample_l reset_l sleep_l ph1_l ph2_l] kahla_logic_out
+alogic_out [dsample dreset_n dawake dph1 dph2] [sample_l reset_n_l awake_l ph1_l ph2_l] kahla_logic_out
 alogic_host [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dovr dready]
 + [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY] kahla_logic_out
 .model kahla_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9
 
 * LOGIC TO ANALOG BUFFERS ON VDDD
+* The logic's outputs are all low in reset, so RESET and SLEEP come through inverters.
 xbsample sample_l VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_1
-xbreset reset_l VSS VSS VDDD VDDD RESET sky130_fd_sc_hd__buf_1
-xbsleep sleep_l VSS VSS VDDD VDDD SLEEP sky130_fd_sc_hd__buf_1
-xbwake sleep_l VSS VSS VDDD VDDD AWAKE sky130_fd_sc_hd__inv_1
+xbreset reset_n_l VSS VSS VDDD VDDD RESET sky130_fd_sc_hd__inv_1
+xbsleep awake_l VSS VSS VDDD VDDD SLEEP sky130_fd_sc_hd__inv_1
+xbwake awake_l VSS VSS VDDD VDDD AWAKE sky130_fd_sc_hd__buf_1
 xbph1 ph1_l VSS VSS VDDD VDDD ph1 sky130_fd_sc_hd__buf_1
 xbph2 ph2_l VSS VSS VDDD VDDD ph2 sky130_fd_sc_hd__buf_1
 
@@ -60,7 +61,7 @@ cw_vneg vneg VSS 30f
 .subckt kahla_core VDDA VDDD VSS VREF VIN COMP SAMPLE RESET SLEEP AWAKE WAKE_NEG
 
 * BIAS AND RAMP
-xbias VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vcas vstk bias
+xbias VDDA VSS SLEEP AWAKE WAKE_NEG vbp vbn vcas vstk bias
 xref VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vstk vg iref ramp_ref
 xramp VDDA VSS vg RESET WAKE_NEG vstk ramp vcas iref ramp
 

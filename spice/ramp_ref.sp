@@ -19,7 +19,7 @@ xf1bb nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 
 * The gated pair sits between the driver and VG, so that VG can be pulled to VSS in sleep
 * with the driver still on, and no VDDA to VSS path is left without a gated device.
 xdrv nx n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so n1 stays below the pair's drain limit at ff_hot
-xos1 nx VSTK nos VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide to pass VG up to 1.15 V at ff_hot
+xos1 nx VSTK nos VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vt keeps the VG ceiling with its gate a threshold under VDDA
 * two fingers on a shared drain, as in xf1b and xfr2, for the leakage ratio
 xos2a nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xos2b nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
@@ -56,8 +56,8 @@ xsw1 VBN SLEEP nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WELL DIODES
-xpw VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b and tap
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
+xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b and tap
+xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
 
 * N-WELLS
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50 ; tail, driver and keeper, about 10 x 15 um

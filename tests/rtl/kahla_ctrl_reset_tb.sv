@@ -14,12 +14,14 @@ module kahla_ctrl_reset_tb;
     logic       start = 1'bx;
     logic       comp = 1'bx;
     wire  [9:0] code;
-    wire        done, ovr, ready, sample, reset, sleep, ph1, ph2;
+    wire        done, ovr, ready, sample, reset_n, awake, ph1, ph2;
+    wire        reset = !reset_n;
+    wire        sleep = !awake;
 
     kahla_ctrl dut (
         .clk(clk), .rst_n(rst_n), .wake(wake), .start(start), .comp(comp),
         .code(code), .done(done), .ovr(ovr), .ready(ready), .sample(sample),
-        .reset(reset), .sleep(sleep), .ph1(ph1), .ph2(ph2)
+        .reset_n(reset_n), .awake(awake), .ph1(ph1), .ph2(ph2)
     );
 
     initial forever begin
