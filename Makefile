@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl rtl-bench test unit signoff sim sweep-blocks clean
+.PHONY: all rtl rtl-bench layout layout-png test unit signoff sim sweep-blocks clean
 
 all: rtl
 
@@ -25,11 +25,20 @@ $(RTL_BUILD)/kahla_ctrl_synth.log: rtl/kahla_ctrl.sv
 rtl-bench:
 	SIGNOFF_DIR=$(RTL_BUILD)/bench $(PYTHON) scripts/rtl_bench.py
 
+# DRAWN CORE
+# one GDS per cell, top cell named as its subcircuit
+layout:
+	$(PYTHON) layout/core.py --gds build/gds
+
+# the picture is committed, so it is not rebuilt by the tests
+layout-png:
+	$(PYTHON) layout/core.py --png doc/core_layout.png
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \
