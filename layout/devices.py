@@ -330,6 +330,12 @@ def tap_ring(canvas, outer, width, kind):
     top = tap(canvas, Box(outer.x1, outer.y2 - width, outer.x2, outer.y2), kind)
     left = tap(canvas, Box(outer.x1, outer.y1 + width, outer.x1 + width, outer.y2 - width), kind)
     right = tap(canvas, Box(outer.x2 - width, outer.y1 + width, outer.x2, outer.y2 - width), kind)
+
+    # close the li gaps where the sides meet
+    inner = outer.grown(-0.04)
+    band = width - 0.08
+    canvas.rect("li", Box(inner.x1, inner.y1, inner.x1 + band, inner.y2))
+    canvas.rect("li", Box(inner.x2 - band, inner.y1, inner.x2, inner.y2))
     return bottom, top, left, right
 
 
