@@ -9,6 +9,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = ["sample_hold", "ramp", "comparator"]
 
+# PICTURE
+VIEW_LAYERS = [("dnwell", (64, 18)), ("nwell", (64, 20)), ("diff", (65, 20)), ("tap", (65, 44)),
+               ("poly", (66, 20)), ("met1", (68, 20)), ("met2", (69, 20)), ("met3", (70, 20)),
+               ("capm", (89, 44)), ("met4", (71, 20))]
+COLORS = {"dnwell": 0xd8c8a0, "nwell": 0xcfe3cf, "diff": 0x2ca02c, "tap": 0x17becf, "poly": 0xd62728,
+          "met1": 0x1f4fbf, "met2": 0xbf40bf, "met3": 0x8c6d31, "capm": 0xe0a030, "met4": 0x505050}
+
 
 def modules():
     """The cell modules that exist, in drawing order."""
@@ -74,13 +81,17 @@ def write_png(filename):
     index = view.show_layout(layout, False)
     view.active_cellview_index = index
     view.select_cell(top.cell_index(), index)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    for name, (number, datatype) in VIEW_LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{number}/{datatype}@{index + 1}"
+        node.name = name
+        node.fill_color = node.frame_color = COLORS[name]
+        node.dither_pattern = 1 if name in ("met3", "met4") else 0
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(os.path.abspath(filename)), exist_ok=True)
-    view.save_image_with_options(filename, 900, 420, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(filename, 900, 420, 0, 0, 0, db.DBox(), False)
 
 
 def main():

@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import core  # noqa: E402
+
+WELLS = ROOT / "spice" / "core_wells.sp"
+TOLERANCE = 0.01
+
+
+def parse(text):
+    """Instances of a well-junction deck: name -> (nodes, model, parameters)."""
+    instances = {}
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*") or line.startswith("."):
+            continue
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            raise ValueError(f"not an instance: {line}")
+        parameters = {}
+        names = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = float(value)
+            else:
+                names.append(word)
+        if len(names) != 3:
+            raise ValueError(f"expected anode, cathode and model: {line}")
+        instances[words[0].lower()] = (names[0], names[1], names[2], parameters)
+    return instances
+
+
+def mismatches(text, table):
+    """Every disagreement between drawn junctions and the deck, as readable lines."""
+    problems = []
+    instances = parse(text)
+    prefixes = set()
+    for cell, junction in table:
+        name = junction["name"].lower()
+        prefixes.add(name.split("_")[0] + "_")
+        if name not in instances:
+            problems.append(f"{cell}: {name} missing")
+            continue
+        anode, cathode, model, parameters = instances[name]
+        if (anode, cathode, model) != (junction["anode"], junction["cathode"], junction["model"]):
+            problems.append(f"{cell}: {name} is {anode} {cathode} {model}")
+        for key in ("area", "perim"):
+            value = parameters.get(key)
+            if value is None or abs(value - junction[key]) > TOLERANCE * junction[key]:
+                problems.append(f"{cell}: {name} {key}={value}, drawn {junction[key]:.3f}")
+    drawn = {junction["name"].lower() for _, junction in table}
+    for name in instances:
+        if any(name.startswith(prefix) for prefix in prefixes) and name not in drawn:
+            problems.append(f"{name} is not drawn")
+    return problems
+
+
+@pytest.fixture(scope="module")
+def table():
+    rows = core.well_table()
+    assert rows, "no drawn cell has well junctions"
+    return rows
+
+
+def test_deck_matches_drawn_wells(table):
+    assert mismatches(WELLS.read_text(), table) == []
+
+
+def test_ramp_wells_are_all_there(table):
+    names = {junction["name"] for cell, junction in table if cell == "ramp"}
+    assert {"xramp_pw", "xramp_dnw"} <= names
+    assert any(name.startswith("xramp_nw") for name in names)
+
+
+def test_changed_area_is_caught(table):
+    _, junction = next(row for row in table if row[0] == "ramp")
+    text = WELLS.read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(junction["name"] + " "):
+            line = line.replace("area=", "area=1", 1)
+        lines.append(line)
+    assert mismatches("\n".join(lines), table)
+
+
+def test_garbled_deck_fails(table):
+    text = WELLS.read_text().replace("area=", "area ", 1)
+    with pytest.raises(ValueError):
+        mismatches(text + "\nxbroken VSS\n", table)
+
+
+def test_stale_line_is_caught(table):
+    text = WELLS.read_text().replace(".ends", "xramp_nw9 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=1 perim=4\n.ends")
+    assert any("xramp_nw9" in problem for problem in mismatches(text, table))
