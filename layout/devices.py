@@ -38,6 +38,14 @@ CUTS = {
     "via3": (0.20, 0.20, 0.09, 0.09),
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
+# name: (least enclosure by either metal, enclosure needed on one pair of opposite sides)
+CUT_MARGINS = {
+    "mcon": (0.03, 0.06),
+    "via": (0.055, 0.085),
+    "via2": (0.065, 0.085),
+    "via3": (0.065, 0.09),
+    "via4": (0.31, 0.31),
+}
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 # smallest square pad on each metal that holds the cuts above and below
@@ -152,15 +160,20 @@ def cut_array(canvas, name, box, size, space):
 def vias(canvas, box, bottom, top):
     """Connect metal `bottom` to metal `top` over a box, with every metal between drawn on it.
 
-    The box must be at least the PAD size of every metal involved."""
+    A box as narrow as a source/drain strip (0.29 um) takes a via when it is long enough the
+    other way; metals above met2 must still meet their minimum area."""
     low, high = METALS.index(bottom), METALS.index(top)
     for index in range(low, high + 1):
         canvas.rect(METALS[index], box)
     for index in range(low, high):
         cut = CUT_ABOVE[METALS[index]]
-        size, space, lower, upper = CUTS[cut]
-        margin = max(lower, upper)
-        count = cut_array(canvas, cut, box.grown(-margin), size, space)
+        size, space = CUTS[cut][:2]
+        least, one_way = CUT_MARGINS[cut]
+        margin_x = one_way if box.width - 2 * one_way >= size - 1e-9 else least
+        margin_y = one_way if box.height - 2 * one_way >= size - 1e-9 else least
+        if margin_x == least and margin_y == least:
+            raise ValueError(f"{cut} does not fit in {box}")
+        count = cut_array(canvas, cut, box.grown(-margin_x, -margin_y), size, space)
         if count == 0:
             raise ValueError(f"{cut} does not fit in {box}")
     return box
