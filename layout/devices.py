@@ -30,7 +30,7 @@ LAYERS = {
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # CUTS
-# name: (cut between METALS[i] and METALS[i + 1], size, space, lower enclosure, upper enclosure)
+# size, space, and enclosure by the metal below and the metal above
 CUTS = {
     "mcon": (0.17, 0.19, 0.0, 0.06),
     "via": (0.15, 0.17, 0.085, 0.085),
@@ -38,7 +38,7 @@ CUTS = {
     "via3": (0.20, 0.20, 0.09, 0.09),
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
-# name: (least enclosure by either metal, enclosure needed on one pair of opposite sides)
+# least enclosure by either metal, and the enclosure needed on one pair of opposite sides
 CUT_MARGINS = {
     "mcon": (0.03, 0.06),
     "via": (0.055, 0.085),

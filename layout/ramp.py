@@ -4,7 +4,7 @@ import devices as dev
 from devices import Box
 
 # MIRROR ARRAY
-# Five rows of eight pfet_01v8 units; the outer ring holds dummies, and the two output units
+# Five rows of eight pfet_01v8 units. The outer ring holds dummies, and the two output units
 # sit side by side at the centre, so both groups share one centroid.
 COLUMNS = 8
 ROWS = 5
@@ -185,7 +185,7 @@ def draw_capacitors(canvas, ramp_x, ramp_y):
     dev.wire(canvas, "met4", middle, caps[0].top.cy, middle, caps[2].top.cy, 0.8)
     dev.wire(canvas, "met4", ramp_x, ramp_y, ramp_x, caps[0].top.cy, 0.8)
 
-    # decoupling: VG on the bottom plate, VDDA on the top
+    # decoupling with VG on the bottom plate and VDDA on the top
     decap = dev.cap_mim_m3_1(canvas, DECAP_X, CAP_TOP - DECAP, DECAP, DECAP)
     via_pad(canvas, SPINE_VDDA, CAP_TOP + 2.2, "met3", "met4", dev.PAD["met3"])
     dev.wire(canvas, "met4", SPINE_VDDA, CAP_TOP + 2.2, SPINE_VDDA, decap.top.cy, 0.5)
@@ -203,7 +203,7 @@ def draw_reset(canvas):
     stack = dev.nfet_01v8(canvas, STACK_X, RESET_Y, 1.0, 0.5, gate_side="bottom")
     switch = dev.nfet_01v8(canvas, RESET_X, RESET_Y, 1.0, 1.0, gate_side="bottom")
 
-    # gated pair: drain up on met2, gate down on met2
+    # gated pair with drain up and gate down on met2
     drain = gated.sd[1]
     drain_y = drain.y2 + 0.4
     canvas.rect("met1", Box(drain.x1, drain.y1, drain.x2, drain_y))
