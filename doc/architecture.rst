@@ -9,26 +9,50 @@ Sleep levels of the gated branches
 ----------------------------------
 
 In the first cut every gated nfet_01v8 sat under a stack device whose gate was at VDDA in
-sleep. The gated drain then floated up to VDDA - Vt, 1.65 to 1.77 V at ff_hot, and the
+sleep. The gated drain then floated up to VDDA - Vt, 1.65 to 1.71 V at ff_hot, and the
 diode-connection switches had lines near VDDA on both sides. With VNEG at -0.25 V this put
 1.90 to 2.02 V across 1.8 V devices (the specification allows 1.98 V).
 
 * The stack devices take their gate from a new line, VSTK, instead of VDDA. The bias block
-  makes VSTK from SLEEP: a pfet_01v8 to VDDA while awake, an nfet_01v8 to VREF in sleep.
-  Awake, nothing changes. In sleep the gated drain stays below VREF (0.5 V), so the gated
-  device sees well under 1 V from gate to drain, while the stack device, with 0.5 V on its
-  gate, still passes the open-gate leakage at ff_hot, so the gated device alone blocks
-  each branch. VSTK draws only the off-state leakage of its pull-up from VREF.
+  makes VSTK with one diode-connected nfet_01v8 from VDDA and a MIM capacitor to VSS, so
+  VSTK sits a threshold under VDDA in both modes and draws no current. In sleep the gated
+  drain then floats up to about VDDA - 2 Vt (1.3 to 1.45 V at ff_hot), 0.25 to 0.3 V lower
+  than before. Awake, VSTK still gives the stack devices more than 0.5 V of overdrive at
+  1.62 V.
+* The gated drain must not be held much lower than that. The open-gate leakage that the
+  leakage ratio compares against falls with the gated device's drain voltage (drain-induced
+  barrier lowering at L = 0.15 um): a stack gate at VREF held the drains near 0.4 V and cut
+  the open-gate current from 850 pA to 227 pA at ff_hot, which left a ratio of 4.8.
+* The ramp_ref pass device under the driver (xos1) also takes VSTK. It is an nfet_01v8_lvt,
+  so that VG can still reach its ceiling of about 1.15 V at ff_hot.
 * The switches that open diode connections in sleep block no path to VSS: every line they
   join reaches only gates and its own pull-up. They are single nfet_01v8 devices gated by
-  AWAKE, the logic-level complement of SLEEP from the kit inverter on VDDD, and their stack
+  AWAKE, the logic-level complement of SLEEP from a kit buffer on VDDD, and their stack
   devices are removed. Their gates go to 0 V in sleep, so they are ordinary devices with at
   most VDDA across them.
 * The ramp reset switch keeps RESET on its gate. RESET stays at VDDD in sleep, so a stack
   device on VSTK is added between the reset switch and the gated pair.
 
-The ports change accordingly: bias gains VREF, AWAKE and VSTK; ramp_ref and comparator gain
-AWAKE and VSTK; ramp gains VSTK.
+The ports change accordingly: bias gains AWAKE and VSTK; ramp_ref and comparator gain AWAKE
+and VSTK; ramp gains VSTK.
+
+Deep n-well on VSS
+------------------
+
+The specification puts every NMOS with a terminal at VNEG in deep n-well, and a gated device
+has its gate there. The deep n-well islands and their n-well rings are tied to VSS instead
+of VDDA. The gated devices' p-well is at VSS, so the p-well and the substrate are both at
+the island's potential, its junctions are unbiased and leak nothing. Tied to VDDA they
+leaked about 17 pA at ff_hot, a third of the gated core's sleep current. The VNEG p-wells of
+the pump and level shifters stay reverse biased by |VNEG| against an island on VSS.
+
+Logic outputs low in reset
+--------------------------
+
+The control logic's outputs to the analog are all low in reset: it drives AWAKE and the
+active-low RESET_N instead of SLEEP and RESET, and kit inverters on VDDD restore SLEEP and
+RESET. Outputs that are low before the logic runs, at power-up or in the simulator's
+operating point, then leave the macro asleep with its ramp held in reset.
 
 Well junctions
 --------------
