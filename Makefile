@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl rtl-bench layout layout-png test unit signoff sim sweep-blocks mismatch clean
+.PHONY: all rtl rtl-bench layout layout-png test unit signoff sim sweep-blocks mismatch crossed clean
 
 all: rtl
 
@@ -62,6 +62,12 @@ sweep-blocks: rtl
 mismatch: rtl
 	$(SIGNOFF) sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
 	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
+
+# each block's shortest bench at the crossed corners; figures go to doc/crossed_corners.rst by hand
+CROSSED := ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+crossed: rtl layout
+	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner $(CROSSED) --out build/signoff/crossed
+	$(SIGNOFF) sim sweeps/crossed_core.toml core --corner $(CROSSED) --out build/signoff/crossed_core
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ xwells wells_a wells_n vneg_wells
 .control
 set num_threads=1
 * both terminals of every gated nfet_01v8 that is not on VSS
-set gated_nodes = ( xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.nft xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
+set gated_nodes = ( xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.nft xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
 save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.wake_neg) $gated_nodes
 tran 50n 460u
 
@@ -52,28 +52,27 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 
 * GATE TO DRAIN STRESS
 * Every terminal of every gated nfet_01v8 against its gate line, through sleep entry, sleep
-* and wake, at every point where the gate line or the terminal is outside VSS to VDDA. Inside
-* the rails these are ordinary devices and reach at most VDDA, which is printed apart. A
-* window of "gate below 95% of VDDA" counted the gate's last rise towards VDDA over a
-* terminal at 0 V, 1.88 V at ff_hot, as stress.
-let gate_outside = (v(xdut.wake_neg) lt 0) or (v(xdut.wake_neg) gt v(vdda))
+* and wake, wherever the gate line is below VSS or the terminal is above VDDA. Elsewhere both
+* sit between the rails and the device is an ordinary one, which reaches VDDA plus a few mV
+* of switching edges; that figure is printed apart as gate_drain_rails_max_v.
+let gate_low = v(xdut.wake_neg) lt 0
 let gate_drain_max_v = 0
-let gate_active_max_v = 0
+let gate_rails_max_v = 0
 foreach node $gated_nodes
-  let outside = gate_outside or (v($node) lt 0) or (v($node) gt v(vdda))
+  let window = gate_low or (v($node) gt v(vdda))
   let across = abs(v(xdut.wake_neg) - v($node))
-  let stress = vecmax(across*outside)
+  let stress = vecmax(across*window)
   if stress > gate_drain_max_v
     let gate_drain_max_v = stress
     set worst_node = $node
   end
-  let active = vecmax(across*(1 - outside))
-  if active > gate_active_max_v
-    let gate_active_max_v = active
+  let rails = vecmax(across*(1 - window))
+  if rails > gate_rails_max_v
+    let gate_rails_max_v = rails
   end
 end
 echo "gate_drain_max_v = $&gate_drain_max_v"
-echo "gate_drain_active_max_v = $&gate_active_max_v"
+echo "gate_drain_rails_max_v = $&gate_rails_max_v"
 echo "worst gate-drain node: $worst_node"
 .endc
 .end

@@ -12,15 +12,18 @@ xmn2d nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xrb nrs foot VSS sky130_fd_pr__res_high_po w=0.35 l=71 ; sets 1.0 uA at tt
 
 * diode connections, opened in sleep
-* The opening switches block no path to VSS, so they take the logic-level AWAKE and not
-* WAKE_NEG. Both their sides sit near VDDA in sleep, which a gate at VNEG could not stand.
+* VBN is pulled up in sleep, so its switch blocks no path to VSS and takes the logic-level
+* AWAKE. VBP and VCAS are pulled down while their diodes sit at VDDA, so those switches are
+* gated devices under stack devices.
 xdn VBN AWAKE nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp VBP AWAKE nd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp1 nd2 VSTK sw2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp2 sw2 WAKE_NEG VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CASCODE LINE
 xmc ndc VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.3 V over a ramp cascode
 xmcn ndc VBN foot VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdc VCAS AWAKE ndc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc1 ndc VSTK sw3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc2 sw3 WAKE_NEG VCAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP
 xsu1 nst VBN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, W=0.42 bin fails at ss
@@ -60,7 +63,7 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
 * from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
 * The ring is tied to VSS, so both junctions are unbiased.
-xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b and tap
+xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b xdp2 xdc2 and tap
 xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
 
 * n-well of every PMOS here, about 12 x 30 um
