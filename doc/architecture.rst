@@ -46,3 +46,31 @@ The macro is split into kahla_control (logic, kit buffers, level shifters, pump)
 kahla_core (bias, ramp_ref, ramp, sample_hold, comparator and the core's well junctions).
 Nothing changes electrically. The split lets the leakage bench power the core from its own
 supply while its gated line comes from the macro's own level shifter on the pumped VNEG.
+
+Pump gate drive
+---------------
+
+The two phase level shifters are replaced by a gate drive inside the pump, one for each
+phase line (PH1_NEG, PH2_NEG). Each is a pair of cross-coupled nfet_g5v0d10v5 pull-downs to
+VNEG in the pump's p-well, with a thick-oxide PMOS pull-up to VDDA on each side gated from
+VDDD, as in the static shifter. The phase line is one node of the pair and has no output
+inverter. A MIM capacitor couples the logic-level phase onto the line, and a smaller one
+couples its complement onto the other node.
+
+On each edge the coupled step, about 85% of VDDD, carries both nodes past the pair's trip
+point before the pull-downs can fight the pull-ups. The pair then only tops the line up
+to VDDA or down to VNEG. The static path still sets the state from the logic level, so the
+drive has a defined state at power-up and holds it between edges. The step is smaller
+than VDDA - VNEG at every corner, so neither node leaves the rails.
+
+We made this change because each static shifter took about 110 fC from VDDA per refresh
+and passed it to VNEG. About a third was the line's full swing, VDDA - VNEG, and the rest
+was crowbar through the slow flip of the current-limited latch. VNEG then sat 27 to
+32 mV above -VREF/2, where 25 mV is allowed. With the coupled step only the remainder of
+the swing, about 0.5 V, passes from VDDA to VNEG, which should bring each line to 10 to
+20 fC per refresh. The coupled part is drawn from VDDD by the phase buffers, which are the
+logic's, and returns to VSS, so it adds about 25 fC per line per refresh to the logic
+current and none to VNEG.
+
+WAKE_NEG keeps the static level shifter. It switches only at sleep entry and wake, and its
+line carries about 1 pF of gates, which would need a coupling capacitor well above 1 pF.
