@@ -45,15 +45,11 @@ xbph2 ph2_l VSS VSS VDDD VDDD ph2 sky130_fd_sc_hd__buf_1
 
 * NEGATIVE RAIL AND GATE DRIVE
 xshwake VDDA VDDD VSS vneg AWAKE WAKE_NEG level_shifter
-xshph1 VDDA VDDD VSS vneg ph1 ph1_neg level_shifter
-xshph2 VDDA VDDD VSS vneg ph2 ph2_neg level_shifter
-xpump VDDA VSS VREF vneg ph1_neg ph2_neg pump
+xpump VDDA VDDD VSS VREF vneg ph1 ph2 pump
 
 * ESTIMATED WIRE LOADS
 cw_ph1 ph1 VSS 5f
 cw_ph2 ph2 VSS 5f
-cw_ph1_neg ph1_neg VSS 10f
-cw_ph2_neg ph2_neg VSS 10f
 cw_vneg vneg VSS 30f
 .ends
 

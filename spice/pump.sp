@@ -1,4 +1,4 @@
-.subckt pump VDDA VSS VREF VNEG PH1 PH2
+.subckt pump VDDA VDDD VSS VREF VNEG PH1 PH2
 
 * FLYING CAPACITORS
 * 5 pF each, 50 x 50 um; bottom plates on the nodes that swing least
@@ -11,21 +11,50 @@ ct2 top2 VSS 8f
 
 * PHASE 1, CAPACITORS IN SERIES FROM VREF
 * all switches are thick-oxide devices in the VNEG p-well, gates driven VNEG to VDDA
-xs1 VREF PH1 top1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2 bot1 PH1 top2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3 bot2 PH1 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 VREF ph1_neg top1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2 bot1 ph1_neg top2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 bot2 ph1_neg VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PHASE 2, CAPACITORS IN PARALLEL BELOW VSS
-xs4 top1 PH2 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 top2 PH2 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 bot1 PH2 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 bot2 PH2 VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 top1 ph2_neg VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 top2 ph2_neg VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 bot1 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE DRIVE, PHASE 1
+* The phase line is one node of the latch and has no output inverter, so that only the
+* line and one small node swing. The capacitor kicks the other node past the pull-downs'
+* threshold on each edge, which turns off the pull-down that the PMOS would fight.
+xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the node
+xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1h ph1_hold ph1_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE DRIVE, PHASE 2
+xi2p ph2b PH2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2 ph2_hold ph2b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xp2 ph2_neg ph2b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2h ph2_hold PH2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2 ph2_neg ph2_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2h ph2_hold ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ESTIMATED WIRE LOADS
+* the drive sits beside the switches, about 30 um of line each
+cw_ph1_neg ph1_neg VSS 5f
+cw_ph2_neg ph2_neg VSS 5f
 
 * RESERVOIR
 * sized by charge: sleep entry dumps the gated gate lines onto VNEG
 xres VSS VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* DEEP N-WELL
-* about 10 x 12 um around an 8 x 10 um switch p-well at VNEG; the p-well junction is in vneg_wells
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=44
+* WELLS
+* deep n-well about 12 x 16 um around a 10 x 14 um p-well at VNEG (switches and drive
+* pull-downs); the p-well junction is in vneg_wells
+xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
+xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=22 ; drive pull-ups, about 5 x 6 um
+xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=9 perim=12 ; input inverters
 .ends

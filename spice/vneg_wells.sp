@@ -5,10 +5,8 @@
 * it (microamps of false current), so these junctions are simulated in DC only.
 
 * P-WELLS AT VNEG
-* pump switches, 8 x 10 um
-xpump VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=36
-* three level shifters, 5 x 6 um each
-xshift1 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
-xshift2 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
-xshift3 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
+* pump switches and gate drive, 10 x 14 um
+xpump VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=140 perim=48
+* WAKE_NEG level shifter, 5 x 6 um
+xshift VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
 .ends

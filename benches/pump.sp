@@ -1,0 +1,64 @@
+KAHLA pump and its gate drive in sleep, with the WAKE_NEG shifter and its line as load
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 100
+
+* TWO-PHASE REFRESH AS THE LOGIC MAKES IT
+* 10 kHz, each phase high for 127 cycles of 390.625 ns with one cycle between phases
+vph1 ph1_source 0 pulse(0 {vdd} 1u 2n 2n 49.607375u 100u)
+vph2 ph2_source 0 pulse(0 {vdd} 51u 2n 2n 49.607375u 100u)
+xbph1 ph1_source 0 0 vddd vddd ph1 sky130_fd_sc_hd__buf_1
+xbph2 ph2_source 0 0 vddd vddd ph2 sky130_fd_sc_hd__buf_1
+cw_ph1 ph1 0 5f
+cw_ph2 ph2 0 5f
+
+xpump vdda vddd 0 vref vneg ph1 ph2 pump
+cw_vneg vneg 0 30f
+.ic v(vneg)=-0.24
+
+* WAKE_NEG SHIFTER, ASLEEP
+* its line carries about 45 fF of wire and the gates of the gated devices, about 1 pF in all
+vsleep sleep_source 0 {vdd}
+xbwake sleep_source 0 0 vddd vddd awake sky130_fd_sc_hd__inv_1
+xshwake vdda vddd 0 vneg awake wake_neg level_shifter
+cw_wake_neg wake_neg 0 1p
+
+* P-WELLS AT VNEG, IN DC
+vwells_a wells_a 0 {vdd}
+vwells_n wells_n 0 -0.25
+xwells wells_a wells_n vneg_wells
+
+.control
+set num_threads=1
+save i(vdda) i(vref) i(vddd) i(vwells_a) v(vneg) v(ph1) v(wake_neg)
+tran 50n 1001u
+
+* two whole refresh periods at the end
+meas tran t_first when v(ph1)=0.9 rise=8
+meas tran t_last when v(ph1)=0.9 rise=10
+meas tran ivdda avg i(vdda) from=t_first to=t_last
+meas tran ivref avg i(vref) from=t_first to=t_last
+meas tran ivddd avg i(vddd) from=t_first to=t_last
+meas tran iwells avg i(vwells_a) from=t_first to=t_last
+meas tran vneg_first avg v(vneg) from=t_first to='t_first+100u'
+meas tran vneg_second avg v(vneg) from='t_last-100u' to=t_last
+meas tran vneg_v avg v(vneg) from=t_first to=t_last
+meas tran wake_neg_v avg v(wake_neg) from=t_first to=t_last
+
+let period = (t_last - t_first)/2
+let charge_per_refresh_vdda_fc = -ivdda*period*1e15
+let charge_per_refresh_vref_fc = -ivref*period*1e15
+let charge_per_refresh_vddd_fc = -ivddd*period*1e15
+let current_na = -(ivdda + ivref + iwells)*1e9
+let vneg_drift_mv = (vneg_second - vneg_first)*1e3
+echo "vneg_v = $&vneg_v"
+echo "vneg_drift_mv = $&vneg_drift_mv"
+echo "charge_per_refresh_fc_vdda = $&charge_per_refresh_vdda_fc"
+echo "charge_per_refresh_fc_vref = $&charge_per_refresh_vref_fc"
+echo "charge_per_refresh_fc_vddd = $&charge_per_refresh_vddd_fc"
+echo "current_na = $&current_na"
+echo "wake_neg_v = $&wake_neg_v"
+.endc
+.end
