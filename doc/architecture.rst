@@ -51,26 +51,33 @@ Pump gate drive
 ---------------
 
 The two phase level shifters are replaced by a gate drive inside the pump, one for each
-phase line (PH1_NEG, PH2_NEG). Each is a pair of cross-coupled nfet_g5v0d10v5 pull-downs to
-VNEG in the pump's p-well, with a thick-oxide PMOS pull-up to VDDA on each side gated from
-VDDD, as in the static shifter. The phase line is one node of the pair and has no output
-inverter. A MIM capacitor couples the logic-level phase onto the line, and a smaller one
-couples its complement onto the other node.
+phase line (PH1_NEG, PH2_NEG). Each is a latch of two nfet_g5v0d10v5 pull-downs to VNEG,
+in the pump's p-well, and two thick-oxide PMOS pull-ups to VDDA, gated from VDDD by the
+phase and its complement as in the static shifter. The phase line is one node of the latch
+and has no output inverter. The other node (the hold node) carries only the gate of the
+line's pull-down and two drains.
 
-On each edge the coupled step, about 85% of VDDD, carries both nodes past the pair's trip
-point before the pull-downs can fight the pull-ups. The pair then only tops the line up
-to VDDA or down to VNEG. The static path still sets the state from the logic level, so the
-drive has a defined state at power-up and holds it between edges. The step is smaller
-than VDDA - VNEG at every corner, so neither node leaves the rails.
+A MIM capacitor of about 9 fF couples the complement of the phase onto the hold node, so
+that each edge moves the hold node by about 80% of VDDD before the latch can resist:
+
+* When the phase rises, the hold node is pushed towards VNEG, which turns off the line's
+  pull-down before the line's PMOS turns on. The line then rises with no crowbar.
+* When the phase falls, the hold node is pushed up, which turns on the line's pull-down at
+  once. The hold node's own pull-down has L=2, so that it cannot pull the kicked node back
+  before the line has fallen.
+
+The static path sets the state from the logic level, so the drive has a defined state at
+power-up and holds it between edges. The kick never takes the hold node outside VNEG to
+VDDA.
 
 We made this change because each static shifter took about 110 fC from VDDA per refresh
-and passed it to VNEG. About a third was the line's full swing, VDDA - VNEG, and the rest
-was crowbar through the slow flip of the current-limited latch. VNEG then sat 27 to
-32 mV above -VREF/2, where 25 mV is allowed. With the coupled step only the remainder of
-the swing, about 0.5 V, passes from VDDA to VNEG, which should bring each line to 10 to
-20 fC per refresh. The coupled part is drawn from VDDD by the phase buffers, which are the
-logic's, and returns to VSS, so it adds about 25 fC per line per refresh to the logic
-current and none to VNEG.
+and passed it to VNEG. Most of it was crowbar through the slow flip of the current-limited
+latch and the swing of its two internal nodes and output inverter. The line's own swing,
+VDDA - VNEG on about 11 fF, cannot be avoided by any drive that takes the line from VDDA
+and returns it to VNEG. A coupling capacitor on the line itself does not reduce it,
+because the line swings further than the logic and the capacitor's charge must change by
+the difference. The new drive takes about 33 fC per line per refresh from VDDA, 23 fC for
+the line and 10 fC for the hold node and its capacitor.
 
 WAKE_NEG keeps the static level shifter. It switches only at sleep entry and wake, and its
-line carries about 1 pF of gates, which would need a coupling capacitor well above 1 pF.
+line carries about 1 pF of gates.
