@@ -5,7 +5,6 @@ xinp inb IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xinn inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CROSS-COUPLED STAGE, VNEG TO VDDA
-* minimum widths keep the charge per edge small, since two of these switch at 10 kHz in sleep
 * long pull-downs let the pull-ups win at 1.62 V against 2.23 V of gate drive
 xpa x inb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpb xb IN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -23,14 +23,15 @@ xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 
 * GATE DRIVE, PHASE 1
 * The phase line is one node of the latch and has no output inverter, so that only the
-* line and one small node swing. The capacitor kicks the other node past the pull-downs'
-* threshold on each edge, which turns off the pull-down that the PMOS would fight.
-xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* line and the small hold node swing. The capacitor kicks the hold node on each edge, which
+* turns the line's pull-down off before its PMOS turns on, and on at once when it falls.
+xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, drives 9 fF
 xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the node
-xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the hold node
+xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the line is about 11 fF
+xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; must beat xn1h in DC
+xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; short, pulls the line down within the kick
+* L=1 held the kicked hold node down before the line fell, and the latch stuck at tt
 xn1h ph1_hold ph1_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GATE DRIVE, PHASE 2
