@@ -70,3 +70,38 @@ The macro is split into kahla_control (logic, kit buffers, level shifters, pump)
 kahla_core (bias, ramp_ref, ramp, sample_hold, comparator and the core's well junctions).
 Nothing changes electrically. The split lets the leakage bench power the core from its own
 supply while its gated line comes from the macro's own level shifter on the pumped VNEG.
+
+Pump gate drive
+---------------
+
+The two phase level shifters are replaced by a gate drive inside the pump, one for each
+phase line (PH1_NEG, PH2_NEG). Each is a latch of two nfet_g5v0d10v5 pull-downs to VNEG,
+in the pump's p-well, and two thick-oxide PMOS pull-ups to VDDA, gated from VDDD by the
+phase and its complement as in the static shifter. The phase line is one node of the latch
+and has no output inverter. The other node (the hold node) carries only the gate of the
+line's pull-down and two drains.
+
+A MIM capacitor of about 9 fF couples the complement of the phase onto the hold node, so
+that each edge moves the hold node by about 80% of VDDD before the latch can resist:
+
+* When the phase rises, the hold node is pushed towards VNEG, which turns off the line's
+  pull-down before the line's PMOS turns on. The line then rises with no crowbar.
+* When the phase falls, the hold node is pushed up, which turns on the line's pull-down at
+  once. The hold node's own pull-down has L=2, so that it cannot pull the kicked node back
+  before the line has fallen.
+
+The static path sets the state from the logic level, so the drive has a defined state at
+power-up and holds it between edges. The kick never takes the hold node outside VNEG to
+VDDA.
+
+We made this change because each static shifter took about 110 fC from VDDA per refresh
+and passed it to VNEG. Most of it was crowbar through the slow flip of the current-limited
+latch and the swing of its two internal nodes and output inverter. The line's own swing,
+VDDA - VNEG on about 11 fF, cannot be avoided by any drive that takes the line from VDDA
+and returns it to VNEG. A coupling capacitor on the line itself does not reduce it,
+because the line swings further than the logic and the capacitor's charge must change by
+the difference. The new drive takes about 33 fC per line per refresh from VDDA, 23 fC for
+the line and 10 fC for the hold node and its capacitor.
+
+WAKE_NEG keeps the static level shifter. It switches only at sleep entry and wake, and its
+line carries about 1 pF of gates.
