@@ -25,14 +25,25 @@ xbwake sleep_source 0 0 vddd vddd awake sky130_fd_sc_hd__inv_1
 xshwake vdda vddd 0 vneg awake wake_neg level_shifter
 cw_wake_neg wake_neg 0 1p
 
-* P-WELLS AT VNEG, IN DC
-vwells_a wells_a 0 {vdd}
-vwells_n wells_n 0 -0.25
-xwells wells_a wells_n vneg_wells
+* P-WELLS AT VNEG
+* on a follower of VNEG, since the kit's diode loses charge on the pumped node
+vwells_s wells_s 0 0
+ewells wells_n 0 vneg 0 1
+xwells wells_s wells_n vneg_wells
+
+* DRIVE STARTED IN ITS WRONG STATE
+* A second pump with PH1 held high starts with its line low and its hold node high, as a
+* missed kick would leave it. The line must still rise.
+vdda_stuck vdda_stuck 0 {vdd}
+vhigh high_source 0 {vdd}
+xbstuck1 high_source 0 0 vddd vddd ph1_stuck sky130_fd_sc_hd__buf_1
+xbstuck2 0 0 0 vddd vddd ph2_stuck sky130_fd_sc_hd__buf_1
+xstuck vdda_stuck vddd 0 vref vneg_stuck ph1_stuck ph2_stuck pump
+.ic v(vneg_stuck)=-0.24 v(xstuck.ph1_neg)=-0.2 v(xstuck.ph1_hold)={vdd}
 
 .control
 set num_threads=1
-save i(vdda) i(vref) i(vddd) i(vwells_a) v(vneg) v(ph1) v(wake_neg)
+save i(vdda) i(vref) i(vddd) i(vwells_s) v(vdda) v(vneg) v(ph1) v(wake_neg) v(xstuck.ph1_neg)
 tran 50n 1001u
 
 * two whole refresh periods at the end
@@ -41,7 +52,7 @@ meas tran t_last when v(ph1)=0.9 rise=10
 meas tran ivdda avg i(vdda) from=t_first to=t_last
 meas tran ivref avg i(vref) from=t_first to=t_last
 meas tran ivddd avg i(vddd) from=t_first to=t_last
-meas tran iwells avg i(vwells_a) from=t_first to=t_last
+meas tran iwells avg i(vwells_s) from=t_first to=t_last
 meas tran vneg_first avg v(vneg) from=t_first to='t_first+100u'
 meas tran vneg_second avg v(vneg) from='t_last-100u' to=t_last
 meas tran vneg_v avg v(vneg) from=t_first to=t_last
@@ -51,7 +62,7 @@ let period = (t_last - t_first)/2
 let charge_per_refresh_vdda_fc = -ivdda*period*1e15
 let charge_per_refresh_vref_fc = -ivref*period*1e15
 let charge_per_refresh_vddd_fc = -ivddd*period*1e15
-let current_na = -(ivdda + ivref + iwells)*1e9
+let current_na = -(ivdda + ivref)*1e9 + abs(iwells)*1e9
 let vneg_drift_mv = (vneg_second - vneg_first)*1e3
 echo "vneg_v = $&vneg_v"
 echo "vneg_drift_mv = $&vneg_drift_mv"
@@ -60,5 +71,14 @@ echo "charge_per_refresh_fc_vref = $&charge_per_refresh_vref_fc"
 echo "charge_per_refresh_fc_vddd = $&charge_per_refresh_vddd_fc"
 echo "current_na = $&current_na"
 echo "wake_neg_v = $&wake_neg_v"
+
+* recovery of the drive from its wrong state
+let level = 0.9*v(vdda)[0]
+let latch_recovery_us = 1000
+if vecmax(v(xstuck.ph1_neg)) > level
+  meas tran t_recovered when v(xstuck.ph1_neg)=$&level rise=1
+  let latch_recovery_us = t_recovered*1e6
+end
+echo "latch_recovery_us = $&latch_recovery_us"
 .endc
 .end

@@ -14,18 +14,19 @@ vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd} 25u {vdd} 25.002u 0 430u 0 430.002
 vstart start_source 0 0
 vvin vin_source 0 0.25
 
-* P-WELLS AT VNEG, IN DC
-* These diodes cannot sit on the pumped VNEG node (see spice/vneg_wells.sp). They run on
-* their own sources at the nominal VNEG, and their VDDA current is added to the macro's.
-vwells_a wells_a 0 {vdd}
-vwells_n wells_n 0 -0.25
-xwells wells_a wells_n vneg_wells
+* P-WELLS AT VNEG
+* These diodes cannot sit on the pumped VNEG node (see spice/vneg_wells.sp). A copy of them
+* runs on a follower of VNEG, and its current is added to the macro's in full, although
+* the pump serves it from VREF at half the charge.
+vwells_s wells_s 0 0
+ewells wells_n 0 xdut.xcontrol.vneg 0 1
+xwells wells_s wells_n vneg_wells
 
 .control
 set num_threads=1
 * both terminals of every gated nfet_01v8 that is not on VSS
 set gated_nodes = ( xdut.xcore.xcomp.sfm xdut.xcore.xcomp.vfm xdut.xcore.xcomp.s2m xdut.xcore.xbias.nft xdut.xcore.xbias.sw2 xdut.xcore.vbp xdut.xcore.xbias.sw3 xdut.xcore.vcas xdut.xcore.xref.nf1b xdut.xcore.xref.nos xdut.xcore.vg xdut.xcore.xref.nfr xdut.xcore.xref.nrt xdut.xcore.xramp.nrs )
-save i(vwells_a) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.wake_neg) $gated_nodes
+save i(vwells_s) i(vdda) v(vdda) i(vref) i(vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.wake_neg) $gated_nodes
 tran 50n 460u
 
 * two whole refresh periods from the first PH1 edge after the fast refresh
@@ -34,8 +35,8 @@ meas tran t_last when v(xdut.xcontrol.ph1_l)=0.9 rise=3 td=130u
 meas tran ivdda avg i(vdda) from=t_first to=t_last
 meas tran ivref avg i(vref) from=t_first to=t_last
 meas tran ivddd avg i(vddd) from=t_first to=t_last
-meas tran iwells avg i(vwells_a) from=t_first to=t_last
-let wells_na = -iwells*1e9
+meas tran iwells avg i(vwells_s) from=t_first to=t_last
+let wells_na = abs(iwells)*1e9
 echo "vneg_wells_na = $&wells_na"
 meas tran vneg_first avg v(xdut.xcontrol.vneg) from=t_first to='t_first+100u'
 meas tran vneg_second avg v(xdut.xcontrol.vneg) from='t_last-100u' to=t_last

@@ -28,7 +28,7 @@ xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, drives 9 fF
 xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the hold node
-xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the line is about 11 fF
+xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over xn1 in DC, so a missed kick cannot leave the line low
 xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wins over xn1h in DC even without the kick
 xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; short, pulls the line down within the kick
 * L=1 held the kicked hold node down before the line fell, and the latch stuck at tt
@@ -38,7 +38,7 @@ xn1h ph1_hold ph1_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 
 xi2p ph2b PH2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2n ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk2 ph2_hold ph2b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xp2 ph2_neg ph2b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 ph2_neg ph2b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2h ph2_hold PH2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn2 ph2_neg ph2_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2h ph2_hold ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,7 +55,7 @@ xres VSS VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * WELLS
 * deep n-well about 12 x 16 um around a 10 x 14 um p-well at VNEG (switches and drive
 * pull-downs); the p-well junction is in vneg_wells
-xdnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
+xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56 ; tied to VSS, unbiased
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=22 ; drive pull-ups, about 5 x 6 um
 xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=9 perim=12 ; input inverters
 .ends
