@@ -394,6 +394,16 @@ def deep_nwell_island(canvas, devices):
     return Island(ptap_outer, dnwell, ring_outer, hole, ring_taps, pwell_taps)
 
 
+def tie_island_ring(canvas, island, width=0.4):
+    """Join the island's n-well ring to its p-tap ring on met1 across the left and right sides.
+
+    The deep n-well then sits at the p-well's potential (VSS), so neither of its junctions is
+    biased."""
+    for ring, inner in ((island.ring_taps[2], island.pwell_taps[2]), (island.ring_taps[3], island.pwell_taps[3])):
+        y = snap(inner.cy)
+        canvas.rect("met1", Box(min(ring.x1, inner.x1), y - width / 2, max(ring.x2, inner.x2), y + width / 2))
+
+
 # CAPACITORS
 class Mim:
     """Terminals of a MIM capacitor: top (met4 over the via3 rows) and bottom (met3 plate)."""

@@ -254,11 +254,8 @@ def draw(layout):
     draw_capacitors(canvas, ramp_x, ramp_y)
     island, switch, vss_x = draw_reset(canvas)
 
-    # VDDA to the island's n-well ring over the second row's VDDA track
-    ring_left = island.ring_taps[2]
-    y = tracks["vdda"][1]
-    dev.wire(canvas, "met2", SPINE_VDDA, y, ring_left.cx, y, TRACK)
-    via_pad(canvas, ring_left.cx, y, "met1", "met2")
+    # island's n-well ring on its own p-tap ring, at VSS
+    dev.tie_island_ring(canvas, island)
 
     # VSS bus and RAMP line
     dev.wire(canvas, "met2", dev.snap(2 * RAMP_CAP + RAMP_CAP_GAP), VSS_BUS, vss_x, VSS_BUS, TRACK)
@@ -290,22 +287,24 @@ def wells():
         piece = db.Region(polygon)
         if piece.interacting(dnwell).is_empty():
             about = "n-well round the mirror and cascodes"
+            cathode = "VDDA"
         else:
             # Only the ring's part outside the deep n-well faces the substrate.
             piece = piece - dnwell
             about = "n-well ring of the deep n-well, outside it"
+            cathode = "VSS"
         junctions.append({
             "name": f"xramp_nw{index}", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-            "anode": "VSS", "cathode": "VDDA", "area": piece.area() * area,
+            "anode": "VSS", "cathode": cathode, "area": piece.area() * area,
             "perim": db.Region(db.Polygon(list(polygon.each_point_hull()))).perimeter() * length, "about": about})
 
     pwell = dnwell - nwell
     junctions.append({
         "name": "xramp_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
-        "anode": "VSS", "cathode": "VDDA", "area": pwell.area() * area,
+        "anode": "VSS", "cathode": "VSS", "area": pwell.area() * area,
         "perim": pwell.perimeter() * length, "about": "p-well round the gated reset devices"})
     junctions.append({
         "name": "xramp_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
-        "anode": "VSS", "cathode": "VDDA", "area": dnwell.area() * area,
+        "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * area,
         "perim": dnwell.perimeter() * length, "about": "deep n-well round that p-well"})
     return junctions

@@ -1,0 +1,433 @@
+import klayout.db as db
+
+import devices as dev
+from devices import Box
+
+# ROWS
+# Every device has its gate head on top. Source and drain strips drop on met1 to met2 tracks
+# in the channel below their row, gate heads rise to tracks in the channel above, and nets
+# that reach more than one channel climb met3 spines on the right.
+GAP = 1.0
+TAP_W = 0.41
+TAP_H = 1.0
+WELL_SPACE = 2.5
+
+NMOS_ROW = [
+    ("tap", "p", "VSS"),
+    ("xsnk1", "nfet_01v8", 6.0, 6.0, 1, ["sn", "d1"], "gn"),
+    ("xcas1", "nfet_01v8", 2.0, 1.0, 1, ["d1", "o1"], "vcn"),
+    ("xgng", "nfet_01v8", 1.0, 0.15, 1, ["o1", "gn"], "AWAKE"),
+    ("xgnu", "nfet_01v8", 0.42, 1.0, 1, ["gn", "VDDA"], "SLEEP"),
+    ("tap", "p", "VSS"),
+    ("xoff", "nfet_01v8", 1.0, 5.0, 1, ["d2", "sn"], "VBN"),
+    ("xsnk2", "nfet_01v8", 6.0, 6.0, 1, ["sn", "d2"], "gn"),
+    ("xcas2", "nfet_01v8", 2.0, 1.0, 1, ["d2", "o2"], "vcn"),
+    ("xsfk", "nfet_01v8", 4.0, 0.15, 1, ["sn", "sfm"], "VSTK"),
+    ("tap", "p", "VSS"),
+    ("xvcu", "nfet_01v8", 0.42, 1.0, 1, ["VDDA", "vcn"], "SLEEP"),
+    ("xvcg", "nfet_01v8", 1.0, 0.15, 1, ["vcn", "vcd"], "AWAKE"),
+    ("xvcd", "nfet_01v8", 1.0, 6.0, 1, ["vcd", "vs"], "vcn"),
+    ("xvfk", "nfet_01v8", 1.0, 0.15, 1, ["vs", "vfm"], "VSTK"),
+    ("tap", "p", "VSS"),
+    ("xn2", "nfet_01v8", 1.0, 1.0, 1, ["x", "s2"], "o2"),
+    ("xs2k", "nfet_01v8", 2.0, 0.15, 1, ["s2", "s2m"], "VSTK"),
+    ("xon", "nfet_01v8", 0.42, 0.5, 1, ["COMP", "VSS"], "x"),
+    ("tap", "p", "VSS"),
+]
+
+# Input pair: four W=8 units of each device, ABBA over BAAB, a dummy at each row end. Units
+# left of the row's middle have the source on the left, those right of it are mirrored.
+PAIR_UNIT = ("pfet_01v8_lvt", 8.0, 3.0)
+PAIR_NETS = {"A": ("d1", "RAMP"), "B": ("d2", "HOLD")}
+PAIR_ROWS = ["DABBAD", "DBAABD"]
+
+TAIL_NETS = ["VDDA", "cs"] * 4 + ["VDDA"]
+STAGE_NETS = ["VDDA", "x"] * 2 + ["VDDA"]
+PMOS_ROW = [
+    ("tap", "n", "VDDA"),
+    ("xtail", "pfet_01v8", 2.0, 2.0, 8, TAIL_NETS, "VBP"),
+    ("tap", "n", "VDDA"),
+    ("xld1", "pfet_01v8", 4.0, 8.0, 1, ["VDDA", "o1"], "VBP"),
+    ("xld2", "pfet_01v8", 4.0, 8.0, 1, ["o2", "VDDA"], "VBP"),
+    ("xvcp", "pfet_01v8", 2.0, 2.0, 1, ["VDDA", "vcd"], "VBP"),
+    ("tap", "n", "VDDA"),
+    ("xp2", "pfet_01v8", 2.0, 2.0, 4, STAGE_NETS, "VBP"),
+    ("xhys", "pfet_01v8", 1.0, 10.0, 1, ["VDDA", "hs"], "VBP"),
+    ("xhsw", "pfet_01v8", 1.0, 0.15, 1, ["hs", "d2"], "x"),
+    ("tap", "n", "VDDA"),
+    ("space", WELL_SPACE),
+    ("tap", "n", "VDDD"),
+    ("xop", "pfet_01v8", 0.84, 0.5, 1, ["VDDD", "COMP"], "x"),
+]
+
+# CHANNELS
+TRACK = 0.37
+PITCH = 0.55
+EDGE = 0.45
+SPINE = 0.4
+SPINE_PITCH = 0.9
+SPINE_MARGIN = 1.5
+
+# GATED FOOTERS
+# two fingers on a shared drain, in one deep n-well island below the bottom channel
+FOOTERS = [("xsfg", 4.0, "sfm"), ("xvfg", 1.0, "vfm"), ("xs2g", 2.0, "s2m")]
+FOOTER_X = 40.0
+FOOTER_PITCH = 2.4
+ISLAND_CLEARANCE = 1.0
+
+# CAPACITORS
+# top net, bottom net, side; the top plate is the netlist's first terminal
+CAPS = [("xcbp", "VBP", "VDDA", 30.0), ("xcbn", "VBN", "VSS", 20.0),
+        ("xcgn", "gn", "VSS", 22.0), ("xcvc", "vcn", "VSS", 15.0)]
+CAP_GAP = 2.5
+CAP_CLEARANCE = 3.0
+CAP_WIRE = 0.8
+CAP_LANE = 1.2
+
+PORTS = ["VDDA", "VDDD", "VSS", "RAMP", "HOLD", "COMP", "SLEEP", "AWAKE", "WAKE_NEG", "VSTK", "VBP", "VBN"]
+
+
+def device_height(item):
+    if item[0] == "tap":
+        return TAP_H
+    if item[0] == "space":
+        return 0.0
+    return item[2] + 0.53
+
+
+def pair_items(pattern):
+    """Row items of the input pair for one row pattern such as DABBAD."""
+    kind, w, l = PAIR_UNIT
+    middle = len(pattern) / 2
+    items = [("tap", "n", "cs")]
+    for index, letter in enumerate(pattern):
+        if letter == "D":
+            items.append(("dummy", kind, w, l, 1, ["cs", "cs"], "cs"))
+            continue
+        drain, gate = PAIR_NETS[letter]
+        nets = ["cs", drain] if index < middle else [drain, "cs"]
+        items.append((f"unit{letter}", kind, w, l, 1, nets, gate))
+    items.append(("tap", "n", "cs"))
+    return items
+
+
+class Channel:
+    """Horizontal met2 tracks between two rows: gate tracks of the row below come first, source
+    and drain tracks of the row above last, so rising and dropping met1 never meet."""
+
+    def __init__(self):
+        self.keys = []
+        self.points = {}
+        self.ys = {}
+        self.base = self.top = 0.0
+
+    def need(self, kind, net):
+        if (kind, net) not in self.keys:
+            self.keys.append((kind, net))
+
+    def order(self):
+        self.keys.sort(key=lambda key: 0 if key[0] == "gate" else 1)
+
+    def place(self, base):
+        self.order()
+        self.base = base
+        for index, key in enumerate(self.keys):
+            self.ys[key] = base + EDGE + index * PITCH
+        self.top = base + 2 * EDGE + (len(self.keys) - 1) * PITCH
+
+    def y(self, kind, net):
+        return self.ys[(kind, net)]
+
+    def touch(self, kind, net, x):
+        self.points.setdefault((kind, net), []).append(x)
+
+
+def via_bar(canvas, x1, x2, y, bottom, top):
+    """Vias on a pad as tall as a track, from x1 to x2."""
+    return dev.vias(canvas, Box(dev.snap(x1), y - TRACK / 2, dev.snap(x2), y + TRACK / 2), bottom, top)
+
+
+def drop(canvas, channel, strip, net):
+    """A source or drain strip down to its track in the channel below."""
+    y = channel.y("sd", net)
+    canvas.rect("met1", Box(strip.x1, y, strip.x2, strip.y1 + 0.1))
+    via_bar(canvas, strip.x1, strip.x2, y, "met1", "met2")
+    channel.touch("sd", net, dev.snap(strip.cx))
+
+
+def rise(canvas, channel, head, net):
+    """A gate head up to its track in the channel above."""
+    y = channel.y("gate", net)
+    x = dev.snap(head.cx)
+    canvas.rect("met1", Box(x - 0.145, head.y1, x + 0.145, y))
+    via_bar(canvas, x - 0.145, x + 0.145, y, "met1", "met2")
+    channel.touch("gate", net, x)
+
+
+def plan_row(items, below, above):
+    for item in items:
+        if item[0] == "space":
+            continue
+        if item[0] == "tap":
+            below.need("sd", item[2])
+            continue
+        for net in item[5]:
+            below.need("sd", net)
+        if item[0] != "dummy":
+            above.need("gate", item[6])
+
+
+def draw_row(canvas, items, y, below, above):
+    """Place one row left to right from x = 0; returns the outlines, in groups split at spaces."""
+    x = 0.0
+    groups = [[]]
+    for item in items:
+        if item[0] == "space":
+            x += item[1]
+            groups.append([])
+            continue
+        if item[0] == "tap":
+            box = dev.tap(canvas, Box(x, y, x + TAP_W, y + TAP_H), item[1])
+            x = dev.snap(x + TAP_W + GAP)
+            strip = Box(dev.snap(box.cx) - 0.145, box.y1, dev.snap(box.cx) + 0.145, box.y2)
+            drop(canvas, below, strip, item[2])
+            groups[-1].append(box)
+            continue
+        name, kind, w, l, fingers, nets, gate = item
+        device = dev.mos(canvas, x, y, kind, w, l, fingers)
+        x = dev.snap(device.diff.x2 + GAP)
+        if name == "dummy":
+            dev.tie_dummy(canvas, device)
+            drop(canvas, below, device.sd[0], nets[0])
+        else:
+            for strip, net in zip(device.sd, nets):
+                drop(canvas, below, strip, net)
+            rise(canvas, above, device.gate, gate)
+        groups[-1].append(device.outline)
+    return groups
+
+
+def row_top(items, y):
+    return y + max(device_height(item) for item in items)
+
+
+def draw_island(canvas, channel, top):
+    """The gated footers in a deep n-well island whose top edge is at `top`."""
+    footers = []
+    head_top = top - dev.ISLAND_RING - 0.3 - dev.ISLAND_TAP - 0.34 - ISLAND_CLEARANCE
+    diff_top = head_top - 0.53
+    x = FOOTER_X
+    for name, w, net in FOOTERS:
+        footers.append((dev.nfet_01v8(canvas, x, diff_top - w, w, 0.15, fingers=2), net))
+        x += FOOTER_PITCH
+
+    # WAKE_NEG joins the heads and leaves on met3 from the left end
+    first, last = footers[0][0], footers[-1][0]
+    gate_x = first.diff.x1 - 0.8
+    canvas.rect("met1", Box(gate_x - 0.25, first.gate.y1, last.gate.x2, first.gate.y2))
+    gate_pad = dev.via_point(canvas, gate_x, dev.snap(first.gate.cy), "met1", "met3")
+    box = gate_pad
+    for device, _ in footers:
+        box = box.joined(device.outline)
+    island = dev.deep_nwell_island(canvas, box)
+    dev.tie_island_ring(canvas, island)
+    stub(canvas, channel, gate_x, dev.snap(first.gate.cy), "WAKE_NEG")
+
+    # sources down to the p-tap ring, drains up to the channel
+    bottom = island.pwell_taps[0]
+    for device, net in footers:
+        for strip in (device.sd[0], device.sd[2]):
+            canvas.rect("met1", Box(strip.x1, bottom.y1 + 0.1, strip.x2, strip.y1 + 0.1))
+        drain = device.sd[1]
+        y = dev.snap(drain.cy)
+        via_bar(canvas, drain.x1, drain.x2, y, "met1", "met2")
+        dev.vias(canvas, Box(drain.cx - 0.2, y - 0.2, drain.cx + 0.2, y + 0.2), "met2", "met3")
+        stub(canvas, channel, dev.snap(drain.cx), y, net)
+
+    # VSS from the p-tap ring's top side
+    ring_top = island.pwell_taps[1]
+    vss_x = dev.snap(ring_top.x2 - 0.6)
+    dev.via_point(canvas, vss_x, dev.snap(ring_top.cy), "met1", "met3")
+    stub(canvas, channel, vss_x, dev.snap(ring_top.cy), "VSS")
+    return island
+
+
+def stub(canvas, channel, x, y, net):
+    """A met3 riser from (x, y) up to the net's track; met3 crosses the tracks below it freely."""
+    track = channel.y("sd", net)
+    dev.wire(canvas, "met3", x, y, x, track, SPINE)
+    via_bar(canvas, x - 0.3, x + 0.3, track, "met2", "met3")
+    channel.touch("sd", net, x)
+
+
+def draw_caps(canvas, channel, top, spine_x):
+    """The four MIM capacitors in a row with their top plates at height `top`."""
+    x = 0.0
+    caps = []
+    for name, upper, lower, side in CAPS:
+        caps.append((dev.cap_mim_m3_1(canvas, x, top - side, side, side), upper, lower))
+        x += side + CAP_GAP
+
+    # bottom plates: VDDA alone, the other three on one VSS plate
+    vdda = caps[0][0].bottom
+    vss = caps[1][0].bottom
+    for mim, _, _ in caps[2:]:
+        vss = vss.joined(mim.bottom)
+    canvas.rect("met3", vss)
+    for plate, net in ((vdda, "VDDA"), (vss, "VSS")):
+        x = dev.snap(plate.x1 + 0.5)
+        track = channel.y("sd", net)
+        dev.wire(canvas, "met3", x, plate.y2 - 0.5, x, track, SPINE)
+        via_bar(canvas, x - 0.3, x + 0.3, track, "met2", "met3")
+        channel.touch("sd", net, x)
+
+    # top plates on met4 lanes out to the spines, the leftmost lane highest
+    ends = []
+    for index, (mim, upper, _) in enumerate(caps):
+        x = dev.snap(mim.capm.x1 + 1.0)
+        lane = top + CAP_CLEARANCE + (len(caps) - 1 - index) * CAP_LANE
+        dev.wire(canvas, "met4", x, mim.top.cy, x, lane, CAP_WIRE)
+        dev.wire(canvas, "met4", x, lane, spine_x[upper], lane, CAP_WIRE)
+        ends.append((upper, lane))
+    return caps, ends
+
+
+def draw_all(layout):
+    """Draw the comparator; returns the canvas and the n-well boxes by net."""
+    canvas = dev.Canvas(layout, "comparator")
+    rows = [NMOS_ROW, pair_items(PAIR_ROWS[0]), pair_items(PAIR_ROWS[1]), PMOS_ROW]
+    channels = [Channel() for _ in range(len(rows) + 1)]
+    for index, items in enumerate(rows):
+        plan_row(items, channels[index], channels[index + 1])
+    for net in ("WAKE_NEG", "sfm", "vfm", "s2m", "VSS", "VDDA"):
+        channels[0].need("sd", net)
+
+    # heights, bottom up from the first channel
+    channels[0].place(0.0)
+    row_ys = []
+    for index, items in enumerate(rows):
+        y = dev.snap(channels[index].top + 0.3)
+        row_ys.append(y)
+        channels[index + 1].place(dev.snap(row_top(items, y) + 0.2))
+
+    # rows
+    groups = []
+    for index, items in enumerate(rows):
+        groups.append(draw_row(canvas, items, row_ys[index], channels[index], channels[index + 1]))
+    right = max(box.x2 for row in groups for group in row for box in group)
+
+    # spines for nets in more than one channel, and for the capacitor top plates
+    counts = {}
+    for channel in channels:
+        for _, net in channel.keys:
+            counts[net] = counts.get(net, 0) + 1
+    spine_nets = sorted(net for net, count in counts.items() if count > 1)
+    for _, upper, _, _ in CAPS:
+        if upper not in spine_nets:
+            spine_nets.append(upper)
+    spine_x = {net: dev.snap(right + SPINE_MARGIN + index * SPINE_PITCH) for index, net in enumerate(spine_nets)}
+
+    # island and capacitors below the first channel
+    island = draw_island(canvas, channels[0], channels[0].base - 0.5)
+    cap_top = dev.snap(island.ring_outer.y1 - CAP_CLEARANCE - len(CAPS) * CAP_LANE - 1.0)
+    _, cap_ends = draw_caps(canvas, channels[0], cap_top, spine_x)
+
+    # tracks
+    spans = {}
+    for channel in channels:
+        for key in channel.keys:
+            kind, net = key
+            y = channel.y(kind, net)
+            xs = list(channel.points.get(key, []))
+            if net in spine_x:
+                xs.append(spine_x[net])
+            if not xs:
+                continue
+            x1, x2 = min(xs), max(xs)
+            if x2 - x1 < 1.0:
+                x2 = x1 + 1.0
+            dev.wire(canvas, "met2", x1, y, x2, y, TRACK)
+            spans.setdefault(net, []).append((x1, y))
+
+    # spines
+    for net, x in spine_x.items():
+        ys = [y for _, y in spans.get(net, [])]
+        lanes = [lane for upper, lane in cap_ends if upper == net]
+        dev.wire(canvas, "met3", x, min(ys + lanes), x, max(ys + lanes), SPINE)
+        for y in ys:
+            via_bar(canvas, x - 0.185, x + 0.185, y, "met2", "met3")
+        for lane in lanes:
+            dev.vias(canvas, Box(x - 0.25, lane - 0.4, x + 0.25, lane + 0.4), "met3", "met4")
+
+    # n-wells: the pair on cs, the PMOS row on VDDA up to its gap, the output PMOS on VDDD
+    wells = {}
+    for net, parts in (("cs", groups[1][0] + groups[2][0]), ("VDDA", groups[3][0]), ("VDDD", groups[3][1])):
+        box = parts[0]
+        for part in parts[1:]:
+            box = box.joined(part)
+        wells[net] = dev.nwell(canvas, box.grown(0.4))
+
+    # ports
+    for net in PORTS:
+        if net in spine_x:
+            x = spine_x[net]
+            top = max(y for _, y in spans[net])
+            dev.label(canvas, "met3", net, Box(x - SPINE / 2, top - 0.185, x + SPINE / 2, top + 0.185))
+        else:
+            x1, y = min(spans[net])
+            dev.label(canvas, "met2", net, Box(x1 - 0.185, y - 0.185, x1 + 0.185, y + 0.185))
+
+    for layer in ("nsdm", "psdm", "npc", "lvtn"):
+        canvas.close_gaps(layer, 0.38)
+    return canvas, wells
+
+
+def draw(layout):
+    """Draw the comparator: NMOS row, the common-centroid pair, PMOS row, footers and capacitors."""
+    canvas, _ = draw_all(layout)
+    return canvas.cell
+
+
+# WELL JUNCTIONS
+def wells():
+    """Junctions of the drawn wells: each n-well to substrate, the p-well in deep n-well, and the
+    deep n-well to substrate. Areas in um^2 and perimeters in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas, boxes = draw_all(layout)
+    cell = canvas.cell
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["nwell"]))).merged()
+    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["dnwell"]))).merged()
+    area = layout.dbu ** 2
+    length = layout.dbu
+    about = {"VDDA": "n-well round the PMOS on VDDA", "cs": "n-well of the input pair on its common source",
+             "VDDD": "n-well of the output inverter's PMOS"}
+
+    junctions = []
+    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
+        piece = db.Region(polygon)
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if not piece.interacting(dnwell).is_empty():
+            # Only the ring's part outside the deep n-well faces the substrate.
+            junctions.append({
+                "name": "xcomp_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
+                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
+                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
+            continue
+        net = next(net for net, box in boxes.items()
+                   if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
+        junctions.append({
+            "name": f"xcomp_nw_{net.lower()}", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
+            "anode": "VSS", "cathode": net, "area": piece.area() * area,
+            "perim": hull.perimeter() * length, "about": about[net]})
+
+    pwell = dnwell - nwell
+    junctions.append({
+        "name": "xcomp_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
+        "anode": "VSS", "cathode": "VSS", "area": pwell.area() * area,
+        "perim": pwell.perimeter() * length, "about": "p-well round the gated footers"})
+    junctions.append({
+        "name": "xcomp_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
+        "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * area,
+        "perim": dnwell.perimeter() * length, "about": "deep n-well round that p-well"})
+    return junctions
