@@ -34,17 +34,19 @@ xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save VDDA RAMP HOLD COMP VIN xdut.cs i(vdda)
+save VDDA RAMP HOLD COMP VIN xdut.cs xdut.d1 xdut.d2 i(vdda)
 
 * pair margin with both inputs at 0 V
+* Node voltages only, as the extracted netlist renumbers the devices. The pair's saturation
+* voltage is taken as 0.16 V, the largest the models give at 4 uA per side (ff_hot).
 op
 set tp = $curplot
 setplot const
 let vsup = {$tp}.v(vdda)
-let pm1 = @m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let pm2 = @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat = 0.16
+let pm1 = {$tp}.v(xdut.cs) - {$tp}.v(xdut.d1) - vdsat
+let pm2 = {$tp}.v(xdut.cs) - {$tp}.v(xdut.d2) - vdsat
 let pair_margin = pm1
-let pair_dvth = (@m.xdut.xinr.msky130_fd_pr__pfet_01v8_lvt[vth] - @m.xdut.xinh.msky130_fd_pr__pfet_01v8_lvt[vth])*1e3
 if pm2 < pm1
   let pair_margin = pm2
 end
@@ -138,7 +140,6 @@ echo "hysteresis_mv = $&hysteresis"
 echo "fall_threshold_mv = $&fall_threshold"
 echo "tail_margin_v = $&tail_margin"
 echo "pair_margin_v = $&pair_margin"
-echo "pair_dvth_mv = $&pair_dvth"
 echo "supply_current_ua = $&supply_current"
 .endc
 .end

@@ -70,7 +70,7 @@ xsh VIN hold SAMPLE VSS sample_hold
 xcomp VDDA VDDD VSS ramp hold COMP SLEEP AWAKE WAKE_NEG vstk vbp vbn comparator
 
 * WELL JUNCTIONS OF THE DRAWN CELLS
-xwells VDDA VSS core_wells
+xwells VDDA VDDD VSS core_wells
 
 * ESTIMATED WIRE LOADS
 cw_vbp vbp VSS 30f

@@ -10,6 +10,9 @@ import core  # noqa: E402
 WELLS = ROOT / "spice" / "core_wells.sp"
 TOLERANCE = 0.01
 
+# wells on a cell's inner node, which core_wells cannot reach
+INNER = {"xcomp_nw_cs"}
+
 
 def parse(text):
     """Instances of a well-junction deck: name -> (nodes, model, parameters)."""
@@ -61,10 +64,15 @@ def mismatches(text, table):
 
 
 @pytest.fixture(scope="module")
-def table():
+def drawn():
     rows = core.well_table()
     assert rows, "no drawn cell has well junctions"
     return rows
+
+
+@pytest.fixture(scope="module")
+def table(drawn):
+    return [(cell, junction) for cell, junction in drawn if junction["name"] not in INNER]
 
 
 def test_deck_matches_drawn_wells(table):
@@ -75,6 +83,24 @@ def test_ramp_wells_are_all_there(table):
     names = {junction["name"] for cell, junction in table if cell == "ramp"}
     assert {"xramp_pw", "xramp_dnw"} <= names
     assert any(name.startswith("xramp_nw") for name in names)
+
+
+def test_comparator_wells_are_all_there(table):
+    rows = {junction["name"]: junction for cell, junction in table if cell == "comparator"}
+    assert {"xcomp_pw", "xcomp_dnw", "xcomp_nw_vdda", "xcomp_nw_vddd", "xcomp_nw_ring"} <= set(rows)
+    assert all(junction["cathode"] == "VSS" for name, junction in rows.items() if name in ("xcomp_pw", "xcomp_dnw", "xcomp_nw_ring"))
+
+
+def test_pair_well_is_drawn_on_cs(drawn):
+    pair = [junction for cell, junction in drawn if junction["name"] in INNER]
+    assert [junction["cathode"] for junction in pair] == ["cs"]
+    assert pair[0]["area"] > 0
+
+
+def test_island_rings_on_vss(table):
+    rings = [junction for _, junction in table if "ring" in junction["about"]]
+    assert len(rings) == 2
+    assert all(junction["cathode"] == "VSS" for junction in rings)
 
 
 def test_changed_area_is_caught(table):
