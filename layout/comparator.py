@@ -125,11 +125,8 @@ class Channel:
         if (kind, net) not in self.keys:
             self.keys.append((kind, net))
 
-    def order(self):
-        self.keys.sort(key=lambda key: 0 if key[0] == "gate" else 1)
-
     def place(self, base):
-        self.order()
+        self.keys.sort(key=lambda key: 0 if key[0] == "gate" else 1)
         self.base = base
         for index, key in enumerate(self.keys):
             self.ys[key] = base + EDGE + index * PITCH
