@@ -29,12 +29,14 @@ vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
 xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR AND LOAD
-xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN comparator
+xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN CS comparator
+* the well junctions that sit beside the drawn cells, the pair's n-well on CS among them
+xwells VDDA VDDD 0 CS core_wells
 xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save VDDA RAMP HOLD COMP VIN xdut.cs xdut.d1 xdut.d2 i(vdda)
+save VDDA RAMP HOLD COMP VIN CS xdut.d1 xdut.d2 i(vdda)
 
 * pair margin with both inputs at 0 V
 * Node voltages only, as the extracted netlist renumbers the devices. The pair's saturation
@@ -44,8 +46,8 @@ set tp = $curplot
 setplot const
 let vsup = {$tp}.v(vdda)
 let vdsat = 0.16
-let pm1 = {$tp}.v(xdut.cs) - {$tp}.v(xdut.d1) - vdsat
-let pm2 = {$tp}.v(xdut.cs) - {$tp}.v(xdut.d2) - vdsat
+let pm1 = {$tp}.v(CS) - {$tp}.v(xdut.d1) - vdsat
+let pm2 = {$tp}.v(CS) - {$tp}.v(xdut.d2) - vdsat
 let pair_margin = pm1
 if pm2 < pm1
   let pair_margin = pm2
@@ -80,7 +82,7 @@ while k < npts
   if ttrip > trel
     meas tran vtrip find v(ramp) at=$&ttrip
     meas tran iavg avg i(vdda) from=1u to=3u
-    meas tran vcs find v(xdut.cs) at=$&ttrip
+    meas tran vcs find v(CS) at=$&ttrip
   else
     let iavg = 0
     let vcs = 0

@@ -63,9 +63,10 @@ spice/core_wells.sp, beside them in the core, with the areas of the drawn wells.
 to substrate junctions of every PMOS well are added as the kit's ps2nw diode, in
 core_wells for the drawn cells and in each block's own file elsewhere.
 
-The comparator's input pair has its n-well on the inner node cs, which core_wells cannot
-reach from outside the comparator. That junction (652.6 um2 of n-well, 103.6 um of
-perimeter, from the drawing) is therefore left out of core_wells and is not simulated yet.
+The comparator's input pair has its n-well on its common source, cs. That node is a port of
+the comparator for this reason alone, so that core_wells can carry the pair's well junction
+(652.6 um2 of n-well and 103.6 um of perimeter, from the drawing), and its 0.6 pF, beside
+the cell.
 
 Macro hierarchy
 ---------------

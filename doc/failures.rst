@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
-Figures are from schematic runs at the corner named.
+Each entry is a failure met while building the design, with its cause and the fix.
+Figures are from schematic runs at the corner named unless an entry says otherwise.
 
 Simulator and kit
 -----------------
@@ -68,13 +68,32 @@ Level shifter latch did not flip
    against 1.8 V on the pull-ups. Fix: pull-ups W=0.84, pull-downs L=4.
 
 Level shifter charge per refresh
-   Each shifter takes about 110 fC from VDDA per refresh period at every corner, so the two
-   phase shifters draw about 2.2 nA at 10 kHz, over the 1.5 nA that the sleep budget gives
-   the three shifters. Smaller latch devices made it worse (157 fC with L=8 pull-downs,
-   which load the latch nodes). The outputs were cut to one for each shifter. The macro's
-   sleep current still meets its limit. The same charge lands on VNEG, which settles at
-   -0.218 V at ff_hot, 32 mV above the nominal -0.25 V where the budget allows 25 mV. This
-   is still open.
+   Each shifter took about 110 fC from VDDA per refresh period at every corner, so the two
+   phase shifters drew about 2.2 nA at 10 kHz, and the same charge landed on VNEG, which
+   settled at -0.218 V at ff_hot, 32 mV above -VREF/2 where 25 mV is allowed. About a third
+   was the line's own swing and the rest crowbar through the slow flip of the latch. Fix:
+   the pump drives its switches from a latch whose one node is the phase line, with a small
+   MIM capacitor that kicks the other node on each edge (see the pump gate drive below).
+
+Coupling capacitor on the phase line
+   The first redesign coupled the logic-level phase onto the phase line through a MIM
+   capacitor. It took 158 fC per refresh from VDDA at tt, more than before, because the line
+   swings VDDA - VNEG while the logic swings only VDDD, so the capacitor is recharged by the
+   difference on every edge. Fix: the kick goes on the small hold node of the latch.
+
+Kicked latch stuck on the falling edge
+   With equal-length pull-downs, the hold node's pull-down ate the kick before the line fell,
+   VNEG rose to +0.16 V and VDDA drew 10 uA. Fix: that pull-down at L=2 (L=1 still stuck at
+   tt and ss_cold), and its pull-up at W=0.84 so that the latch also flips in DC (the hold
+   node reached only 0.26 V at ss_cold with W=0.42).
+
+Drive left in its wrong state
+   With its phase held high, a drive that started with its line low and its hold node high
+   stayed there: the line sat at -0.17 V at ss_cold with 8.6 uA from VDDA, because the line's
+   pull-down (W=0.42 L=0.5, 2.2 V of gate drive) beat its thick-oxide pull-up (W=0.42). A
+   longer pull-down (L=4) won the fight but fell so slowly that the hold node's crowbar took
+   178 fC per refresh from VDDA at tt. Fix: the line's pull-up at W=2. The pump bench now
+   starts a second drive in that state, and its line rises within 0.11 us at every corner.
 
 Comparator
 ----------
@@ -201,3 +220,64 @@ Switch middle nodes close to the stress limit
    with VNEG at -0.218 V (about 1.98 V at the nominal -0.25 V). A longer stack device
    (L=1) moved the worst node elsewhere (1.96 V) and was reverted. Lower pull-up levels
    cost ratio (L=4 pull-ups give 21.7). The margin is still small.
+
+Sleep levels of the second cut
+------------------------------
+
+Stack gates at VDDA stressed the gated devices
+   The gated drains under stack devices with their gates at VDDA floated up to 1.65 to
+   1.71 V in sleep at ff_hot, and the middle nodes of the diode-connection switches to 1.72
+   to 1.74 V, which is 1.90 to 2.0 V from VNEG at -0.25 V. Fix: the switches on NMOS lines
+   take the logic-level AWAKE, and the stack devices take VSTK, a threshold under VDDA.
+
+Stack gates at VREF cut the leakage ratio
+   With VSTK at VREF in sleep, the gated drains sat near 0.4 V and the leakage ratio at
+   ff_hot fell to 4.8 (47 pA gated, 227 pA open). Cause: the open-gate leakage of the
+   L=0.15 gated devices falls with their drain voltage (1.5 pA at 0.43 V against 6.8 pA at
+   1.63 V for a W=8 device). Fix: VSTK one threshold under VDDA, from a diode-connected nfet,
+   which leaves the drains at 1.38 to 1.58 V.
+
+Diode switches on pulled-down lines
+   The switches that open the PMOS diode connections of the bias (VBP, VCAS) were put on
+   AWAKE with the others. Those lines are pulled to VSS in sleep while the diodes sit at
+   VDDA, so each switch leaked 6.3 pA at Vgs = 0 and was an ungated path to VSS: the bias
+   alone drew 18.4 pA of the gated core's 36 pA. Fix: both are gated devices again, under
+   stack devices on VSTK.
+
+Deep n-well junctions in the gated current
+   The deep n-well islands of the gated devices, tied to VDDA, leaked about 17 pA at ff_hot,
+   a third of the gated core's current. Fix: the islands and their rings are tied to VSS,
+   the potential of both the gated devices' p-well and the substrate.
+
+Stress figure counted an ordinary device
+   The sleep bench counted gate-to-drain voltage wherever the gate line was below 95% of
+   VDDA. It then caught the gate line's last rise towards VDDA over a drain at 0 V, 1.877 V
+   at ff_hot, which is an ordinary device turning on. A window of "outside the rails" then
+   caught the awake gate line 0.3 mV over VDDA. Fix: the figure counts wherever the gate
+   line is below VSS or a terminal is above VDDA, and the bench prints the rest apart.
+
+Benches that claimed a settled sleep started awake
+   The operating point was taken with the logic's bridges at 0, which was SLEEP low, so the
+   macro was awake at t = 0 and the wake bench woke it after about 10 us of partial sleep
+   (VBN 1.14 V at tt against 1.69 V settled). The leakage bench then read 0.57, because the
+   gated core's lines were still charging at 400 to 1500 pA. Fix: the logic drives AWAKE
+   and RESET_N, which are low in reset, so the operating point is a settled sleep.
+
+Leakage judged on an ideal gate level
+   The leakage bench drove the gated line from an ideal -0.25 V, while the pump made
+   -0.218 V at ff_hot, where the same bench read 19.56. Fix: the bench runs the macro's own
+   control part asleep and takes the gated line from its own level shifter on the pumped
+   VNEG, with the core's supply read apart.
+
+Simulator and kit, second cut
+-----------------------------
+
+The n-well diode is missing from the combined library
+   The kit's n-well to substrate diode (ps2nw) is in its ngspice library but not in the
+   combined library that the benches load, and signoff reads a D line with a kit model name
+   as a subcircuit call. Fix: spice/models/well_junctions.spice wraps the kit's model card
+   in a subcircuit of the same form as the combined library's other well diodes.
+
+Parallel runs of one bench collide
+   Two ``signoff sim`` runs of the same bench at once share one run folder. Fix: each run
+   that goes beside another gets its own ``--out``.

@@ -84,7 +84,7 @@ CAP_CLEARANCE = 3.0
 CAP_WIRE = 0.8
 CAP_LANE = 1.2
 
-PORTS = ["VDDA", "VDDD", "VSS", "RAMP", "HOLD", "COMP", "SLEEP", "AWAKE", "WAKE_NEG", "VSTK", "VBP", "VBN"]
+PORTS = ["VDDA", "VDDD", "VSS", "RAMP", "HOLD", "COMP", "SLEEP", "AWAKE", "WAKE_NEG", "VSTK", "VBP", "VBN", "cs"]
 
 
 def device_height(item):

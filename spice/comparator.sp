@@ -1,4 +1,6 @@
-.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN
+.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN cs
+* cs is a port only so that the pair's n-well junction, which Magic does not extract, can
+* sit with the other well junctions beside the cell.
 
 * TAIL AND INPUT PAIR
 * eight tail units, 8 uA at tt

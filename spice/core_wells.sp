@@ -1,4 +1,4 @@
-.subckt core_wells VDDA VDDD VSS
+.subckt core_wells VDDA VDDD VSS cs
 
 * Magic extracts no well junctions, so those of the drawn ramp and comparator are kept
 * here, with the areas and perimeters of their drawn wells. The deep n-well islands of the
@@ -11,8 +11,7 @@ xramp_pw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=15 perim=15.56
 xramp_dnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=35.27 perim=23.8 ; deep n-well round that p-well
 
 * COMPARATOR
-* The input pair's n-well is on the comparator's inner node cs, which this subcircuit cannot
-* reach, so its junction is not here.
+xcomp_nw_cs VSS cs sky130_fd_pr__model__parasitic__diode_ps2nw area=652.57 perim=103.56 ; n-well of the input pair on its common source
 xcomp_nw_vdda VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=393.17 perim=154.09 ; n-well round the PMOS on VDDA
 xcomp_nw_ring VSS VSS sky130_fd_pr__model__parasitic__diode_ps2nw area=16.82 perim=43.65 ; n-well ring of the deep n-well, outside it
 xcomp_nw_vddd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=7.97 perim=11.5 ; n-well of the output inverter's PMOS

@@ -10,9 +10,6 @@ import core  # noqa: E402
 WELLS = ROOT / "spice" / "core_wells.sp"
 TOLERANCE = 0.01
 
-# wells on a cell's inner node, which core_wells cannot reach
-INNER = {"xcomp_nw_cs"}
-
 
 def parse(text):
     """Instances of a well-junction deck: name -> (nodes, model, parameters)."""
@@ -72,7 +69,7 @@ def drawn():
 
 @pytest.fixture(scope="module")
 def table(drawn):
-    return [(cell, junction) for cell, junction in drawn if junction["name"] not in INNER]
+    return drawn
 
 
 def test_deck_matches_drawn_wells(table):
@@ -92,7 +89,7 @@ def test_comparator_wells_are_all_there(table):
 
 
 def test_pair_well_is_drawn_on_cs(drawn):
-    pair = [junction for cell, junction in drawn if junction["name"] in INNER]
+    pair = [junction for cell, junction in drawn if junction["name"] == "xcomp_nw_cs"]
     assert [junction["cathode"] for junction in pair] == ["cs"]
     assert pair[0]["area"] > 0
 
