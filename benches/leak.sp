@@ -53,11 +53,19 @@ meas tran ir_gated avg i(vcore_r) from=t_first to=t_last
 meas tran ia_open avg i(vopen_a) from=t_first to=t_last
 meas tran ir_open avg i(vopen_r) from=t_first to=t_last
 meas tran vneg_v avg v(xcontrol.vneg) from=t_first to=t_last
+meas tran t_middle when v(xcontrol.ph1_l)=0.9 rise=2 td=200u
+meas tran ia_first avg i(vcore_a) from=t_first to=t_middle
+meas tran ia_second avg i(vcore_a) from=t_middle to=t_last
 meas tran gate_line_v avg v(wake_neg) from=t_first to=t_last
 let gated_pa = -(ia_gated + ir_gated)*1e12
 let open_pa = -(ia_open + ir_open)*1e12
 let ratio = open_pa/gated_pa
+* the gated current of each period, to show that it has settled
+let gated_first_pa = -ia_first*1e12
+let gated_second_pa = -ia_second*1e12
 echo "core_gated_pa = $&gated_pa"
+echo "core_gated_first_period_pa = $&gated_first_pa"
+echo "core_gated_second_period_pa = $&gated_second_pa"
 echo "core_open_pa = $&open_pa"
 echo "gate_line_v = $&gate_line_v"
 echo "vneg_v = $&vneg_v"

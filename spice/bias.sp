@@ -47,12 +47,17 @@ xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STACK GATE LINE
-* A stack gate at VDDA let the gated drain float up to VDDA - Vt, 1.65 to 1.71 V at ff_hot,
-* so 1.90 to 1.96 V from VNEG. VSTK sits one threshold lower, which leaves the gated drain
-* near VDDA - 2 Vt in sleep. The drain must stay high, because the open-gate leakage that the
-* leakage ratio compares against falls with it. VSTK has no pull-down and draws no current.
+* VSTK is VDDA while awake. In sleep it sits a threshold under VDDA, so the gated drains
+* float up to about VDDA - 2 Vt and not VDDA - Vt (1.65 to 1.71 V at ff_hot, 1.90 to
+* 1.96 V from VNEG). The drains must still stay high, because the open-gate leakage that
+* the leakage ratio compares against falls with them. The diode holds the sleep level from
+* below and draws no current. Nothing could pull VSTK down from VDDA at sleep entry, so the
+* gated line's own fall of VDDA - VNEG kicks it down through a small MIM capacitor, and
+* its rise at wake gives the charge back while the pull-up is already on.
+xstp VSTK SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstd VDDA VDDA VSTK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds VSTK through supply steps
+xstk VSTK WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, a 0.3 V kick against the line below
+xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
 
 * DECOUPLING
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
