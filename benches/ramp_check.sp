@@ -67,11 +67,11 @@ echo "ramp_current_na = $&ramp_current_na"
 save v(rampq) v(rampr) i(virq) v(vgq)
 tran 20n 290u
 
-* settled ramp in both copies
-meas tran tq05 when v(rampq)=0.05 rise=2
-meas tran tq25 when v(rampq)=0.25 rise=2
-meas tran tq55 when v(rampq)=0.55 rise=2
-meas tran tr25 when v(rampr)=0.25 rise=2
+* settled ramp in both copies; the first ramp may not reach 0.55 V before its reset at slow corners
+meas tran tq05 when v(rampq)=0.05 rise=1 td=150u
+meas tran tq25 when v(rampq)=0.25 rise=1 td=150u
+meas tran tq55 when v(rampq)=0.55 rise=1 td=150u
+meas tran tr25 when v(rampr)=0.25 rise=1 td=150u
 let slope_mv_us = 0.5e-3/(tq55-tq05)
 let ripple_mv = slope_mv_us*(tr25-tq25)*1e6
 echo "slope_mv_us = $&slope_mv_us"

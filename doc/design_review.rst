@@ -155,3 +155,116 @@ its row stands in signoff/pending.
        supply, and that pair corrects all four rippled codes.
      - ripple bench.
      - closed: the bench converts the pair and the reference before the ripple starts.
+
+Review of the first cut
+-----------------------
+
+The netlists and benches of the first cut (revision 7b692f3) were read, and runs were made
+on them at the corners named. A second reading, aimed at faults between the parts, found
+R24. The fixes changed the plan, and each change was written into the architecture changes
+note and read by a reviewer with no part in it before it was built. That reading found R25
+to R29.
+
+Figures below are from ``signoff sim`` runs of the revision that closes each fault, with
+ramp, sample_hold and comparator simulated from their extraction and every other block from
+its schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R19
+     - The leakage bench drove the gated line from an ideal -0.25 V while the pump made
+       -0.218 V at ff_hot, where the same bench read 19.56.
+     - serious
+     - The bench runs the macro's own control part asleep (logic, pump, level shifter) and
+       takes the gated line from it, with the core's supply read apart. Bias PMOS diode
+       switches gated again (R26), deep n-well islands on VSS.
+     - leak bench at ff_hot.
+     - closed: ratio 30.3 (26.6 pA gated, 806.9 pA open) with the gated line at the
+       pumped -0.234 V.
+   * - R20
+     - VNEG sat 27 to 32 mV short of -VREF/2; the two phase shifters took about 110 fC each
+       a refresh.
+     - serious
+     - The pump drives its switches from a latch whose one node is the phase line, kicked
+       on each edge through a small MIM capacitor; the phase shifters are removed.
+     - sleep bench vneg_v at every corner; pump bench.
+     - closed: VNEG -0.237 / -0.239 / -0.234 V at tt / ss_cold / ff_hot, at most 16 mV
+       short. Sleep current 1.93 nA at tt, so the stretch row (1 nA) is still missed after
+       three recorded attempts (design failures, pump gate drive).
+   * - R21
+     - With VNEG at -0.2545 V, gate_drain_max_v was 1.984 V on a bias switch node at ff_hot.
+     - serious
+     - Switches on lines pulled up in sleep take AWAKE; stack gates on VSTK, which sits a
+       threshold under VDDA in sleep.
+     - sleep bench at every corner; at ff_hot with VREF at 0.575 V once outside CI.
+     - closed: 1.854 V at ff_hot (xref.nos), 1.710 V at tt, 1.487 V at ss_cold (tt and
+       ss_cold before the VSTK kick capacitor was added).
+   * - R22
+     - n-well to substrate junctions of the PMOS wells were in no netlist.
+     - moderate
+     - The kit's ps2nw diode on every n-well, drawn areas in core_wells, estimates elsewhere.
+     - sleep and leak benches.
+     - closed: included in every sleep and leak figure above.
+   * - R23
+     - Well diodes inside cells to be drawn: Magic extracts none, so LVS would fail and the
+       extraction would lose their leakage.
+     - moderate
+     - The drawn cells' well junctions move to spice/core_wells.sp, sized from the drawn
+       wells; the pair's n-well on cs through a port of the comparator.
+     - tests/test_core_wells.py; kind-analog LVS.
+     - closed: LVS matches for ramp, sample_hold and comparator; the test compares every
+       junction with the drawing within 1%.
+   * - R24
+     - Benches said to start asleep took their operating point awake.
+     - moderate
+     - The logic drives AWAKE and RESET_N, low in reset, so the operating point is a settled
+       sleep; the wake bench prints VBN and the gated line before WAKE.
+     - wake bench at every corner.
+     - closed: VBN 1.54 / 1.32 / 1.69 V and the gated line at -0.23 V before WAKE at tt /
+       ss_cold / ff_hot; wake error 0 LSB at tt and ss_cold.
+   * - R25
+     - With the stack gates at VREF in sleep the open-gate current fell from 848 to 227 pA,
+       so the ratio was 4.8 at ff_hot.
+     - serious
+     - VSTK at VDDA while awake and a threshold under VDDA in sleep, which keeps the gated
+       drains at 1.4 to 1.6 V.
+     - leak bench at ff_hot.
+     - closed: see R19.
+   * - R26
+     - The switches of the bias PMOS diodes on AWAKE sat in ungated paths from VDDA to VSS,
+       6.3 pA each at ff_hot.
+     - serious
+     - Both are gated devices again, under stack devices on VSTK.
+     - leak bench at ff_hot.
+     - closed: see R19.
+   * - R27
+     - The rewritten leakage bench started its gated core awake and still charging, so it
+       read 0.57.
+     - serious
+     - Operating point in a settled sleep (R24); the bench prints the gated current of each
+       averaged period.
+     - leak bench at ff_hot.
+     - closed: see R19.
+   * - R28
+     - The stress window (gate below 95% of VDDA) caught a device turning on (1.877 V).
+     - moderate
+     - Stress counted where the gate line is below VSS or a terminal above VDDA; the rest
+       printed apart.
+     - sleep bench.
+     - closed: see R21.
+   * - R29
+     - A pump drive left in its wrong state with its phase high stayed stuck (8.6 uA at
+       ss_cold).
+     - moderate
+     - The line's pull-up at W=2, which wins in DC; the pump bench starts a second drive in
+       that state.
+     - pump bench at every corner.
+     - closed: the line recovers within 0.11 us at tt, ss_cold and ff_hot.

@@ -269,6 +269,67 @@ Leakage judged on an ideal gate level
    control part asleep and takes the gated line from its own level shifter on the pumped
    VNEG, with the core's supply read apart.
 
+Stack line sagged after wake
+   With VSTK held only by its diode, the stack devices' gate charge pulled it from 1.72 to
+   1.63 V at wake at ff_hot, and the diode gave it back only by subthreshold current. The
+   ramp_ref pass device on VSTK then capped VG at 1.005 V, under the 1.045 V that the
+   mirror needs, the loop let go (V(R_REF) 0.82 V) and the convert bench read 206 codes
+   over full scale at ff_hot. Fix: a PMOS holds VSTK at VDDA while awake, and the gated
+   line's own fall at sleep entry kicks VSTK down through a 0.1 pF MIM capacitor onto the
+   diode. The convert bench then read 329 codes and 0.39 LSB at ff_hot.
+
+Sleep current at typical (stretch row, 1 nA)
+--------------------------------------------
+
+The stretch row sleep_current_typical stays unmet after three attempts on the pump's gate
+drive. The sleep bench reads 1.93 nA at tt (schematic, with the core drawn cells
+extracted).
+
+Attempt 1
+   The kicked latch as built: 63.8 fC per refresh from VDDA and 73 fC from VREF in the pump
+   bench at tt, 1.81 nA in the sleep bench. Each phase line's own swing (about 11 fF times
+   2.05 V) cannot be avoided by any drive that takes the line from VDDA to VNEG and back.
+
+Attempt 2
+   Narrower pump switches (W=0.42) with an L=1 hold-node pull-down. The latch stuck at tt
+   and ss_cold (20.7 nA); narrower switches alone changed nothing (64.9 fC), because their
+   gate charge is largely returned.
+
+Attempt 3
+   The flying capacitors' bottom plates moved to the other node, one or both. VNEG improved
+   to -0.242 V in the pump bench, but VREF still gave 74 to 76 fC per refresh and the
+   pump's current stayed at 1.39 to 1.41 nA.
+
+Analysis
+   The flying capacitors' bottom-plate parasitics (60 fF estimates) cost 34 fC of VREF a
+   refresh, about 0.34 nA, and the core adds about 0.4 nA from VDDA. That leaves under
+   20 fC a refresh for the gate drive of two lines whose swing alone exceeds it. A slower
+   refresh would cut the pump's share, but VNEG then droops past its 25 mV budget.
+
+Layout of the core
+------------------
+
+Tap ring corners
+   Each side of a tap ring drew its own local interconnect inset by 0.04 um, which left
+   0.08 um gaps at the corners (li.3: 8 in KLayout, 84 in Magic). Fix: the local
+   interconnect covers each full band of the ring.
+
+Via on a source or drain strip
+   A met1 to met2 via did not fit on a 0.29 um strip with its 0.085 um enclosure on all
+   sides. Fix: 0.055 um across the narrow side and 0.085 um along the long side.
+
+Capacitor lanes on met4
+   The top-plate lanes of the comparator's capacitors were 0.8 um wide at a 1.0 um pitch,
+   0.2 um apart (m4.2 in both decks). Fix: a 1.2 um pitch.
+
+Tail far from its tap
+   The far fingers of the comparator's eight-finger tail were more than 15 um from the
+   nearest VDDA tap (LU.3 in Magic). Fix: an n-tap right after the tail.
+
+Monochrome core picture
+   The first picture showed only outlines, because the image was saved with the monochrome
+   flag. Fix: colours come from the script's own layer list.
+
 Simulator and kit, second cut
 -----------------------------
 
