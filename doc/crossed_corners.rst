@@ -1,0 +1,173 @@
+Crossed corners
+===============
+
+Beside the three locked corners, we ran each block's shortest bench once at the crossings
+that the specification's ranges allow. The corners are defined in sweeps/crossed.toml and
+sweeps/crossed_core.toml, which include the two sign-off configurations and add nothing
+else, and ``make crossed`` runs them. They are not part of CI.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 70 C
+     - high
+   * - ff_low_supply
+     - ff
+     - 1.62 V
+     - 70 C
+     - low
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - 0 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98 V
+     - 70 C
+     - high
+
+Results
+-------
+
+Every figure comes from ``signoff sim``, with ramp, sample_hold and comparator simulated
+from their extraction and the other blocks from their schematics. The first command ran at
+revision 63f6adf, the other two and the ramp check rerun with the changes of ec9542f
+(committed just after). The commands were::
+
+   signoff sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+   signoff sim sweeps/crossed.toml comparator --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+   signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+
+The comparator and core figures are from the second and third commands, after the
+hysteresis change below. The ramp check at ff_passives_high is from a rerun after its
+window was moved (also below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_low_supply
+     - ff_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - bias start-up (us, at most 10)
+     - 5.57
+     - 4.32
+     - 4.01
+     - 4.07
+     - 5.25
+   * - ramp_ref phase margin (deg, at least 45)
+     - 61.1
+     - 52.6
+     - 50.4
+     - 47.3
+     - 69.8
+   * - V(R_REF) (V, VREF is 0.5)
+     - 0.503
+     - 0.504
+     - 0.499
+     - 0.505
+     - 0.479
+   * - comparator falling threshold (mV, at least 2)
+     - 5.43
+     - 6.72
+     - 6.33
+     - 6.18
+     - 5.54
+   * - the same, worst of 4 mismatch samples
+     - 3.98
+     - 5.09
+     - 4.84
+     - 4.77
+     - 3.94
+   * - comparator hysteresis (mV)
+     - 4.20
+     - 4.03
+     - 3.86
+     - 3.51
+     - 4.14
+   * - trip offset over 0 to 0.55 V (mV)
+     - 12.3 to 19.6
+     - 13.2 to 22.4
+     - 13.6 to 22.8
+     - 11.9 to 20.9
+     - 14.0 to 20.9
+   * - pair drain margin (V)
+     - 0.222
+     - 0.081
+     - 0.220
+     - 0.371
+     - 0.070
+   * - ramp slope (mV/us)
+     - 5.13
+     - 8.11
+     - 8.34
+     - 9.03
+     - 4.57
+   * - ramp bow (mV)
+     - 0.003
+     - 0.003
+     - 0.004
+     - 0.004
+     - 0.003
+   * - VNEG in the pump bench (V)
+     - -0.2387
+     - -0.2358
+     - -0.2355
+     - -0.2355
+     - -0.2369
+   * - pump current (nA)
+     - 1.50
+     - 1.47
+     - 1.52
+     - 1.53
+     - 1.72
+   * - core conversion error (LSB, at most 2)
+     - 0.26
+     - 0.46
+     - 0.37
+     - 0.35
+     - 0.25
+   * - raw codes over 0 to 0.5 V (at least 256)
+     - 508
+     - 324
+     - 314
+     - 290
+     - 571
+
+What failed
+-----------
+
+* The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
+  the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
+  longer (L = 12 instead of 10), which lowers the drawn hysteresis from about 4.4 to 3.5 to
+  4.2 mV, and the worst sample over the crossings is now 3.94 mV. The locked rows
+  comparator_release and comparator_release_mismatch hold this case.
+* At ff_passives_high the ramp_ref loop does not regulate: V(R_REF) is 21 mV low, so the
+  ramp current is 4% under VREF/R_REF. The bias current is low there (high resistors), so
+  the sink on VG is weak against the driver, and the first stage's output reaches its upper
+  limit (0.79 V, its pair's drain limit) before the driver is weak enough. The ramp still
+  reaches 0.525 V in 115 us, inside the 119.9 us window, and the core converts within
+  0.25 LSB, because the two-point correction removes the gain. A longer driver (L = 3 and
+  4 instead of 2) brought V(R_REF) to 0.494 and 0.498 V there, but cut the phase margin to
+  36.8 and 29.4 degrees at ss_passives_low and under 45 degrees at ff_hot, so it was not
+  kept. A wider output pair (W = 8) changed nothing, which showed that the pass devices do
+  not set the limit. This case stands in signoff/pending.
+* The ramp check read its second ramp as the second crossing of each level. At
+  ff_passives_high the first ramp does not reach 0.55 V before its reset, so the bench
+  found no second crossing. It now reads each level from 150 us on.
