@@ -44,22 +44,22 @@ test: rtl layout unit
 	  $(SIGNOFF) run $$config; \
 	done
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/kahla.toml
 
 # one bench at one corner while designing, e.g. make sim BENCH=convert CORNER=ff_hot
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/kahla.toml $(BENCH) --corner $(CORNER)
 
 # block benches that carry no row, at every corner; figures go to doc/sweeps.rst by hand
-sweep-blocks: rtl
+sweep-blocks: rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/kahla.toml comparator --corner $$corner; \
 	done
 	$(SIGNOFF) sim signoff/kahla.toml gidl --corner ff_hot
 
 # mismatch spread at tt, beyond the four samples of CI; figures go to doc/mismatch.rst by hand
-mismatch: rtl
+mismatch: rtl layout
 	$(SIGNOFF) sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
 	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
 
