@@ -59,15 +59,20 @@ sweep-blocks: rtl layout
 	$(SIGNOFF) sim signoff/kahla.toml gidl --corner ff_hot
 
 # mismatch spread at tt, beyond the four samples of CI; figures go to doc/mismatch.rst by hand
+# a miss in the first run still lets the second run, and the target fails at the end
 mismatch: rtl layout
-	$(SIGNOFF) sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
-	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
+	status=0; \
+	$(SIGNOFF) sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator || status=1; \
+	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert || status=1; \
+	exit $$status
 
 # each block's shortest bench at the crossed corners; figures go to doc/crossed_corners.rst by hand
 CROSSED := ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 crossed: rtl layout
-	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner $(CROSSED) --out build/signoff/crossed
-	$(SIGNOFF) sim sweeps/crossed_core.toml core --corner $(CROSSED) --out build/signoff/crossed_core
+	status=0; \
+	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner $(CROSSED) --out build/signoff/crossed || status=1; \
+	$(SIGNOFF) sim sweeps/crossed_core.toml core --corner $(CROSSED) --out build/signoff/crossed_core || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
