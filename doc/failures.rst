@@ -326,6 +326,11 @@ Tail far from its tap
    The far fingers of the comparator's eight-finger tail were more than 15 um from the
    nearest VDDA tap (LU.3 in Magic). Fix: an n-tap right after the tail.
 
+Well table behind the drawing
+   Lengthening the comparator's hysteresis source (L = 10 to 12) grew its VDDA n-well from
+   393.2 to 404.2 um2, and the unit test of core_wells.sp failed until the table was
+   brought up to the drawing.
+
 Monochrome core picture
    The first picture showed only outlines, because the image was saved with the monochrome
    flag. Fix: colours come from the script's own layer list.
