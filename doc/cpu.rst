@@ -73,3 +73,15 @@ A whole ``signoff run`` starts 17 macro runs (convert at three corners and four 
 samples, wake, sleep and ripple at three corners, and the burst) beside the block benches,
 about 45 CPU minutes from the figures above. In CI at revision ddba0cb the spec check took
 434 s of wall time on 8 cores, and the whole of ``.ci/run`` 7.5 minutes.
+
+Second cut, with the core extracted
+-----------------------------------
+
+With ramp, sample_hold and comparator simulated from their extraction (about 1.05 pF of
+wiring capacitance in 276 capacitors), a local ``make clean test`` at revision 83188f7 took
+20.6 minutes of wall time and 131 CPU minutes on 8 cores, with the spec check of the macro
+configuration at 1157 s. The ripple runs were the longest, with about 6.5 CPU minutes each
+seen on the process list while they ran, still under the 10 minutes allowed for one
+full-circuit transient. The leakage bench now runs the macro's control part and two cores
+for 520 us, and the drawn-core bench converts five inputs in about a minute. The timings of
+the single benches were not measured again one at a time.

@@ -165,9 +165,9 @@ R24. The fixes changed the plan, and each change was written into the architectu
 note and read by a reviewer with no part in it before it was built. That reading found R25
 to R29.
 
-Figures below are from ``signoff sim`` runs of the revision that closes each fault, with
-ramp, sample_hold and comparator simulated from their extraction and every other block from
-its schematic, unless the row says otherwise.
+Figures below are from ``make test`` (``signoff run`` on both configurations) at revision
+83188f7, with ramp, sample_hold and comparator simulated from their extraction and every
+other block from its schematic, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +187,8 @@ its schematic, unless the row says otherwise.
        takes the gated line from it, with the core's supply read apart. Bias PMOS diode
        switches gated again (R26), deep n-well islands on VSS.
      - leak bench at ff_hot.
-     - closed: ratio 30.3 (26.6 pA gated, 806.9 pA open) with the gated line at the
-       pumped -0.234 V.
+     - closed: ratio 30.3 (26.7 pA gated, 806.9 pA open) with the gated line at the
+       pumped -0.234 V; the gated current is 26.6 and 26.7 pA in the two averaged periods.
    * - R20
      - VNEG sat 27 to 32 mV short of -VREF/2; the two phase shifters took about 110 fC each
        a refresh.
@@ -197,16 +197,17 @@ its schematic, unless the row says otherwise.
        on each edge through a small MIM capacitor; the phase shifters are removed.
      - sleep bench vneg_v at every corner; pump bench.
      - closed: VNEG -0.237 / -0.239 / -0.234 V at tt / ss_cold / ff_hot, at most 16 mV
-       short. Sleep current 1.93 nA at tt, so the stretch row (1 nA) is still missed after
-       three recorded attempts (design failures, pump gate drive).
+       short. Sleep current 1.94 / 1.87 / 2.18 nA, so the stretch row (1 nA at tt) is still
+       missed after three recorded attempts (design failures, sleep current at typical).
    * - R21
      - With VNEG at -0.2545 V, gate_drain_max_v was 1.984 V on a bias switch node at ff_hot.
      - serious
      - Switches on lines pulled up in sleep take AWAKE; stack gates on VSTK, which sits a
        threshold under VDDA in sleep.
      - sleep bench at every corner; at ff_hot with VREF at 0.575 V once outside CI.
-     - closed: 1.854 V at ff_hot (xref.nos), 1.710 V at tt, 1.487 V at ss_cold (tt and
-       ss_cold before the VSTK kick capacitor was added).
+     - closed: 1.854 V at ff_hot (xref.nos), 1.717 V at tt, 1.487 V at ss_cold. With VREF
+       at 0.575 V (``signoff sim ... sleep --corner ff_hot --at vref=0.575`` at 63f6adf)
+       VNEG is -0.270 V and the figure 1.867 V.
    * - R22
      - n-well to substrate junctions of the PMOS wells were in no netlist.
      - moderate
@@ -229,7 +230,7 @@ its schematic, unless the row says otherwise.
        sleep; the wake bench prints VBN and the gated line before WAKE.
      - wake bench at every corner.
      - closed: VBN 1.54 / 1.32 / 1.69 V and the gated line at -0.23 V before WAKE at tt /
-       ss_cold / ff_hot; wake error 0 LSB at tt and ss_cold.
+       ss_cold / ff_hot; wake error 0 LSB at all three corners.
    * - R25
      - With the stack gates at VREF in sleep the open-gate current fell from 848 to 227 pA,
        so the ratio was 4.8 at ff_hot.

@@ -30,11 +30,36 @@ Each figure names whether it comes from the schematic or the extraction. "Extrac
 that ramp, sample_hold and comparator are simulated from their extraction (capacitance
 only) and the other blocks from their schematics, with junction areas and estimated wire
 loads. The figures are from the run `make test` (both `signoff run` configurations) at
-revision @REV@. There is no model yet.
+revision 83188f7. There is no model yet.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-@ROWS@
+| conversion error, three DC inputs | ±2 LSB | 0.37 | 0.40 | 0.39 | extracted core | met |
+| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.33 to 0.62 | | | extracted core | met |
+| raw codes over 0 to 0.5 V | ≥ 256 | 404 | 488 | 329 | extracted core | met |
+| burst from sleep, eight-step staircase | ±2 LSB | 0.55 | | | extracted core | met |
+| analog active power | ≤ 150 uW | 29.0 | | | extracted core | met |
+| sleep current, VDDA plus VREF | ≤ 10 nA | 1.94 | 1.87 | 2.18 | extracted core | met |
+| sleep current at typical (stretch) | ≤ 1 nA | 1.94 | | | extracted core | not met, three attempts in doc/failures.rst |
+| gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 30.3 | extracted core | met |
+| gate-to-drain stress of gated devices | ≤ 1.98 V | 1.72 | 1.49 | 1.85 | extracted core | met |
+| conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted core | met |
+| mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted core | met |
+| bias start-up | ≤ 10 us | 4.76 | 5.40 | 4.05 | extracted ramp, schematic bias | met |
+| VREF/R_REF loop phase margin | ≥ 45 deg | 55.4 | 58.1 | 55.4 | extracted ramp, schematic ramp_ref | met |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
+| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 5.83 | 5.39 | 6.75 | extracted comparator | met |
+| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.36 to 8.68 | | | extracted comparator | met |
+| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.32 | 0.22 | 0.48 | extracted core | met |
+| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.32 | 0.21 | 0.47 | schematic, as signoff judges it | open, tool row in signoff/pending |
+| DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
+| INL, DNL, model agreement | | | | | | model not built |
+| logic flow: violations, slack | | | | | | flow not built |
+
+In sleep VNEG settles at -0.237, -0.239 and -0.234 V (tt, ss_cold, ff_hot), within 25 mV
+of -VREF/2. signoff labels every figure of the macro configuration "on the schematic",
+because bias, ramp_ref, the pump and the level shifter are not drawn, although ramp,
+sample_hold and comparator are simulated from their extraction in every macro bench.
 
 The rows that are not built yet (INL, DNL, model agreement and the logic flow) stand in
 signoff/pending with the parts that are missing. So do two misses found outside CI: the
