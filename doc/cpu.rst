@@ -84,4 +84,5 @@ configuration at 1157 s. The ripple runs were the longest, with about 6.5 CPU mi
 seen on the process list while they ran, still under the 10 minutes allowed for one
 full-circuit transient. The leakage bench now runs the macro's control part and two cores
 for 520 us, and the drawn-core bench converts five inputs in about a minute. The timings of
-the single benches were not measured again one at a time.
+the single benches were not measured again one at a time. ``bash .ci/run`` in a fresh clone
+at 3f5960d took 17.1 minutes of wall time and 113 CPU minutes.

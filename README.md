@@ -30,7 +30,8 @@ Each figure names whether it comes from the schematic or the extraction. "Extrac
 that ramp, sample_hold and comparator are simulated from their extraction (capacitance
 only) and the other blocks from their schematics, with junction areas and estimated wire
 loads. The figures are from the run `make test` (both `signoff run` configurations) at
-revision 83188f7. There is no model yet.
+revision 83188f7, and `bash .ci/run` in a fresh clone at 3f5960d gave the same figures and
+SIGNOFF OPEN on both configurations in 17 minutes. There is no model yet.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
