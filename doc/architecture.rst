@@ -14,27 +14,34 @@ diode-connection switches had lines near VDDA on both sides. With VNEG at -0.25 
 1.90 to 2.02 V across 1.8 V devices (the specification allows 1.98 V).
 
 * The stack devices take their gate from a new line, VSTK, instead of VDDA. The bias block
-  makes VSTK with one diode-connected nfet_01v8 from VDDA and a MIM capacitor to VSS, so
-  VSTK sits a threshold under VDDA in both modes and draws no current. In sleep the gated
-  drain then floats up to about VDDA - 2 Vt (1.3 to 1.45 V at ff_hot), 0.25 to 0.3 V lower
-  than before. Awake, VSTK still gives the stack devices more than 0.5 V of overdrive at
-  1.62 V.
+  holds VSTK at VDDA through a pfet_01v8 while awake. In sleep a diode-connected nfet_01v8
+  from VDDA holds it a threshold under VDDA from below, so the gated drains float up to
+  about VDDA - 2 Vt (1.38 to 1.62 V at ff_hot) instead of VDDA - Vt. Nothing could pull
+  VSTK down from VDDA at sleep entry, so a 0.1 pF MIM capacitor from the gated line kicks
+  it down by about 0.3 V when the line falls by VDDA - VNEG, and gives the charge back at
+  wake while the pull-up is already on. VSTK draws no static current. A VSTK held by the
+  diode alone sagged at wake by the stack devices' gate charge and starved the ramp_ref
+  pass device at ff_hot, which is why it is switched to VDDA while awake.
 * The gated drain must not be held much lower than that. The open-gate leakage that the
   leakage ratio compares against falls with the gated device's drain voltage (drain-induced
   barrier lowering at L = 0.15 um): a stack gate at VREF held the drains near 0.4 V and cut
   the open-gate current from 850 pA to 227 pA at ff_hot, which left a ratio of 4.8.
 * The ramp_ref pass device under the driver (xos1) also takes VSTK. It is an nfet_01v8_lvt,
-  so that VG can still reach its ceiling of about 1.15 V at ff_hot.
-* The switches that open diode connections in sleep block no path to VSS: every line they
-  join reaches only gates and its own pull-up. They are single nfet_01v8 devices gated by
-  AWAKE, the logic-level complement of SLEEP from a kit buffer on VDDD, and their stack
+  so that its drain stays low in sleep while VG still reaches its operating point awake.
+* Switches that open diode connections on lines pulled up in sleep (VBN, the comparator's
+  sink and cascode lines, the ramp_ref load line) block no path to VSS, because every line
+  they join reaches only gates and its own pull-up. They are single nfet_01v8 devices gated
+  by AWAKE, the logic-level complement of SLEEP from a kit buffer on VDDD, and their stack
   devices are removed. Their gates go to 0 V in sleep, so they are ordinary devices with at
-  most VDDA across them.
+  most VDDA across them. The switches of the bias PMOS diodes join VDDA-side nodes to VBP
+  and VCAS, which are pulled to VSS in sleep, so they stay gated devices under stack
+  devices on VSTK.
 * The ramp reset switch keeps RESET on its gate. RESET stays at VDDD in sleep, so a stack
   device on VSTK is added between the reset switch and the gated pair.
 
 The ports change accordingly: bias gains AWAKE and VSTK; ramp_ref and comparator gain AWAKE
-and VSTK; ramp gains VSTK.
+and VSTK; ramp gains VSTK. The comparator also brings out cs, for its pair's n-well junction
+(see well junctions below).
 
 Deep n-well on VSS
 ------------------
@@ -96,8 +103,9 @@ that each edge moves the hold node by about 80% of VDDD before the latch can res
   before the line has fallen.
 
 The static path sets the state from the logic level, so the drive has a defined state at
-power-up and holds it between edges. The kick never takes the hold node outside VNEG to
-VDDA.
+power-up and holds it between edges. The line's PMOS is W = 2 um, so that it wins over the
+line's pull-down in DC even if a kick is missed with the phase high. The kick never takes
+the hold node outside VNEG to VDDA.
 
 We made this change because each static shifter took about 110 fC from VDDA per refresh
 and passed it to VNEG. Most of it was crowbar through the slow flip of the current-limited
