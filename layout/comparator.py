@@ -418,13 +418,5 @@ def wells():
             "anode": "VSS", "cathode": net, "area": piece.area() * area,
             "perim": hull.perimeter() * length, "about": about[net]})
 
-    pwell = dnwell - nwell
-    junctions.append({
-        "name": "xcomp_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
-        "anode": "VSS", "cathode": "VSS", "area": pwell.area() * area,
-        "perim": pwell.perimeter() * length, "about": "p-well round the gated footers"})
-    junctions.append({
-        "name": "xcomp_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
-        "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * area,
-        "perim": dnwell.perimeter() * length, "about": "deep n-well round that p-well"})
+    junctions += dev.island_junctions("xcomp", nwell, dnwell, layout.dbu, "the gated footers")
     return junctions

@@ -433,3 +433,19 @@ def bounding_box(canvas):
     """The cell's bounding box in um."""
     box = canvas.cell.dbbox()
     return Box(box.left, box.bottom, box.right, box.top)
+
+
+# WELL JUNCTIONS
+def island_junctions(prefix, nwell, dnwell, dbu, about):
+    """Junctions of a deep n-well island tied to VSS: its p-well to the deep n-well and the deep
+    n-well to the substrate, with areas in um^2 and perimeters in um. `about` describes the
+    devices that the p-well holds."""
+    pwell = dnwell - nwell
+    return [
+        {"name": f"{prefix}_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
+         "anode": "VSS", "cathode": "VSS", "area": pwell.area() * dbu ** 2,
+         "perim": pwell.perimeter() * dbu, "about": f"p-well round {about}"},
+        {"name": f"{prefix}_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
+         "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * dbu ** 2,
+         "perim": dnwell.perimeter() * dbu, "about": "deep n-well round that p-well"},
+    ]

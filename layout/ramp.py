@@ -298,13 +298,5 @@ def wells():
             "anode": "VSS", "cathode": cathode, "area": piece.area() * area,
             "perim": db.Region(db.Polygon(list(polygon.each_point_hull()))).perimeter() * length, "about": about})
 
-    pwell = dnwell - nwell
-    junctions.append({
-        "name": "xramp_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
-        "anode": "VSS", "cathode": "VSS", "area": pwell.area() * area,
-        "perim": pwell.perimeter() * length, "about": "p-well round the gated reset devices"})
-    junctions.append({
-        "name": "xramp_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
-        "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * area,
-        "perim": dnwell.perimeter() * length, "about": "deep n-well round that p-well"})
+    junctions += dev.island_junctions("xramp", nwell, dnwell, layout.dbu, "the gated reset devices")
     return junctions
