@@ -2,7 +2,9 @@ Architecture changes
 ====================
 
 The plan of record is the KAHLA architecture note. This page holds the changes made to it
-since the first cut, each with its reason. Every change was given, with the specification,
+since the first cut, each with its reason. Its figures come from ``signoff sim`` runs at
+ff_hot made while each change was built, with the blocks as schematics and the drawn cells
+extracted once they were drawn; the design review gives the figures of the finished runs. Every change was given, with the specification,
 to a reader who had no part in it and whose task was to break it, before it was built.
 
 Sleep levels of the gated branches
@@ -26,8 +28,11 @@ diode-connection switches had lines near VDDA on both sides. With VNEG at -0.25 
   leakage ratio compares against falls with the gated device's drain voltage (drain-induced
   barrier lowering at L = 0.15 um): a stack gate at VREF held the drains near 0.4 V and cut
   the open-gate current from 850 pA to 227 pA at ff_hot, which left a ratio of 4.8.
-* The ramp_ref pass device under the driver (xos1) also takes VSTK. It is an nfet_01v8_lvt,
-  so that its drain stays low in sleep while VG still reaches its operating point awake.
+* The ramp_ref pass device under the driver (xos1) also takes VSTK. It was made an
+  nfet_01v8_lvt while VSTK still sat a threshold under VDDA when awake, so that VG could
+  reach its operating point. With VSTK at VDDA when awake that reason is gone, and the low
+  threshold now raises its source in sleep: it is the worst gate-to-drain node (1.85 V at
+  ff_hot). An nfet_01v8 there has not been tried.
 * Switches that open diode connections on lines pulled up in sleep (VBN, the comparator's
   sink and cascode lines, the ramp_ref load line) block no path to VSS, because every line
   they join reaches only gates and its own pull-up. They are single nfet_01v8 devices gated

@@ -224,6 +224,10 @@ Switch middle nodes close to the stress limit
 Sleep levels of the second cut
 ------------------------------
 
+The figures of this section and the next come from ``signoff sim`` runs made while each
+change was built, with the blocks as schematics and, once drawn, ramp, sample_hold and
+comparator extracted.
+
 Stack gates at VDDA stressed the gated devices
    The gated drains under stack devices with their gates at VDDA floated up to 1.65 to
    1.71 V in sleep at ff_hot, and the middle nodes of the diode-connection switches to 1.72
@@ -277,6 +281,27 @@ Stack line sagged after wake
    over full scale at ff_hot. Fix: a PMOS holds VSTK at VDDA while awake, and the gated
    line's own fall at sleep entry kicks VSTK down through a 0.1 pF MIM capacitor onto the
    diode. The convert bench then read 329 codes and 0.39 LSB at ff_hot.
+
+Comparator release at a crossed corner
+   At ss transistors, 1.62 V and 70 C, one of four mismatch samples had its falling
+   threshold at VIN = 0 V at 1.998 mV, under the 2 mV that releases the comparator after
+   ramp reset. Cause: the drawn comparator's hysteresis was about 4.4 mV against 3.2 mV on
+   the schematic. Fix: the hysteresis source at L = 12 instead of 10; the worst sample over
+   the crossings is now 3.94 mV. Over 30 samples at tt one sample still reads 1.69 mV,
+   which stands pending (see the mismatch note).
+
+Ramp_ref regulation at ff transistors with high passives
+   At 1.98 V and 70 C with ff transistors and high resistors and capacitors, V(R_REF) sits
+   21 mV under VREF, because the first stage's output reaches its upper limit before the
+   driver is weak enough against the low bias current on the sink. A driver of L = 3 or 4
+   regulated there (0.494 and 0.498 V) but cut the phase margin to under 45 degrees at
+   ff_hot, ss_passives_low and elsewhere; a wider gated output pair changed nothing. Not
+   mended; it stands pending.
+
+Ramp check missed its second ramp
+   The ramp check read each level at its second crossing. At ff transistors with high
+   passives the first ramp does not reach 0.55 V before its reset, so no second crossing
+   existed and the bench failed. Fix: each level is read from 150 us on.
 
 Sleep current at typical (stretch row, 1 nA)
 --------------------------------------------

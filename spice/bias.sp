@@ -42,8 +42,7 @@ xft2b nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd
 xpd1 VBP SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * VBN is pulled up in sleep, so every NMOS on it is on and the gated footer alone blocks each
-* branch. The nfet pull-up stops near VDDA - Vt (1.72 V at ff_hot), which keeps the gated
-* switch on VBN within its gate-to-drain limit.
+* branch. The nfet pull-up stops near VDDA - Vt (1.69 to 1.72 V at ff_hot).
 xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STACK GATE LINE

@@ -35,7 +35,8 @@ xcp3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcp4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * RESET
-* RESET stays at VDDD in sleep, so a stack device on VSTK holds the gated drain low.
+* RESET stays at VDDD in sleep, so a stack device on VSTK keeps the gated drain a threshold
+* lower than the reset switch alone would.
 xrs1 RAMP RESET nrm VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=1 for low leakage on RAMP
 xrs3 nrm VSTK nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two fingers on a shared drain for the leakage ratio

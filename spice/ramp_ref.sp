@@ -19,7 +19,7 @@ xf1bb nf1b WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 
 * The gated pair sits between the driver and VG, so that VG can be pulled to VSS in sleep
 * with the driver still on, and no VDDA to VSS path is left without a gated device.
 xdrv nx n1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so n1 stays below the pair's drain limit at ff_hot
-xos1 nx VSTK nos VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vt keeps the VG ceiling with its gate a threshold under VDDA
+xos1 nx VSTK nos VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt from when VSTK sat under VDDA while awake
 * two fingers on a shared drain, as in xf1b and xfr2, for the leakage ratio
 xos2a nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xos2b nos WAKE_NEG VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
