@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import kahla_model as model  # noqa: E402
+from adc_codes import SEQUENCES, CodeError, latched_codes, read_wave  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+LOGIC_THRESHOLD_V = 0.9       # the logic's input bridges switch here
+BRIDGE_HALF_EDGE_S = 0.5e-9   # 50% point of the output bridge's 1 ns edge
+HOLD_CAPACITANCE_F = 15.2e-12
+NOISE_BAND_HZ = (1e2, 1e9)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def resolve(text):
+    """Deck text with $ROOT expanded, project includes that use $ROOT inlined."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1).strip("\"'"))
+            if target.is_file() and str(target).startswith(str(ROOT)) and "$ROOT" in target.read_text():
+                lines.append(f"* {target.relative_to(ROOT)}, inlined")
+                lines.extend(resolve(target.read_text()).splitlines())
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, work, name, replace=()):
+    """Run deck: the title line, then the corner's header and netlist, then the deck's body."""
+    text = deck if isinstance(deck, str) else deck.read_text()
+    for pattern, value in replace:
+        text, count = re.subn(pattern, value, text, flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"{name}: nothing to replace for {pattern}")
+    title, _, body = text.partition("\n")
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    path = work / f"{name}.sp"
+    path.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{resolve(body)}")
+    return path
+
+
+def simulate(path):
+    """ngspice on one thread; the figures it printed as name = value."""
+    work = path.parent
+    log = work / f"{path.stem}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{path.name}: ngspice exited with {result.returncode}, see {log}")
+    for marker in ("Error", "error:", "failed", "Timestep too small"):
+        for line in text.splitlines():
+            if marker in line and "gmin" not in line.lower():
+                raise BenchError(f"{path.name}: {line.strip()}")
+    return parse_figures(text, path.name)
+
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{source}: {match.group(1)} is not a number: {match.group(2)}")
+    return figures
+
+
+def need(figures, name, source):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise BenchError(f"{source}: figure {name} missing")
+    return figures[name]
+
+
+def read_columns(path, count):
+    """Numeric columns of a wrdata file."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number row")
+        if len(values) != count:
+            raise BenchError(f"{path}:{number}: expected {count} columns, found {len(values)}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path}: no data")
+    return np.array(rows).T
+
+
+# RAMP FIT
+def fit_ramp(time, voltage, low_v=0.02, high_v=0.55):
+    """Least-squares V0, S0 and c of V = V0 + S0 (1 - exp(-c t))/c over the ramp's range."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    inside = (voltage >= low_v) & (voltage <= high_v)
+    if np.count_nonzero(inside) < 20:
+        raise BenchError("ramp wave does not cover its range")
+    t, v = time[inside], voltage[inside]
+    span = t[-1]
+
+    def residual(decay):
+        basis = t if abs(decay) * span < 1e-9 else -np.expm1(-decay * t) / decay
+        matrix = np.column_stack([np.ones_like(t), basis])
+        solution, *_ = np.linalg.lstsq(matrix, v, rcond=None)
+        error = v - matrix @ solution
+        return float(np.sum(error ** 2)), solution, error
+
+    candidates = np.linspace(-2.0 / span, 2.0 / span, 401)
+    best = min(candidates, key=lambda decay: residual(decay)[0])
+    step = candidates[1] - candidates[0]
+    low, high = best - step, best + step
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if residual(first)[0] < residual(second)[0]:
+            high = second
+        else:
+            low = first
+    decay = 0.5 * (low + high)
+    _, (pedestal, slope), error = residual(decay)
+    return model.Ramp(pedestal_v=float(pedestal), slope_v_per_s=float(slope), decay_per_s=float(decay)), \
+        float(np.max(np.abs(error)))
+
+
+# COMPARATOR FIT
+def fit_delay(levels, slopes):
+    """Ramp level at the trip against slope at one input: L = L0 + t0 S + k sqrt(S)."""
+    levels = np.asarray(levels, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if levels.size < 3 or np.any(slopes <= 0):
+        raise BenchError("delay fit needs three or more positive slopes")
+    matrix = np.column_stack([np.ones_like(slopes), slopes, np.sqrt(slopes)])
+    (base, delay, root), *_ = np.linalg.lstsq(matrix, levels, rcond=None)
+    return float(base), float(delay), float(root)
+
+
+def trip_table(vins, levels, slopes, delay, root):
+    """Static trip offset at each input, the slope's delay taken out."""
+    vins = np.asarray(vins, dtype=float)
+    order = np.argsort(vins)
+    offsets = np.asarray(levels) - vins - np.asarray(slopes) * (delay + root / np.sqrt(slopes))
+    return [float(x) for x in vins[order]], [float(x) for x in offsets[order]]
+
+
+# TRANSISTOR RUN
+def crossings(time, value, level, rising):
+    """Interpolated instants at which the wave crosses the level in one direction."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def conversion_timing(waves, swing):
+    """Release edge, release and trip of each conversion of the transistor run."""
+    ramp_t, _, _, _, comp_t, comp, clock_t, clock, reset_t, reset = waves
+    releases = crossings(reset_t, reset, 0.5 * swing, rising=False)
+    trips = crossings(comp_t, comp, LOGIC_THRESHOLD_V, rising=True)
+    rising = crossings(clock_t, clock, LOGIC_THRESHOLD_V, rising=True)
+    falling = crossings(clock_t, clock, LOGIC_THRESHOLD_V, rising=False)
+    conversions = []
+    for release in releases:
+        before = rising[rising <= release]
+        after = trips[trips > release]
+        if before.size == 0 or after.size == 0:
+            continue
+        edges = np.sort(np.concatenate([rising[rising >= before[-1]], falling[falling > before[-1]]]))
+        conversions.append({"edge": before[-1], "release": release, "trip": after[0], "edges": edges})
+    return conversions
+
+
+def code_from_edges(trip, edges):
+    """Index of the first sample edge after the trip, counted from the release edge."""
+    later = np.nonzero(edges > trip)[0]
+    if later.size == 0:
+        raise BenchError("trip after the last clock edge")
+    return int(later[0])
+
+
+# BENCH
+def characterise(work, temperature):
+    ramp_figures = simulate(compose(DECKS / "ramp.sp", work, "ramp"))
+    time, voltage = read_columns(work / "ramp_wave.txt", 2)
+    release = need(ramp_figures, "release_us", "ramp") * 1e-6
+    after = time >= release
+    ramp, residual = fit_ramp(time[after] - release, voltage[after])
+    print(f"ramp_slope_mv_us = {ramp.slope_v_per_s * 1e-3:.5f}")
+    print(f"ramp_pedestal_mv = {ramp.pedestal_v * 1e3:.4f}")
+    print(f"ramp_decay_per_ms = {ramp.decay_per_s * 1e-3:.6f}")
+    print(f"ramp_fit_residual_mv = {residual * 1e3:.4f}")
+
+    slope = ramp.slope_v_per_s
+    trip_deck = compose(DECKS / "trip.sp", work, "trip", replace=[
+        (r"^\.param slope = .*$", f".param slope = {slope:.6e}"),
+        (r"^let slope = .*$", f"let slope = {slope:.6e}"),
+    ])
+    trips = simulate(trip_deck)
+    count = sum(1 for name in trips if name.startswith("trip_vin_v_"))
+    if count < 16:
+        raise BenchError(f"trip: {count} inputs, 16 or more needed")
+    vins = [need(trips, f"trip_vin_v_{k}", "trip") for k in range(count)]
+    levels = [need(trips, f"trip_level_v_{k}", "trip") for k in range(count)]
+    slopes = [need(trips, f"trip_slope_{k}", "trip") for k in range(count)]
+    middle = int(np.argmin(np.abs(np.array(vins) - 0.25)))
+    delay_levels = [levels[middle]] + [need(trips, f"delay_level_v_{j}", "trip") for j in range(4)]
+    delay_slopes = [slopes[middle]] + [need(trips, f"delay_slope_{j}", "trip") for j in range(4)]
+    base, delay, root = fit_delay(delay_levels, delay_slopes)
+    table_vin, table_offset = trip_table(vins, levels, slopes, delay, root)
+    comparator = model.Comparator(delay_s=delay, delay_root=root, trip_vin_v=table_vin, trip_offset_v=table_offset)
+    print(f"comparator_delay_ns = {1e9 * float(model.comparator_delay(slope, comparator)):.3f}")
+    print(f"trip_offset_spread_mv = {1e3 * (max(table_offset) - min(table_offset)):.4f}")
+
+    noise = characterise_noise(work, temperature, ramp)
+    ripple = model.Ripple(ramp_delay_s=need(ramp_figures, "ripple_delay_ns", "ramp") * 1e-9,
+                          trip_shift_v=need(trips, "ripple_level_v", "trip") - levels[middle])
+    clock = model.Clock(release_delay_s=BRIDGE_HALF_EDGE_S + need(ramp_figures, "inverter_delay_ns", "ramp") * 1e-9)
+    return model.Params(ramp=ramp, comparator=comparator, clock=clock, noise=noise, ripple=ripple)
+
+
+def characterise_noise(work, temperature, ramp):
+    figures = simulate(compose(DECKS / "noise.sp", work, "noise"))
+    current = need(figures, "ramp_current_a", "noise")
+    frequency, ramp_density = read_columns(work / "ramp_noise.txt", 2)
+    capacitance = current / ramp.slope_v_per_s
+    duration = float(model.ramp_time(0.25, ramp))
+    ramp_v = model.integrated_charge_v(frequency, ramp_density, capacitance, duration)
+    columns = read_columns(work / "comparator_noise.txt", 4)
+    frequency, output, _, gain_input = columns
+    gain = output[0] / gain_input[0]
+    comparator_v = model.integrated_rms(frequency, output) / gain
+    return model.Noise(comparator_v=comparator_v, ramp_v=ramp_v,
+                       hold_v=model.hold_noise_v(HOLD_CAPACITANCE_F, temperature))
+
+
+def transistor_run(work):
+    text = (ROOT / "benches" / "convert.sp").read_text()
+    body = text[:text.index(".control")] + (DECKS / "convert_control.inc").read_text()
+    simulate(compose(body, work, "convert"))
+    return work
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
+        sys.stderr.write("model bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
+        return 2
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    swing = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
+
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transistor = pool.submit(transistor_run, work)
+            params = characterise(work, temperature)
+            transistor.result()
+        params.to_json(work / "model_params.json")
+        report(work, params, swing)
+    except (BenchError, CodeError, model.ModelError, OSError) as error:
+        sys.stderr.write(f"model bench: {error}\n")
+        return 1
+    return 0
+
+
+def report(work, params, swing):
+    for name, value in model.figures(params).items():
+        print(f"{name} = {value:.4f}")
+
+    codes = latched_codes(read_wave(work / "codes.txt"), swing)
+    sequence = SEQUENCES["convert"]
+    if len(codes) != len(sequence):
+        raise BenchError(f"convert: expected {len(sequence)} conversions, found {len(codes)}")
+    waves = read_columns(work / "convert_waves.txt", 10)
+    timing = conversion_timing(waves, swing)
+    if len(timing) != len(sequence):
+        raise BenchError(f"convert: {len(timing)} releases with a trip, expected {len(sequence)}")
+
+    half = 0.5 / params.clock.frequency_hz
+    vins = [vin for _, vin in sequence]
+    predicted = model.trip_time(vins, params)
+    errors, grid_misses = [], 0
+    for index, (conversion, code) in enumerate(zip(timing, codes)):
+        measured = conversion["trip"] - conversion["release"]
+        errors.append((predicted[index] - measured) / half)
+        if code_from_edges(conversion["trip"], conversion["edges"]) != code:
+            grid_misses += 1
+        print(f"trip_error_codes_{index + 1} = {errors[-1]:.4f}")
+    release_delays = [c["release"] - c["edge"] for c in timing]
+    print(f"release_delay_ns = {1e9 * float(np.mean(release_delays)):.3f}")
+    print(f"model_release_delay_ns = {1e9 * params.clock.release_delay_s:.3f}")
+    print(f"trip_error_codes = {max(abs(e) for e in errors):.4f}")
+    print(f"grid_misses = {grid_misses}")
+
+    model_codes = model.raw_code(vins, params)
+    for index, code in enumerate(model_codes, 1):
+        print(f"model_code_{index} = {code}")
+        print(f"transistor_code_{index} = {codes[index - 1]}")
+    roles = [role for role, _ in sequence]
+    code_a, code_b = codes[roles.index("cal_a")], codes[roles.index("cal_b")]
+    tests = [index for index, role in enumerate(roles) if role == "test"]
+    print(f"agreement_lsb = {model.agreement(model_codes[tests], np.array(codes)[tests], code_a, code_b):.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
