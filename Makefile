@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 RTL_BUILD := build/rtl
+FLOW_BUILD := build/flow
 
-.PHONY: all rtl rtl-bench layout layout-png test unit signoff sim sweep-blocks mismatch crossed clean
+.PHONY: all rtl rtl-bench flow flow-bench layout layout-png test unit signoff sim sweep-blocks mismatch crossed clean
 
 all: rtl
 
@@ -24,6 +25,14 @@ $(RTL_BUILD)/kahla_ctrl_synth.log: rtl/kahla_ctrl.sv
 
 rtl-bench:
 	SIGNOFF_DIR=$(RTL_BUILD)/bench $(PYTHON) scripts/rtl_bench.py
+
+# the kit's OpenROAD flow on sky130hd, with every result, log and report under $(FLOW_BUILD)
+flow:
+	flow/run.sh $(FLOW_BUILD)
+
+# the flow bench of signoff: the flow, its figures and the logic benches on its netlist
+flow-bench:
+	SIGNOFF_DIR=$(FLOW_BUILD)/bench $(PYTHON) scripts/flow_bench.py
 
 # DRAWN CORE
 # one GDS per cell, top cell named as its subcircuit

@@ -17,9 +17,11 @@ BENCHES = [
 ]
 
 
-def run_bench(work, bench, figure):
+def run_bench(work, bench, figure, sources=None, options=(), prefix=""):
+    sources = [RTL] if sources is None else sources
     image = work / f"{bench}.vvp"
-    compile_cmd = ["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(TESTS / f"{bench}.sv")]
+    compile_cmd = ["iverilog", "-g2012", "-Wall", *options, "-o", str(image),
+                   *[str(source) for source in sources], str(TESTS / f"{bench}.sv")]
     result = subprocess.run(compile_cmd, capture_output=True, text=True)
     (work / f"{bench}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -41,7 +43,7 @@ def run_bench(work, bench, figure):
     if len(lines) != 1:
         sys.stderr.write(f"{bench}: expected one '{figure} = N' line, found {len(lines)}\n")
         return False
-    print(lines[0].strip())
+    print(prefix + lines[0].strip())
     return True
 
 
