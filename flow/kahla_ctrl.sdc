@@ -12,8 +12,8 @@ set_timing_derate -late 1.05
 
 # PORTS
 # comp is sampled on both clock edges, so it also gets a budget from the falling edge.
-# wake and comp pass through two-flop synchronizers and rst_n clears the flops directly,
-# so their delays bound only the first stage and the recovery and removal checks.
+# wake and comp pass through two-flop synchronizers and rst_n clears the flops directly.
+# Their input delays bound only the first stage and the recovery and removal checks.
 set inputs [list [get_ports rst_n] [get_ports wake] [get_ports start] [get_ports comp]]
 set io_delay [expr {0.2 * $period}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

@@ -14,9 +14,9 @@ STAGE = Path("sky130hd") / "kahla_ctrl" / "base"
 CORNERS = ("slow", "fast")
 CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
-# The customary 1 ns unit delay moves every flop output onto the instant, 1 ns after the
-# clock edge, at which the testbenches sample, so the flops get 1 ps. That still orders
-# each flop after its clock edge and stays inside the testbenches' 10 ps tolerance.
+# Flops get a unit delay of 1 ps. The customary 1 ns would move every flop output to the
+# instant, 1 ns after the clock edge, at which the testbenches sample. 1 ps still orders each
+# flop after its clock edge and stays inside the testbenches' 10 ps tolerance.
 GATE_OPTIONS = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"]
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -52,10 +52,10 @@ def only_count(text, pattern, where):
 
 
 # ROUTING CHECKS
-# Detailed-route DRC: the last DRT-0199 count in 5_2_route.log, which must agree with the
-# markers in 5_route_drc.rpt (empty when clean). Antenna: the nets of the last ANT-0002
-# line in 5_2_route.log, from check_antennas after the last repair. Slew, capacitance and
-# fanout: the three violation counts of 6_finish.rpt.
+# The DRC count is the last DRT-0199 line of 5_2_route.log, and 5_route_drc.rpt, which is
+# empty when clean, must hold as many markers. The antenna count is the nets of the last
+# ANT-0002 line of the same log, from check_antennas after the last repair. The slew,
+# capacitance and fanout counts come from 6_finish.rpt.
 def routing_violations(orfs):
     logs = orfs / "logs" / STAGE
     reports = orfs / "reports" / STAGE
@@ -97,11 +97,13 @@ def corner_slacks(text, where):
             raise ReportError(f"{where}: unreadable line '{line}'")
         slacks[block].append(float(row.group(2)))
 
+    named = sorted({corner for corner, _ in slacks})
+    if named != sorted(CORNERS):
+        raise ReportError(f"{where}: corners {', '.join(named)}, expected {', '.join(CORNERS)}")
     worst = {}
     for delay in ("max", "min"):
         for corner in CORNERS:
-            groups = slacks.get((corner, delay))
-            if not groups:
+            if not slacks.get((corner, delay)):
                 raise ReportError(f"{where}: no {delay} slack at corner {corner}")
         worst[delay] = min(min(slacks[(corner, delay)]) for corner in CORNERS)
     return worst["max"], worst["min"]
@@ -153,6 +155,8 @@ def main():
     with open(work / "flow.log", "w") as log:
         result = subprocess.run([str(FLOW), str(work / "orfs")], stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
+        tail = (work / "flow.log").read_text(errors="replace").splitlines()[-20:]
+        sys.stderr.write("\n".join(tail) + "\n")
         sys.stderr.write(f"flow exited with {result.returncode}, see {work / 'flow.log'}\n")
         passed = False
     else:

@@ -75,6 +75,12 @@ def test_missing_corner_fails(orfs):
         flow_bench.flow_figures(orfs)
 
 
+def test_unknown_corner_fails(orfs):
+    edit(orfs, "6_corner_slack.rpt", "corner fast min", "corner typical min")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.flow_figures(orfs)
+
+
 @pytest.mark.parametrize("name, old, new", [
     ("6_corner_slack.rpt", "12.5000", "12.5OOO"),
     ("6_finish.rpt", "max fanout violation count 4", "max fanout violation count four"),
