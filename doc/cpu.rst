@@ -64,6 +64,15 @@ there.
      -
      - 0.2
      -
+   * - flow (OpenROAD, four threads)
+     - 6.8 ms in Icarus
+     -
+     - 259
+     -
+
+The flow bench was timed with ``/usr/bin/time`` around ``signoff sim signoff/kahla.toml flow``
+at revision 0b50bd4. It took 2.5 minutes of wall time, nearly all of it in the flow, and the
+logic bench and reset test on the synthesized netlist add about a second.
 
 One clock cycle of the whole macro with its logic costs about 85 ms of CPU at tt, and the
 supply square of the ripple bench raises it to 100 ms. The longest run, the burst, takes

@@ -59,6 +59,20 @@ Logic bench missed an early trip check
    Fix: a negative stand-in input keeps COMP high from the start of sampling, and the
    bench expects code 0.
 
+Gate-level run with a 1 ns unit delay
+   The first run of the logic bench on the synthesized netlist, with the cell models'
+   customary ``UNIT_DELAY`` of 1 ns, gave 432 failures, and the reset test 9 unknown outputs.
+   Cause: every flop output then moves 1 ns after its clock edge, the instant at which both
+   testbenches sample the outputs, and the stand-in ramp starts from the delayed RESET, which
+   puts the crossings planted 1 ns before an edge right on it. Fix: ``UNIT_DELAY`` at 1 ps,
+   inside the testbenches' 10 ps tolerance. Both testbenches pass on the netlist unchanged.
+
+Slack of each corner
+   ``report_worst_slack -corner``, tried on the routed design for the per-corner report of
+   the flow, stopped with STA-0562. Cause: the OpenROAD on this machine names corners as
+   scenes, and its report_worst_slack takes neither. Fix: the flow's final step writes each
+   corner's worst slack of every path group with ``report_checks -scenes``.
+
 Level shifters and pump
 -----------------------
 

@@ -31,7 +31,8 @@ that ramp, sample_hold and comparator are simulated from their extraction (capac
 only) and the other blocks from their schematics, with junction areas and estimated wire
 loads. The figures are from the run `make test` (both `signoff run` configurations) at
 revision 83188f7, and `bash .ci/run` in a fresh clone at 3f5960d gave the same figures and
-SIGNOFF OPEN on both configurations in 17 minutes. There is no model yet.
+SIGNOFF OPEN on both configurations in 17 minutes. The rows of the logic flow are from
+`signoff sim signoff/kahla.toml flow` at 0b50bd4. There is no model yet.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -55,14 +56,15 @@ SIGNOFF OPEN on both configurations in 17 minutes. There is no model yet.
 | core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.32 | 0.21 | 0.47 | schematic, as signoff judges it | open, tool row in signoff/pending |
 | DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
 | INL, DNL, model agreement | | | | | | model not built |
-| logic flow: violations, slack | | | | | | flow not built |
+| logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.79, 0.087 | | | routed logic | met |
+| logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
 
 In sleep VNEG settles at -0.237, -0.239 and -0.234 V (tt, ss_cold, ff_hot), within 25 mV
 of -VREF/2. signoff labels every figure of the macro configuration "on the schematic",
 because bias, ramp_ref, the pump and the level shifter are not drawn, although ramp,
 sample_hold and comparator are simulated from their extraction in every macro bench.
 
-The rows that are not built yet (INL, DNL, model agreement and the logic flow) stand in
+The rows that are not built yet (INL, DNL and model agreement) stand in
 signoff/pending with the parts that are missing. So do two misses found outside CI: the
 ramp_ref loop at ff transistors with high passives (doc/crossed_corners.rst) and one of 30
 comparator mismatch samples (doc/mismatch.rst). core_conversion_dc of the drawn-core
@@ -75,6 +77,8 @@ on the extraction.
 | command | what it does |
 |---|---|
 | `make` | builds the logic image for the co-simulation and checks that Yosys synthesises it |
+| `make flow` | runs the control logic through the kit's OpenROAD flow into build/flow |
+| `make flow-bench` | the flow bench of signoff: the flow, its figures and the logic benches on its netlist |
 | `make layout` | draws ramp, sample_hold and comparator into build/gds |
 | `make layout-png` | redraws the committed picture of the core, doc/core_layout.png |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
@@ -90,6 +94,7 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (libvvp), for the whole macro with
   its logic.
 - Yosys with read_slang, to check that the logic synthesises.
+- OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), which place and route the logic.
 - Python 3 with pytest and the klayout module, which draws the core.
 - Magic, Netgen and KLayout, which signoff runs for DRC, LVS and extraction.
 - The SKY130A PDK under `$PDK_ROOT`.
@@ -105,7 +110,8 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 | layout/ | core.py and the klayout.db scripts that draw ramp, sample_hold and comparator |
 | rtl/ | kahla_ctrl.sv, the control logic |
 | benches/ | ngspice decks, one for each bench; include/ holds the macro's bench fixture, post/ the code correction |
-| scripts/ | the logic bench command |
+| flow/ | the flow's configuration, SDC, per-corner report and run script for the control logic |
+| scripts/ | the logic bench and flow bench commands |
 | tests/ | unit tests, the logic testbenches (rtl/) and planted faults (faults/) |
 | signoff/ | the macro and drawn-core configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed corners, run outside CI |
