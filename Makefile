@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl rtl-bench layout layout-png test unit signoff sim sweep-blocks mismatch crossed clean
+.PHONY: all rtl rtl-bench layout layout-png figures test unit signoff sim sweep-blocks mismatch crossed clean
 
 all: rtl
 
@@ -33,6 +33,11 @@ layout:
 # the picture is committed, so it is not rebuilt by the tests
 layout-png:
 	$(PYTHON) layout/core.py --png doc/core_layout.png
+
+# DATASHEET FIGURES
+# reads the run of make test and runs the GIDL sweep itself
+figures: rtl layout
+	$(PYTHON) doc/figures/make_figures.py
 
 # TESTS
 unit:

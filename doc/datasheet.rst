@@ -1,0 +1,601 @@
+KAHLA datasheet
+===============
+
+KAHLA is an 8-bit single-slope ADC hard macro on SKY130 (sky130A). It converts 0 to 0.5 V
+at 8 kS/s from a 2.56 MHz clock and sleeps between bursts with the gates of its large NMOS
+devices at VNEG, a level that a -1/2 charge pump makes from the reference. There is no
+header switch in the supply. The host corrects every raw code with two calibration
+conversions.
+
+A sample-and-hold captures VIN on about 15 pF. A cascoded PMOS mirror charges a 10 pF
+ramp capacitor with one eighth of VREF/R_REF, and a continuous-time comparator compares
+the ramp with the held input. The control logic samples the comparator on both clock edges
+and stops the count at the first two consecutive high samples.
+
+.. figure:: figures/block_diagram.png
+
+   Blocks and the lines between them. In sleep every path from VDDA to VSS passes through a
+   gated nfet_01v8 whose gate is at VNEG (WAKE_NEG), under a stack device on VSTK.
+
+The core (ramp, sample_hold, comparator) is drawn. Bias, ramp_ref, the pump, the level
+shifter and the logic are not drawn yet, and the logic has not been through the kit's
+OpenROAD flow.
+
+.. figure:: core_layout.png
+
+   The drawn core cells, from ``make layout-png``.
+
+Pins
+----
+
+The pins are those of the ``kahla`` subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Name
+     - Direction
+     - Domain
+     - Description
+   * - VDDA
+     - supply
+     - VDDA
+     - Analog supply.
+   * - VDDD
+     - supply
+     - VDDD
+     - Logic supply, also for the kit buffers that drive the analog and for the
+       comparator's output inverter. Every bench drives it at the level of VDDA.
+   * - VSS
+     - supply
+     -
+     - Ground, also the potential of every deep n-well island.
+   * - VREF
+     - input
+     - analog
+     - Reference. It sets the ramp current (VREF/R_REF) and, through the pump, VNEG
+       (-VREF/2). It draws current in sleep.
+   * - VIN
+     - input
+     - analog
+     - Input, sampled onto the hold capacitor while SAMPLE is high.
+   * - CLK
+     - input
+     - VDDD
+     - Conversion and pump clock. Both edges count, and it must also run in sleep.
+   * - RST_N
+     - input
+     - VDDD
+     - Asynchronous reset, active low. In reset every output is low, the macro is asleep
+       with its ramp held in reset, and the pump is not refreshed.
+   * - WAKE
+     - input
+     - VDDD
+     - High to wake, low to sleep. It passes through a two-flop synchronizer, so it may
+       change at any time.
+   * - START
+     - input
+     - VDDD
+     - Sampled on rising CLK edges. A high sample while READY is high starts a conversion.
+       Held high, it starts conversions back to back.
+   * - CODE9 to CODE0
+     - output
+     - VDDD
+     - Raw code, 0 to 610, or 1023 with OVR. It changes with DONE and holds until the next
+       DONE, also through sleep.
+   * - DONE
+     - output
+     - VDDD
+     - High for one clock cycle when CODE is new.
+   * - OVR
+     - output
+     - VDDD
+     - High when the ramp window ended without a trip. The next accepted START clears it.
+   * - READY
+     - output
+     - VDDD
+     - High when a START will be accepted.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VDDA and VDDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 25
+     - 70
+     - C
+   * - VREF
+     -
+     - 0.5
+     -
+     - V
+   * - CLK frequency, 50% duty cycle
+     -
+     - 2.56
+     -
+     - MHz
+   * - VIN
+     - 0
+     -
+     - 0.5
+     - V
+
+Figures are given at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 25 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+Timing
+------
+
+Conversion
+~~~~~~~~~~
+
+A conversion takes 320 clock cycles (125 us), so START held high gives 8 kS/s. Edges are
+the rising CLK edges counted from the one that accepts START (edge 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Event
+   * - 0
+     - START is sampled high with READY high. SAMPLE rises, READY falls and OVR clears.
+   * - 8
+     - SAMPLE falls, so VIN is tracked for 8 cycles.
+   * - 9
+     - RESET falls and the ramp starts. This edge is half-cycle sample 0.
+   * - 9 + n/2
+     - COMP is sampled on every edge after the release. The trip is the first sample n of
+       two consecutive high samples, and CODE = n.
+   * - 11 + n/2 or 11.5 + n/2
+     - CODE changes and DONE rises for one cycle, 2 cycles after sample n for even n and
+       2.5 for odd n. RESET rises on the same edge, so the ramp is reset at once.
+   * - 316
+     - With no trip by sample 610, CODE = 1023, OVR rises and DONE rises.
+   * - 319
+     - READY rises.
+   * - 320
+     - The next START may be accepted.
+
+COMP passes through a two-flop synchronizer on each edge, and the trip needs two
+consecutive high samples, so a single high sample does not end the count. The ramp must
+reach the trip level of VIN (VIN plus the comparator's offset) inside samples 0 to 610,
+which the row of raw codes over 0 to 0.5 V holds at each corner.
+
+Wake and sleep
+~~~~~~~~~~~~~~
+
+WAKE reaches the logic two rising edges after it rises, and AWAKE, which wakes the analog,
+rises on that edge. READY rises 46 cycles later, 47 to 48 cycles (18.36 to 18.75 us) after
+WAKE. The wake bench read 18.52 us at tt (run D below), and the wake row holds a
+conversion started 20.0 us after WAKE.
+
+When WAKE falls the macro is asleep two rising edges later. A conversion in progress stops
+without DONE. The pump is refreshed at CLK/16 for 16 of its periods after sleep entry and
+after reset, and at CLK/256 (10 kHz) otherwise.
+
+Electrical characteristics
+--------------------------
+
+Every figure names its run:
+
+* A: ``make test`` (``signoff run`` on both configurations) at revision 83188f7. A
+  fresh-clone CI run at 3f5960d gave the same figures.
+* D: the schematic run of ``signoff run signoff/kahla.toml`` at revision ddba0cb, from
+  before the second cut.
+* G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` runs it,
+  at revision e3471c5.
+* S: ``signoff sim signoff/kahla.toml sleep --corner ff_hot`` at revision e3471c5, with the
+  core extracted. Its row figures are those of run A at ff_hot.
+* M: the model bench of the macro configuration.
+
+"Extracted core" means that ramp, sample_hold and comparator are simulated from their
+extraction (capacitance only) and every other block from its schematic. signoff labels
+these figures "on the schematic", because bias, ramp_ref, the pump and the level shifter are
+not drawn. LSB is 0.5/256 V and, unless a row says otherwise, errors are judged on the code
+after the two-point correction below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 18 6
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Run
+   * - conversion error, 10, 250 and 490 mV inputs (LSB)
+     - ±2
+     - 0.37
+     - 0.40
+     - 0.39
+     - extracted core
+     - A
+   * - the same, 4 mismatch samples at tt (LSB)
+     - ±2
+     - 0.33 to 0.62
+     -
+     -
+     - extracted core
+     - A
+   * - raw codes over 0 to 0.5 V
+     - ≥ 256
+     - 404
+     - 488
+     - 329
+     - extracted core
+     - A
+   * - burst from sleep, eight-step staircase (LSB)
+     - ±2
+     - 0.55
+     -
+     -
+     - extracted core
+     - A
+   * - conversion 20.0 us after wake against the settled code (LSB)
+     - ±2
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - A
+   * - mid-scale shift under a 50 mV, 1 MHz square on the shared supply (LSB)
+     - ≤ 1
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - A
+   * - drawn core converting alone (LSB)
+     - ±2
+     - 0.32
+     - 0.22
+     - 0.48
+     - extracted core
+     - A
+   * - analog active power at 8 kS/s (uW)
+     - ≤ 150
+     - 29.0
+     -
+     -
+     - extracted core
+     - A
+   * - sleep current, VDDA plus VREF (nA)
+     - ≤ 10
+     - 1.94
+     - 1.87
+     - 2.18
+     - extracted core
+     - A
+   * - the same at typical, stretch row (nA)
+     - ≤ 1
+     - 1.94, not met
+     -
+     -
+     - extracted core
+     - A
+   * - VNEG in sleep (V)
+     - no row
+     - -0.237
+     - -0.239
+     - -0.234
+     - extracted core
+     - A
+   * - gated-core leakage ratio
+     - ≥ 20
+     -
+     -
+     - 30.3
+     - extracted core
+     - A
+   * - gate-to-drain stress of gated devices (V)
+     - ≤ 1.98
+     - 1.72
+     - 1.49
+     - 1.85
+     - extracted core
+     - A
+   * - bias start-up (us)
+     - ≤ 10
+     - 4.76
+     - 5.40
+     - 4.05
+     - extracted ramp, schematic bias
+     - A
+   * - VREF/R_REF loop phase margin (deg)
+     - ≥ 45
+     - 55.4
+     - 58.1
+     - 55.4
+     - extracted ramp, schematic ramp_ref
+     - A
+   * - comparator falling threshold at VIN = 0 V (mV)
+     - ≥ 2
+     - 5.83
+     - 5.39
+     - 6.75
+     - extracted comparator
+     - A
+   * - the same, 4 mismatch samples at tt (mV)
+     - ≥ 2
+     - 4.36 to 8.68
+     -
+     -
+     - extracted comparator
+     - A
+   * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
+     - ≤ 1, stretch ≤ 0.5
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model
+     - M
+   * - DNL, from the model bench (LSB)
+     - ≤ 0.5
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model
+     - M
+   * - DNL of D rounded to 8 bits, from the model bench (LSB)
+     - no row
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model
+     - M
+   * - model agreement, worst of the three DC inputs, from the model bench (LSB)
+     - ≤ 1
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model against extracted core
+     - M
+   * - noise estimate, rms, from the model bench (LSB)
+     - no row
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model
+     - M
+   * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
+     - no row
+     - (model run pending)
+     - (model run pending)
+     - (model run pending)
+     - model
+     - M
+
+INL and DNL follow IEEE Std 1241 on the raw transition levels, in raw code widths. A raw
+code is narrower than an LSB at every corner (see raw codes over 0 to 0.5 V), so these
+figures are larger than the same error in LSB.
+
+.. figure:: figures/transfer_inl_dnl.png
+
+   Corrected code against VIN and INL and DNL against raw code, from the model at the
+   corner with the largest INL.
+
+.. figure:: figures/trip_window.png
+
+   RAMP, HOLD and COMP around the trip of the 250 mV conversion, from the transistor run
+   that the model bench makes at the corner with the largest INL. Clock edges are the grey
+   lines.
+
+Sleep current
+-------------
+
+The sleep bench averages the current over two whole 10 kHz refresh periods once the fast
+refresh has ended, with VIN at 0.25 V. Its row figure is the VDDA and VREF current of the
+whole macro plus the VNEG p-well junctions of the pump and the WAKE_NEG level shifter.
+Those junctions cannot sit on the pumped node in a transient (Design failures, section
+Simulator and kit), so a copy of them runs on a follower of VNEG. Their
+current is added in full, although the pump serves it from VREF at half the charge. VDDD is
+measured apart. The leak bench powers the core from its own supply, with its gated line
+from the macro's own level shifter on the pumped VNEG, beside a second core whose gated
+line is at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 18 6
+
+   * - Current
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Run
+   * - VDDA plus VREF, with the VNEG p-well junctions (nA)
+     - 1.94
+     - 1.87
+     - 2.18
+     - sleep
+     - A
+   * - VDDA (nA)
+     -
+     -
+     - 1.318
+     - sleep
+     - S
+   * - VREF (nA)
+     -
+     -
+     - 0.865
+     - sleep
+     - S
+   * - VNEG p-well junctions (pA)
+     -
+     -
+     - 0.42
+     - sleep
+     - S
+   * - gated core alone, bias to comparator (pA)
+     -
+     -
+     - 26.7
+     - leak
+     - A
+   * - the same core with its gated line at 0 V (pA)
+     -
+     -
+     - 806.9
+     - leak
+     - A
+   * - VDDD (nA)
+     -
+     -
+     - 2.81
+     - sleep
+     - S
+
+The gated core is about 1% of the figure at ff_hot. Most of the rest is the pump's refresh
+charge, and the pump bench alone draws 1.47 to 1.72 nA at the crossed corners (Crossed
+corners, section Results). The stretch row (1 nA at tt) is missed after three attempts on
+the pump's gate drive (Design failures, section Sleep current at typical).
+
+At ff_hot VDDD draws more than VDDA and VREF together in sleep, and no row judges it. Its figure
+covers the kit buffers and inverters, the comparator's output inverter and the input
+inverters of the pump and level shifter. The control logic runs in Icarus in every
+bench and draws no current there, so its leakage and the clock it still receives in sleep
+are not in any figure.
+
+VNEG
+----
+
+We chose VNEG = -VREF/2, which the pump makes from VREF with no regulation. In sleep it
+settles within 16 mV of -0.25 V at every corner (VNEG in sleep, above).
+
+The kit's nfet_01v8 model has agidl = 0 in every bin, so it has no gate-induced drain
+leakage. The drain-current sweep of a gated device (W = 1 um, L = 0.15 um, drain at 1.98 V,
+ff_hot, 70 C) therefore finds the drain junction as its floor, 0.135 pA, and the current
+only falls towards it as the gate goes negative (run G):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate voltage
+     - Drain current (pA)
+   * - 0 V
+     - 23.6
+   * - -0.235 V (near VNEG at ff_hot)
+     - 0.343
+   * - -0.25 V (-VREF/2)
+     - 0.289
+   * - -0.257 V (twice the floor)
+     - 0.270
+   * - -0.6 V
+     - 0.135
+
+VNEG therefore sits at the knee, where a deeper level would buy little current and would
+add gate-to-drain stress. In silicon, GIDL raises the current again at some negative gate
+voltage, and the model cannot show where.
+
+.. figure:: figures/gidl_sweep.png
+
+   Drain current of a gated nfet_01v8 against its gate voltage at ff_hot (run G), with VNEG
+   from the sleep bench of run S and -VREF/2.
+
+Calibration
+-----------
+
+The host converts two inputs, 62.5 mV (raw code raw_a) and 437.5 mV (raw_b), and corrects
+every raw code of the same conditions:
+
+.. math::
+
+   D = 32 + 192 \frac{raw - raw_a}{raw_b - raw_a}
+
+D is in LSB. It should be kept with at least one fractional bit, because rounding it to
+8 bits widens the DNL (the rounded-code row above). A pair whose raw_b is not above raw_a,
+or that holds a code of 1023, is not a calibration.
+
+The gain varies by about 20% between the corners (raw codes over 0 to 0.5 V) and the
+offset with the comparator, so a pair corrects only codes converted at the same supply and
+temperature. We have no figure for the drift between calibrations, so the host must convert
+a new pair whenever the supply or temperature changes. Every bench converts its pair in the
+same burst as the codes it corrects, on a quiet supply.
+
+Limits of use
+-------------
+
+* **Clock duty cycle.** Both edges count, so with a duty cycle d other than 50% the raw code
+  widths alternate and the DNL grows by 2|d - 0.5| raw LSB (0.1 for a 45% clock). Every
+  bench uses 50%. Clock jitter has not been simulated.
+* **Clock in sleep.** The pump is refreshed from CLK, so CLK must keep running in sleep.
+  Without it, or in reset, VNEG is not held and the gated devices lose their negative gate.
+* **START.** START is sampled on rising CLK edges without a synchronizer, so the host must
+  drive it synchronous to CLK. The benches change it between edges. RST_N asserts
+  asynchronously, but its release is not synchronized and must also be kept away from a
+  rising edge.
+* **VIN source.** The benches drive VIN through 10 kOhm into about 15 pF of hold
+  capacitance, a time constant of 150 ns plus the sample switch. Eight cycles of tracking
+  (3.125 us) are about 21 time constants. A full-scale step settles to a quarter of an LSB
+  in about 6.9 time constants, which allows about 30 kOhm of source and switch resistance.
+  Only 10 kOhm has been simulated. The hold capacitor keeps the previous sample, so each
+  conversion takes up to 15 pF times the step from the source, and a source capacitor at
+  the pin must recover that charge inside the same time.
+* **Input range.** Only 0 to 0.5 V is specified. Above it the code rises to 610 and then
+  reads 1023 with OVR, at an input that depends on the corner.
+* **Conversion after a 0 V input.** After a trip the comparator must fall again when the
+  ramp resets. One of 30 mismatch samples at tt has a falling threshold of 1.69 mV, under
+  the 2 mV that guarantees this (Mismatch, section Comparator, 30 samples). On such a
+  part, a conversion that follows one near 0 V can read about three raw codes low.
+* **Crossed corners.** At ff transistors with high resistors and capacitors, 1.98 V and
+  70 C, the ramp_ref loop regulates 21 mV low and the ramp current is 4% low. The core
+  still converts within 0.25 LSB there (Crossed corners, section What failed).
+* **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
+  the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).
+
+The model describes ramp bow, comparator delay, trip level, noise and ripple coupling, with
+parameters taken from transistor benches. It leaves out the following:
+
+* Noise in the conversion itself. ngspice has no periodic noise analysis and its devices are
+  silent in a transient, so the noise figure is an estimate from .noise of the comparator
+  and the ramp source and from kT/C of the hold capacitor.
+* Mismatch. The model is taken from nominal runs, and mismatch is covered only by the
+  transistor rows (4 samples in CI, more in the Mismatch note).
+* Temperature and supply drift between calibrations.
+* Clock jitter, and any duty cycle other than the one in its parameters.
+* Input settling, the sample switch's charge injection and hold droop. The model takes the
+  held voltage as VIN.
+* The wake transient, which the wake row covers on transistors.
+* Supply ripple other than a mid-scale shift of the ramp and the trip level.
+* Metastability of the COMP samplers near a trip.

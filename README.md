@@ -77,6 +77,7 @@ on the extraction.
 | `make` | builds the logic image for the co-simulation and checks that Yosys synthesises it |
 | `make layout` | draws ramp, sample_hold and comparator into build/gds |
 | `make layout-png` | redraws the committed picture of the core, doc/core_layout.png |
+| `make figures` | redraws the datasheet figures in doc/figures from the last `make test` |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=convert CORNER=ff_hot` | one bench at one corner while designing |
 | `make mismatch` | the comparator over 30 and the conversion over 10 mismatch samples at tt |
@@ -90,7 +91,8 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (libvvp), for the whole macro with
   its logic.
 - Yosys with read_slang, to check that the logic synthesises.
-- Python 3 with pytest and the klayout module, which draws the core.
+- Python 3 with pytest and the klayout module, which draws the core, and matplotlib, which
+  draws the datasheet figures.
 - Magic, Netgen and KLayout, which signoff runs for DRC, LVS and extraction.
 - The SKY130A PDK under `$PDK_ROOT`.
 - `signoff`, the sign-off command of the project. Its last line is the verdict, and only
@@ -109,4 +111,4 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 | tests/ | unit tests, the logic testbenches (rtl/) and planted faults (faults/) |
 | signoff/ | the macro and drawn-core configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed corners, run outside CI |
-| doc/ | architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the core picture |
+| doc/ | datasheet, architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the core picture; figures/, the datasheet's plot script and its pictures |
