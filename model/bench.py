@@ -20,7 +20,7 @@ DECKS = ROOT / "model" / "decks"
 LOGIC_THRESHOLD_V = 0.9       # the logic's input bridges switch here
 BRIDGE_HALF_EDGE_S = 0.5e-9   # 50% point of the output bridge's 1 ns edge
 HOLD_CAPACITANCE_F = 15.2e-12
-NOISE_BAND_HZ = (1e2, 1e9)
+NOISE_BAND_HZ = (1e2, 1e8)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -115,42 +115,42 @@ def read_columns(path, count):
 
 
 # RAMP FIT
-def fit_ramp(time, voltage, low_v=0.02, high_v=0.55):
-    """Least-squares V0, S0 and c of V = V0 + S0 (1 - exp(-c t))/c over the ramp's range."""
+def fit_output_resistance(voltage, current):
+    """Ramp current against ramp voltage, I = I0 - V/Rout; returns I0 and Rout."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = voltage <= 0.55 + 1e-9
+    if np.count_nonzero(inside) < 5 or np.any(current[inside] <= 0):
+        raise BenchError("ramp current sweep is short or not positive")
+    gradient, intercept = np.polyfit(voltage[inside], current[inside], 1)
+    resistance = math.inf if gradient == 0 else -1.0 / gradient
+    return float(intercept), float(resistance)
+
+
+def fit_ramp(time, voltage, current, resistance, low_v=0.02, high_v=0.30):
+    """V0 and S0 of V = V0 + S0 (1 - exp(-c t))/c, with c = 1/(Rout C) and C = I0/S0."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     inside = (voltage >= low_v) & (voltage <= high_v)
-    if np.count_nonzero(inside) < 20:
+    if np.count_nonzero(inside) < 20 or voltage.max() < high_v or voltage.min() > low_v:
         raise BenchError("ramp wave does not cover its range")
     t, v = time[inside], voltage[inside]
-    span = t[-1]
-
-    def residual(decay):
-        basis = t if abs(decay) * span < 1e-9 else -np.expm1(-decay * t) / decay
+    decay = 0.0
+    for _ in range(3):
+        basis = t if decay == 0.0 else -np.expm1(-decay * t) / decay
         matrix = np.column_stack([np.ones_like(t), basis])
-        solution, *_ = np.linalg.lstsq(matrix, v, rcond=None)
-        error = v - matrix @ solution
-        return float(np.sum(error ** 2)), solution, error
-
-    candidates = np.linspace(-2.0 / span, 2.0 / span, 401)
-    best = min(candidates, key=lambda decay: residual(decay)[0])
-    step = candidates[1] - candidates[0]
-    low, high = best - step, best + step
-    for _ in range(60):
-        first, second = low + (high - low) / 3, high - (high - low) / 3
-        if residual(first)[0] < residual(second)[0]:
-            high = second
-        else:
-            low = first
-    decay = 0.5 * (low + high)
-    _, (pedestal, slope), error = residual(decay)
-    return model.Ramp(pedestal_v=float(pedestal), slope_v_per_s=float(slope), decay_per_s=float(decay)), \
-        float(np.max(np.abs(error)))
+        (pedestal, slope), *_ = np.linalg.lstsq(matrix, v, rcond=None)
+        if slope <= 0:
+            raise BenchError("ramp does not rise")
+        decay = 0.0 if math.isinf(resistance) else slope / (resistance * current)
+    error = v - matrix @ np.array([pedestal, slope])
+    ramp = model.Ramp(pedestal_v=float(pedestal), slope_v_per_s=float(slope), decay_per_s=float(decay))
+    return ramp, float(np.max(np.abs(error)))
 
 
 # COMPARATOR FIT
 def fit_delay(levels, slopes):
-    """Ramp level at the trip against slope at one input: L = L0 + t0 S + k sqrt(S)."""
+    """Trip level against slope at one input: L = L0 + t0 S + k sqrt(S)."""
     levels = np.asarray(levels, dtype=float)
     slopes = np.asarray(slopes, dtype=float)
     if levels.size < 3 or np.any(slopes <= 0):
@@ -160,11 +160,23 @@ def fit_delay(levels, slopes):
     return float(base), float(delay), float(root)
 
 
-def trip_table(vins, levels, slopes, delay, root):
+def equivalent_levels(times, actual, far_slope, far_pedestal, ratio):
+    """Trip levels placed on the straight ramp, before the pair's load bends it.
+
+    Near balance the pair's gate takes extra charge from the ramp, so a ramp from a current
+    source arrives later than its straight line says. The bend is scaled from the bench's
+    capacitance to the ramp cell's by ratio.
+    """
+    straight = far_pedestal + far_slope * np.asarray(times, dtype=float)
+    actual = np.asarray(actual, dtype=float)
+    return actual + (straight - actual) * ratio
+
+
+def trip_table(vins, levels, slope, delay, root):
     """Static trip offset at each input, the slope's delay taken out."""
     vins = np.asarray(vins, dtype=float)
     order = np.argsort(vins)
-    offsets = np.asarray(levels) - vins - np.asarray(slopes) * (delay + root / np.sqrt(slopes))
+    offsets = np.asarray(levels, dtype=float) - vins - slope * (delay + root / math.sqrt(slope))
     return [float(x) for x in vins[order]], [float(x) for x in offsets[order]]
 
 
@@ -208,57 +220,71 @@ def code_from_edges(trip, edges):
 
 # BENCH
 def characterise(work, temperature):
+    simulate(compose(DECKS / "noise.sp", work, "noise"))
+    voltage, current = read_columns(work / "ramp_iv.txt", 2)
+    ramp_current, resistance = fit_output_resistance(voltage, current)
+    print(f"ramp_current_na = {ramp_current * 1e9:.4f}")
+    print(f"ramp_output_resistance_gohm = {resistance * 1e-9:.3f}")
+
     ramp_figures = simulate(compose(DECKS / "ramp.sp", work, "ramp"))
-    time, voltage = read_columns(work / "ramp_wave.txt", 2)
+    time, wave = read_columns(work / "ramp_wave.txt", 2)
     release = need(ramp_figures, "release_us", "ramp") * 1e-6
     after = time >= release
-    ramp, residual = fit_ramp(time[after] - release, voltage[after])
+    ramp, residual = fit_ramp(time[after] - release, wave[after], ramp_current, resistance)
+    ramp_capacitance = ramp_current / ramp.slope_v_per_s
     print(f"ramp_slope_mv_us = {ramp.slope_v_per_s * 1e-3:.5f}")
     print(f"ramp_pedestal_mv = {ramp.pedestal_v * 1e3:.4f}")
-    print(f"ramp_decay_per_ms = {ramp.decay_per_s * 1e-3:.6f}")
+    print(f"ramp_capacitance_pf = {ramp_capacitance * 1e12:.4f}")
     print(f"ramp_fit_residual_mv = {residual * 1e3:.4f}")
 
     slope = ramp.slope_v_per_s
-    trip_deck = compose(DECKS / "trip.sp", work, "trip", replace=[
+    trips = simulate(compose(DECKS / "trip.sp", work, "trip", replace=[
         (r"^\.param slope = .*$", f".param slope = {slope:.6e}"),
         (r"^let slope = .*$", f"let slope = {slope:.6e}"),
-    ])
-    trips = simulate(trip_deck)
+    ]))
     count = sum(1 for name in trips if name.startswith("trip_vin_v_"))
     if count < 16:
         raise BenchError(f"trip: {count} inputs, 16 or more needed")
+    far_slope = need(trips, "far_slope", "trip")
+    far_pedestal = need(trips, "far_pedestal_v", "trip")
+    ratio = (slope * 10e-12 / far_slope) / ramp_capacitance
+
     vins = [need(trips, f"trip_vin_v_{k}", "trip") for k in range(count)]
-    levels = [need(trips, f"trip_level_v_{k}", "trip") for k in range(count)]
-    slopes = [need(trips, f"trip_slope_{k}", "trip") for k in range(count)]
-    middle = int(np.argmin(np.abs(np.array(vins) - 0.25)))
-    delay_levels = [levels[middle]] + [need(trips, f"delay_level_v_{j}", "trip") for j in range(4)]
-    delay_slopes = [slopes[middle]] + [need(trips, f"delay_slope_{j}", "trip") for j in range(4)]
-    base, delay, root = fit_delay(delay_levels, delay_slopes)
-    table_vin, table_offset = trip_table(vins, levels, slopes, delay, root)
+    levels = equivalent_levels([need(trips, f"trip_time_s_{k}", "trip") for k in range(count)],
+                               [need(trips, f"trip_level_v_{k}", "trip") for k in range(count)],
+                               far_slope, far_pedestal, ratio)
+    speeds = [need(trips, f"delay_speed_{j}", "trip") for j in range(5)]
+    delay_levels = [float(equivalent_levels(need(trips, f"delay_time_s_{j}", "trip"),
+                                            need(trips, f"delay_level_v_{j}", "trip"),
+                                            far_slope * speeds[j], far_pedestal, ratio)) for j in range(5)]
+    _, delay, root = fit_delay(delay_levels, [far_slope * speed for speed in speeds])
+    table_vin, table_offset = trip_table(vins, levels, far_slope, delay, root)
     comparator = model.Comparator(delay_s=delay, delay_root=root, trip_vin_v=table_vin, trip_offset_v=table_offset)
-    print(f"comparator_delay_ns = {1e9 * float(model.comparator_delay(slope, comparator)):.3f}")
+    comparator_delay = float(model.comparator_delay(slope, comparator))
+    print(f"comparator_delay_ns = {1e9 * comparator_delay:.3f}")
     print(f"trip_offset_spread_mv = {1e3 * (max(table_offset) - min(table_offset)):.4f}")
 
-    noise = characterise_noise(work, temperature, ramp)
     ripple = model.Ripple(ramp_delay_s=need(ramp_figures, "ripple_delay_ns", "ramp") * 1e-9,
-                          trip_shift_v=need(trips, "ripple_level_v", "trip") - levels[middle])
+                          trip_shift_v=far_slope * (need(trips, "ripple_time_s", "trip")
+                                                    - need(trips, "delay_time_s_0", "trip")))
+    noise = model.Noise(
+        comparator_v=comparator_noise_v(work, comparator_delay),
+        ramp_v=model.integrated_charge_v(*read_columns(work / "ramp_noise.txt", 2), ramp_capacitance,
+                                         float(model.ramp_time(0.25, ramp))),
+        hold_v=model.hold_noise_v(HOLD_CAPACITANCE_F, temperature))
     clock = model.Clock(release_delay_s=BRIDGE_HALF_EDGE_S + need(ramp_figures, "inverter_delay_ns", "ramp") * 1e-9)
     return model.Params(ramp=ramp, comparator=comparator, clock=clock, noise=noise, ripple=ripple)
 
 
-def characterise_noise(work, temperature, ramp):
-    figures = simulate(compose(DECKS / "noise.sp", work, "noise"))
-    current = need(figures, "ramp_current_a", "noise")
-    frequency, ramp_density = read_columns(work / "ramp_noise.txt", 2)
-    capacitance = current / ramp.slope_v_per_s
-    duration = float(model.ramp_time(0.25, ramp))
-    ramp_v = model.integrated_charge_v(frequency, ramp_density, capacitance, duration)
-    columns = read_columns(work / "comparator_noise.txt", 4)
-    frequency, output, _, gain_input = columns
-    gain = output[0] / gain_input[0]
-    comparator_v = model.integrated_rms(frequency, output) / gain
-    return model.Noise(comparator_v=comparator_v, ramp_v=ramp_v,
-                       hold_v=model.hold_noise_v(HOLD_CAPACITANCE_F, temperature))
+def comparator_noise_v(work, delay):
+    """Input-referred noise from 100 Hz to the noise bandwidth of a first-order stage as slow as the delay."""
+    if delay <= 0:
+        raise BenchError(f"comparator delay {delay:.3e} s is not positive")
+    frequency, _, _, density = read_columns(work / "comparator_noise.txt", 4)
+    band = (frequency >= NOISE_BAND_HZ[0]) & (frequency <= 1.0 / (4.0 * delay))
+    if np.count_nonzero(band) < 2:
+        raise BenchError("comparator noise spectrum does not cover its band")
+    return model.integrated_rms(frequency[band], density[band])
 
 
 def transistor_run(work):

@@ -39,7 +39,6 @@ wrdata ramp_iv.txt i(vheld)
 * RAMP CURRENT NOISE AT MID-SCALE
 alter vheld dc = 0.25
 noise v(isense) vrf dec 10 1 1e8
-print all > ramp_noise_summary.txt
 setplot noise1
 wrdata ramp_noise.txt onoise_spectrum
 

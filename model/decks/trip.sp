@@ -23,8 +23,8 @@ xsh VIN HOLD SAMPLE 0 sample_hold
 * STRAIGHT RAMP
 * The bench sets slope, here and in the control section, from the ramp fit of the corner.
 .param slope = 6.5e3
-.param scale = 1
-iramp 0 RAMP {slope*scale*10p}
+.param speed = 1
+iramp 0 RAMP {slope*speed*10p}
 cramp RAMP 0 10p
 vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
 xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,17 +78,18 @@ while k < npts
 end
 
 * DELAY AGAINST SLOPE AT MID-SCALE
-alter vin dc = 0.25
+* reset reloads the circuit, so the input is set again after it
 let j = 0
-foreach scale 1 0.5 0.75 1.5 2
-  alterparam scale = $scale
+foreach speed 1 0.5 0.75 1.5 2
+  alterparam speed = $speed
   reset
-  let tstop = trel + 0.3/(slope*$scale)
+  alter vin dc = 0.25
+  let tstop = trel + 0.3/(slope*$speed)
   tran 10n $&tstop 0 20n
   meas tran ttrip when v(comp)=0.9 rise=1 from=$&trel
   meas tran vtrip find v(ramp) at=$&ttrip
   let elapsed = ttrip - trel
-  echo "delay_scale_$&j = $scale"
+  echo "delay_speed_$&j = $speed"
   echo "delay_time_s_$&j = $&elapsed"
   echo "delay_level_v_$&j = $&vtrip"
   set tp = $curplot
@@ -98,9 +99,10 @@ foreach scale 1 0.5 0.75 1.5 2
 end
 
 * RIPPLE AT MID-SCALE
-alterparam scale = 1
+alterparam speed = 1
 alterparam rip = 0.05
 reset
+alter vin dc = 0.25
 let tstop = trel + 0.3/slope
 tran 10n $&tstop 0 20n
 meas tran ttrip when v(comp)=0.9 rise=1 from=$&trel
