@@ -20,7 +20,7 @@ DECKS = ROOT / "model" / "decks"
 LOGIC_THRESHOLD_V = 0.9       # the logic's input bridges switch here
 BRIDGE_HALF_EDGE_S = 0.5e-9   # 50% point of the output bridge's 1 ns edge
 HOLD_CAPACITANCE_F = 15.2e-12
-NOISE_BAND_HZ = (1e2, 1e8)
+NOISE_LOW_HZ = 1e2            # slower drift is shared with the calibration pair
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -281,7 +281,7 @@ def comparator_noise_v(work, delay):
     if delay <= 0:
         raise BenchError(f"comparator delay {delay:.3e} s is not positive")
     frequency, _, _, density = read_columns(work / "comparator_noise.txt", 4)
-    band = (frequency >= NOISE_BAND_HZ[0]) & (frequency <= 1.0 / (4.0 * delay))
+    band = (frequency >= NOISE_LOW_HZ) & (frequency <= 1.0 / (4.0 * delay))
     if np.count_nonzero(band) < 2:
         raise BenchError("comparator noise spectrum does not cover its band")
     return model.integrated_rms(frequency[band], density[band])
