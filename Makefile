@@ -6,7 +6,7 @@ CORNER ?= tt
 RTL_BUILD := build/rtl
 FLOW_BUILD := build/flow
 
-.PHONY: all rtl rtl-bench flow flow-bench layout layout-png figures test unit signoff sim sweep-blocks mismatch crossed clean
+.PHONY: all rtl rtl-bench flow flow-bench layout layout-png figures test unit signoff sim mismatch crossed clean
 
 all: rtl
 
@@ -64,13 +64,6 @@ signoff: rtl layout
 # one bench at one corner while designing, e.g. make sim BENCH=convert CORNER=ff_hot
 sim: rtl layout
 	$(SIGNOFF) sim signoff/kahla.toml $(BENCH) --corner $(CORNER)
-
-# block benches that carry no row, at every corner; figures go to doc/sweeps.rst by hand
-sweep-blocks: rtl layout
-	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim signoff/kahla.toml comparator --corner $$corner; \
-	done
-	$(SIGNOFF) sim signoff/kahla.toml gidl --corner ff_hot
 
 # mismatch spread at tt, beyond the four samples of CI; figures go to doc/mismatch.rst by hand
 # a miss in the first run still lets the second run, and the target fails at the end

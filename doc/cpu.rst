@@ -95,3 +95,15 @@ full-circuit transient. The leakage bench now runs the macro's control part and 
 for 520 us, and the drawn-core bench converts five inputs in about a minute. The timings of
 the single benches were not measured again one at a time. ``bash .ci/run`` in a fresh clone
 at 3f5960d took 17.1 minutes of wall time and 113 CPU minutes.
+
+Model bench
+-----------
+
+The model bench runs its conversion deck beside the chain of block decks, two ngspice runs
+at a time on one thread each. In the ``make test`` below, its run at tt took 5.9 minutes of
+wall time while other benches shared the cores: the noise deck 42 s, the ramp deck 53 s and
+the trip deck 130 s one after another, and the conversion deck 5.9 minutes beside them.
+
+A local ``make test`` at revision d152824 took 27.3 minutes of wall time on 8 cores. The
+spec check of the macro configuration took 1025 s and its fault check 526 s, most of the
+latter in the model bench that the fault comparator_pair_doubled runs again at three corners.

@@ -216,15 +216,18 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``make test`` (``signoff run`` on both configurations) at revision 83188f7. A
-  fresh-clone CI run at 3f5960d gave the same figures.
+* A: ``make test`` (``signoff run`` on both configurations) at revision d152824. Every
+  transistor figure equals that of the same command at 83188f7, before the model and the
+  flow were added.
 * D: the schematic run of ``signoff run signoff/kahla.toml`` at revision ddba0cb, from
   before the second cut.
-* G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` runs it,
-  at revision e3471c5.
+* G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` ran it
+  after run A.
 * S: ``signoff sim signoff/kahla.toml sleep --corner ff_hot`` at revision e3471c5, with the
   core extracted. Its row figures are those of run A at ff_hot.
-* M: the model bench of the macro configuration.
+* M: the model bench (``model``) in run A, at each corner. Its parameters come from block
+  runs at that corner, and its transistor codes from the conversion deck that it runs on
+  the extracted core at the same corner.
 
 "Extracted core" means that ramp, sample_hold and comparator are simulated from their
 extraction (capacitance only) and every other block from its schematic. signoff labels
@@ -364,50 +367,59 @@ after the two-point correction below.
      - A
    * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
      - ≤ 1, stretch ≤ 0.5
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0.85
+     - 0.70
+     - 0.91
      - model
      - M
    * - DNL, from the model bench (LSB)
      - ≤ 0.5
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0.009
+     - 0.006
+     - 0.008
      - model
      - M
    * - DNL of D rounded to 8 bits, from the model bench (LSB)
      - no row
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0.37
+     - 0.48
+     - 0.57
      - model
      - M
    * - model agreement, worst of the three DC inputs, from the model bench (LSB)
      - ≤ 1
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0
+     - 0
+     - 0.78
      - model against extracted core
      - M
    * - noise estimate, rms, from the model bench (LSB)
      - no row
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0.051
+     - 0.049
+     - 0.057
      - model
      - M
    * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
      - no row
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 0.062
+     - -0.024
+     - -0.061
      - model
      - M
 
 INL and DNL follow IEEE Std 1241 on the raw transition levels, in raw code widths. A raw
 code is narrower than an LSB at every corner (see raw codes over 0 to 0.5 V), so these
 figures are larger than the same error in LSB.
+
+The INL is a single bow with its deepest point near 150 mV. As the input pair comes to
+balance, the ramp-side gate stops following its source and takes charge from the ramp,
+2.2 mV of ramp at tt. A conversion of a low input starts inside that region and pays only
+part of it, so trips below about 250 mV arrive early by up to that much. The DNL of the raw code is under 0.01.
+Rounding D to 8 bits leaves bins of one or two raw codes at ff_hot, where a raw code is
+0.78 LSB, so the rounded DNL reaches 0.57 there. The model agreement at ff_hot is one raw
+code at one input. The noise figures are estimates from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 .. figure:: figures/transfer_inl_dnl.png
 
@@ -594,8 +606,10 @@ parameters taken from transistor benches. It leaves out the following:
   transistor rows (4 samples in CI, more in the Mismatch note).
 * Temperature and supply drift between calibrations.
 * Clock jitter, and any duty cycle other than the one in its parameters.
-* Input settling, the sample switch's charge injection and hold droop. The model takes the
-  held voltage as VIN.
+* Input steps. The trip levels include the sample switch's charge injection and the hold
+  node's droop, because the trip deck samples each input through 10 kOhm for eight clock
+  cycles, as the macro does, but from a hold capacitor already at that input. Settling
+  from a previous sample at another level is left out.
 * The wake transient, which the wake row covers on transistors.
 * Supply ripple other than a mid-scale shift of the ramp and the trip level.
 * Metastability of the COMP samplers near a trip.

@@ -67,15 +67,18 @@ its row stands in signoff/pending.
      - The model left out the trip level against VIN.
      - serious
      - Trip level at 16 or more inputs for each corner in the model.
-     - model bench (not built).
-     - open with the model. The comparator bench already prints the trip level at 17
-       inputs.
+     - model bench at every corner: trip level at 17 inputs from 0 to 0.55 V.
+     - closed: the trip level carries the model's INL (0.85 / 0.70 / 0.91 raw LSB at tt /
+       ss_cold / ff_hot, make test at d152824), and the model's codes equal the
+       transistors' at 10 mV at every corner.
    * - R7
      - Codes corrected separately and quantized could read 1.08 LSB of model disagreement.
      - serious
      - One calibration pair of the same transistor run corrects every code of a row.
-     - benches/post/adc_codes.py and its tests; model bench (not built).
-     - closed for the transistor rows; open with the model.
+     - benches/post/adc_codes.py and its tests; model bench with the counter grid and
+       latency, and tests of the agreement measure with unequal codes in both orders.
+     - closed: trip-time error under 0.18 raw codes, counter grid equal to the logic's code
+       in every conversion, agreement 0 / 0 / 0.78 LSB (make test at d152824).
    * - R8
      - A ripple budget of 0.6 LSB exceeded one raw code at ss_cold, and a dropout after the
        trip moved the code by two samples.
@@ -89,8 +92,10 @@ its row stands in signoff/pending.
      - Rounding D to 8 bits gives DNL up to 0.68.
      - moderate
      - D kept with a fractional bit; IEEE 1241 on raw transitions.
-     - model bench (not built).
-     - open with the model.
+     - model bench prints the raw-code INL and DNL and the rounded-code DNL at every
+       corner.
+     - closed: DNL under 0.01 raw LSB; rounded-code DNL 0.37 / 0.48 / 0.57, stated in the
+       datasheet.
    * - R10
      - The VNEG load budget left out shifter and flying-plate charge, so VNEG drooped by
        27 to 41 mV.

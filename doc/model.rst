@@ -1,0 +1,199 @@
+Behavioural model
+=================
+
+The model in model/kahla_model.py turns a handful of block figures into the converter's full
+transfer. Its parameters come from block runs that the model bench (model/bench.py, the
+command bench ``model`` of signoff/kahla.toml) makes at each corner, with ramp, sample_hold
+and comparator simulated from their extraction. The same bench then converts the calibration
+pair and the three test inputs on the whole macro at that corner, and compares the model with
+the transistors code for code.
+
+Equations
+---------
+
+The ramp source is a current that falls linearly with the ramp voltage, I = I0 - V/Rout,
+into the ramp node's capacitance C. After release the ramp is
+
+    V(t) = V0 + S0 (1 - exp(-c t)) / c,   c = 1/(Rout C),   S0 = I0/C
+
+so the bow from the cascode's output resistance is set by c alone. V0 is the level that
+the reset switch leaves when it opens.
+
+The comparator trips a delay after the ramp crosses its static trip level. For a
+first-order first stage that integrates the overdrive of a ramp of slope S the delay is
+
+    t_d(S) = t0 + k / sqrt(S)
+
+The static trip level is VIN + Voff(VIN), with Voff read at 17 inputs from 0 to 0.55 V and
+interpolated between them (design review R6). A trip therefore arrives at
+
+    t_trip = t_r(VIN + Voff(VIN)) + t_d(S(t_r)),   t_r(v) the time at which V(t) = v
+
+after ramp release, and at t_trip + t_rel after the release edge, where t_rel is the delay
+from the clock edge to the ramp's release.
+
+The counter samples COMP on both clock edges. With the release edge as sample 0, sample i
+lies at (i div 2) T + (i mod 2) d T for a period T and a duty cycle d. The code is the first
+index of two consecutive high samples, as the logic takes it, from 0 to 610, and 1023 when
+no trip is seen (R7). The transition between codes k - 1 and k is the input whose trip
+arrives exactly at sample k - 1, found by bisection.
+
+INL and DNL follow the terminal-based definitions of IEEE Std 1241 on those raw transition
+levels over 0 to 0.5 V, in units of the average raw code width. A raw code is narrower than
+an 8-bit LSB at every corner, so the figures are never easier than in 8-bit LSB (R9). The
+model also gives the DNL of the corrected code D = 32 + 192 (raw - raw_a)/(raw_b - raw_a)
+rounded to 8 bits, with its own calibration pair, for the datasheet.
+
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The ramp's current noise is integrated on C over the time
+to mid-scale, weighted by sin^2(pi f T)/(pi f C)^2. The comparator's input-referred noise
+is integrated from 100 Hz, below which drift is shared with the calibration pair, to
+1/(4 t_d), the noise bandwidth of a first-order stage as slow as the delay. The hold
+capacitor adds kT/C. Supply ripple moves the mid-scale trip by S dt + dL, where dt is the
+later arrival of the ramp at 0.25 V and dL the higher trip level under the 50 mV, 1 MHz
+square, each from one phase of the square.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How it is taken
+   * - I0, Rout
+     - model/decks/noise.sp
+     - bias, ramp_ref and ramp with the ramp node held by a source swept from 0 to 0.6 V; a
+       straight line fitted to I(V) up to 0.55 V
+   * - V0, S0, C
+     - model/decks/ramp.sp
+     - kahla_core awake, released 25 us after power-up through a kit inverter, with VIN at
+       0.6 V so that the comparator stays away from balance; V0 and S0 fitted from 20 to
+       300 mV with c fixed by Rout, and C = I0/S0
+   * - Voff(VIN), t0, k
+     - model/decks/trip.sp
+     - bias, sample_hold and comparator with a straight ramp from an ideal current into
+       10 pF at S0: 17 inputs at S0, and the 250 mV input at 0.5, 0.75, 1.5 and 2 times S0
+   * - t_rel
+     - model/decks/ramp.sp
+     - half of the logic bridge's 1 ns edge plus the delay of the kit inverter that drives
+       RESET
+   * - noise
+     - model/decks/noise.sp
+     - .noise of the ramp current into a held node, and of the comparator's fold nodes
+       referred to its ramp input, both with the default sparse solver
+   * - ripple
+     - model/decks/ramp.sp, trip.sp
+     - a second core on the rippled supply, and a trip run on it
+
+A ramp from a current source slows as the pair comes to balance, because the ramp-side gate
+stops following its source and takes charge from the ramp. With VIN at 0.6 V the ramp deck
+sees this only above about 0.35 V, so its fit stops at 0.3 V. The trip deck measures the
+bend at each input as the gap between the straight line of a run with VIN at 0.6 V and the
+ramp level at the trip, and the model places each trip on the straight ramp that far above
+the level at which COMP rises, scaled from the trip deck's capacitance to the ramp cell's.
+The bend grows from 0.1 mV at VIN = 0 to 2.2 mV above about 0.25 V at tt. It is the largest
+term of the INL, because a conversion of a low input starts inside the balance region and
+takes less of that charge.
+
+Results
+-------
+
+The figures below are from ``make test`` at revision d152824, where the model bench ran at
+each corner with ramp, sample_hold and comparator extracted and every other block from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp current I0 (nA)
+     - 65.16
+     - 60.17
+     - 71.06
+   * - ramp output resistance Rout (Gohm)
+     - 121
+     - 91
+     - 148
+   * - ramp slope S0 (mV/us)
+     - 6.450
+     - 5.319
+     - 7.931
+   * - ramp node capacitance C (pF)
+     - 10.10
+     - 11.31
+     - 8.96
+   * - ramp bow from Rout (mV)
+     - 0.005
+     - 0.007
+     - 0.004
+   * - largest residual of the ramp fit (mV)
+     - 0.015
+     - 0.007
+     - 0.035
+   * - comparator delay at S0 (ns)
+     - 708
+     - 778
+     - 556
+   * - spread of the static trip offset over 0 to 0.55 V (mV)
+     - 10.1
+     - 8.5
+     - 12.1
+   * - raw codes over 0 to 0.5 V
+     - 404.4
+     - 488.9
+     - 330.1
+   * - INL (raw LSB), row inl at most 1
+     - 0.85
+     - 0.70
+     - 0.91
+   * - DNL (raw LSB), row dnl at most 0.5
+     - 0.009
+     - 0.006
+     - 0.008
+   * - DNL of D rounded to 8 bits (LSB)
+     - 0.37
+     - 0.48
+     - 0.57
+   * - noise, rms estimate from .noise (LSB)
+     - 0.051
+     - 0.049
+     - 0.057
+   * - mid-scale shift under the supply square, one phase (LSB)
+     - 0.062
+     - -0.024
+     - -0.061
+   * - worst trip-time error against the transistors (raw codes), own row at most 0.5
+     - 0.12
+     - 0.07
+     - 0.18
+   * - model agreement at 10, 250 and 490 mV (LSB), row model_agreement at most 1
+     - 0
+     - 0
+     - 0.78
+
+At every corner the model's codes equal the transistor codes at the calibration pair and at
+10 and 250 mV. At ff_hot the model gives one raw code less than the transistors at 490 mV,
+where the model's trip lies 0.18 raw codes early and the transistor's trip lies close
+behind a clock edge. Placing each transistor trip on the measured clock edges gives the code
+that the logic latched in every conversion (own row model_counter_grid).
+
+The bow from the cascode's output resistance is under 0.01 mV, so the INL comes almost
+entirely from the trip level. The static offset rises by 8.5 to 12.1 mV over the input range,
+mostly as a gain error that the correction removes, and the bend near balance leaves the bow
+of up to 0.91 raw LSB. The stretch row inl_stretch (0.5) is not met at any corner.
+
+The model's release delay, half the output bridge's edge plus the RESET inverter (0.69 to
+0.83 ns), is 1.4 to 1.6 ns shorter than the delay from the clock edge to the ramp's release
+in the transistor run (2.20 to 2.39 ns). We have not traced where in the co-simulated logic
+path the rest arises. It moves every trip by under 0.01 raw codes, so the release delay is
+left as the block runs give it.
+
+The planted fault comparator_pair_doubled doubles the input pair in layout and schematic.
+It raised the INL at tt from 0.85 to 1.13 raw LSB in ``signoff sim signoff/kahla.toml model
+--corner tt`` on a patched copy at revision a0a541d. In the fault check of run A it gave
+0.93 to 1.35 raw LSB over the three corners and was caught by the row inl at ff_hot.

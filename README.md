@@ -29,10 +29,11 @@ plan since the first cut.
 Each figure names whether it comes from the schematic or the extraction. "Extracted" means
 that ramp, sample_hold and comparator are simulated from their extraction (capacitance
 only) and the other blocks from their schematics, with junction areas and estimated wire
-loads. The figures are from the run `make test` (both `signoff run` configurations) at
-revision 83188f7, and `bash .ci/run` in a fresh clone at 3f5960d gave the same figures and
-SIGNOFF OPEN on both configurations in 17 minutes. The rows of the logic flow are from
-`signoff sim signoff/kahla.toml flow` at 0b50bd4. There is no model yet.
+loads. "Model" figures come from the model bench, whose parameters are fitted to block runs
+at the same corner. The figures are from the run `make test` (both `signoff run`
+configurations) at revision d152824, which ended SIGNOFF PASS for the macro configuration
+and SIGNOFF OPEN for the drawn core. Its transistor figures equal those of the same command
+at 83188f7.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -55,7 +56,12 @@ SIGNOFF OPEN on both configurations in 17 minutes. The rows of the logic flow ar
 | drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.32 | 0.22 | 0.48 | extracted core | met |
 | core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.32 | 0.21 | 0.47 | schematic, as signoff judges it | open, tool row in signoff/pending |
 | DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
-| INL, DNL, model agreement | | | | | | model not built |
+| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.85 | 0.70 | 0.91 | model | met |
+| INL (stretch) | ±0.5 LSB | 0.85 | 0.70 | 0.91 | model | not met |
+| DNL, in raw LSB | ±0.5 LSB | 0.009 | 0.006 | 0.008 | model | met |
+| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0 | 0 | 0.78 | model, extracted core | met |
+| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.12 | 0.07 | 0.18 | model, extracted core | met |
+| transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted core | met |
 | logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.79, 0.087 | | | routed logic | met |
 | logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
 
@@ -64,13 +70,13 @@ of -VREF/2. signoff labels every figure of the macro configuration "on the schem
 because bias, ramp_ref, the pump and the level shifter are not drawn, although ramp,
 sample_hold and comparator are simulated from their extraction in every macro bench.
 
-The rows that are not built yet (INL, DNL and model agreement) stand in
-signoff/pending with the parts that are missing. So do two misses found outside CI: the
-ramp_ref loop at ff transistors with high passives (doc/crossed_corners.rst) and one of 30
-comparator mismatch samples (doc/mismatch.rst). core_conversion_dc of the drawn-core
-configuration is judged by signoff on the schematic, because bias and ramp_ref are not
-drawn, and the macro configuration's own row core_conversion_extracted runs the same bench
-on the extraction.
+Two misses found outside CI stand in signoff/pending: the ramp_ref loop at ff transistors
+with high passives (doc/crossed_corners.rst) and one of 30 comparator mismatch samples
+(doc/mismatch.rst). core_conversion_dc of the drawn-core configuration is judged by signoff
+on the schematic, because bias and ramp_ref are not drawn, and the macro configuration's own
+row core_conversion_extracted runs the same bench on the extraction. doc/model.rst gives the
+model's equations, parameters and figures, and doc/datasheet.rst the product's figures with
+the runs that made them.
 
 ## Commands
 
@@ -86,7 +92,6 @@ on the extraction.
 | `make sim BENCH=convert CORNER=ff_hot` | one bench at one corner while designing |
 | `make mismatch` | the comparator over 30 and the conversion over 10 mismatch samples at tt |
 | `make crossed` | each block's shortest bench at the crossed corners of sweeps/ |
-| `make sweep-blocks` | the comparator and GIDL benches, which carry no row, at their corners |
 
 CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 
@@ -112,9 +117,10 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 | layout/ | core.py and the klayout.db scripts that draw ramp, sample_hold and comparator |
 | rtl/ | kahla_ctrl.sv, the control logic |
 | benches/ | ngspice decks, one for each bench; include/ holds the macro's bench fixture, post/ the code correction |
+| model/ | kahla_model.py, the behavioural model; bench.py, the model bench; decks/, its block decks |
 | flow/ | the flow's configuration, SDC, per-corner report and run script for the control logic |
 | scripts/ | the logic bench and flow bench commands |
-| tests/ | unit tests, the logic testbenches (rtl/) and planted faults (faults/) |
+| tests/ | unit tests with their inputs (cases/), the logic testbenches (rtl/) and planted faults (faults/) |
 | signoff/ | the macro and drawn-core configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed corners, run outside CI |
-| doc/ | datasheet, architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the core picture; figures/, the datasheet's plot script and its pictures |
+| doc/ | datasheet, model, logic flow, architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the core picture; figures/, the datasheet's plot script and its pictures |
