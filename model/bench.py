@@ -19,7 +19,7 @@ from adc_codes import SEQUENCES, CodeError, latched_codes, read_wave  # noqa: E4
 DECKS = ROOT / "model" / "decks"
 LOGIC_THRESHOLD_V = 0.9       # the logic's input bridges switch here
 BRIDGE_HALF_EDGE_S = 0.5e-9   # 50% point of the output bridge's 1 ns edge
-HOLD_CAPACITANCE_F = 15.2e-12
+HOLD_CAPACITANCE_F = 15.2e-12  # 87 x 87 um of MIM in sample_hold, for kT/C only
 NOISE_LOW_HZ = 1e2            # slower drift is shared with the calibration pair
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -295,7 +295,7 @@ def transistor_run(work):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
+    if not all(name in os.environ for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
         sys.stderr.write("model bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()

@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import rtl_bench
@@ -142,14 +141,7 @@ def run_gates(work):
 
 
 def main():
-    signoff_dir = os.environ.get("SIGNOFF_DIR")
-    if signoff_dir:
-        work = Path(signoff_dir).resolve()
-        work.mkdir(parents=True, exist_ok=True)
-        scratch = None
-    else:
-        scratch = tempfile.TemporaryDirectory(prefix="kahla_flow_")
-        work = Path(scratch.name)
+    work, scratch = rtl_bench.work_folder("kahla_flow_")
 
     passed = True
     with open(work / "flow.log", "w") as log:

@@ -47,15 +47,19 @@ def run_bench(work, bench, figure, sources=None, options=(), prefix=""):
     return True
 
 
-def main():
+def work_folder(prefix):
+    """signoff's run folder, or a scratch folder when the script runs alone."""
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     if signoff_dir:
         work = Path(signoff_dir).resolve()
         work.mkdir(parents=True, exist_ok=True)
-        scratch = None
-    else:
-        scratch = tempfile.TemporaryDirectory(prefix="kahla_rtl_")
-        work = Path(scratch.name)
+        return work, None
+    scratch = tempfile.TemporaryDirectory(prefix=prefix)
+    return Path(scratch.name), scratch
+
+
+def main():
+    work, scratch = work_folder("kahla_rtl_")
 
     passed = True
     for bench, figure in BENCHES:
