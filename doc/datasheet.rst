@@ -17,9 +17,12 @@ and stops the count at the first two consecutive high samples.
    Blocks and the lines between them. In sleep every path from VDDA to VSS passes through a
    gated nfet_01v8 whose gate is at VNEG (WAKE_NEG), under a stack device on VSTK.
 
-The core (ramp, sample_hold, comparator) is drawn. Bias, ramp_ref, the pump, the level
-shifter and the logic are not drawn yet, and the logic has not been through the kit's
-OpenROAD flow.
+The core (ramp, sample_hold, comparator) is drawn. Bias, ramp_ref, the pump and the level
+shifter are not drawn yet. The control logic is placed and routed on its own by the kit's
+OpenROAD flow on sky130hd (79.5 x 79.5 um) with no violation, and with 116.79 ns of setup
+slack and 0.087 ns of hold slack over slow and fast cells with a 5% derate (run A). Its
+netlist passes the logic bench and the reset test in Icarus. The routed logic is not yet
+placed beside the drawn cells.
 
 .. figure:: core_layout.png
 

@@ -386,3 +386,35 @@ The n-well diode is missing from the combined library
 Parallel runs of one bench collide
    Two ``signoff sim`` runs of the same bench at once share one run folder. Fix: each run
    that goes beside another gets its own ``--out``.
+
+Model
+-----
+
+Ramp fit bent by the comparator
+   Fitted from 20 to 550 mV, the ramp left a residual of 0.27 mV at tt, shaped like an S.
+   Cause: with VIN at 0.6 V the pair comes to balance near the top of the ramp, and the
+   ramp-side gate then takes charge from the ramp (1.5 mV behind the straight line at
+   0.6 V). Fix: the ramp is fitted from 20 to 300 mV with its bow from the current sweep,
+   and each trip level is placed on the straight ramp by the bend that the trip deck
+   measures (residual 0.007 to 0.035 mV).
+
+Trip deck hung at its second slope
+   The delay runs hung after ``alterparam scale = 0.5``. Cause: ngspice took scale as its
+   instance scale option, which the kit sets to 1e-6, so every device grew a million times.
+   Fix: the parameter is called speed.
+
+Delay runs converted 0 V
+   ``reset`` reloads the circuit and drops every ``alter``, so the delay runs after it
+   converted 0 V instead of 250 mV. Fix: the input is set again after each reset.
+
+Noise deck slow
+   A 501-point DC sweep of the comparator's balance took 4.8 minutes, with gmin stepping at
+   every point under gmin = 1e-15. Fix: the noise deck runs at the default gmin, since it
+   measures no leakage, and sweeps only the ramp current at 61 points (33 s in all).
+
+Planted model fault that did not move the INL
+   The first fault for the model drew the hold capacitor at 50 x 50 um (about 5 pF). The
+   trip offset's spread grew from 10.1 to 26.2 mV at tt, but the INL fell from 0.85 to
+   0.80 raw LSB. Cause: that spread is a gain error, which the correction removes, and the
+   INL comes from the pair's charge near balance, which the hold capacitor does not change.
+   Fix: the fault doubles the input pair instead (INL 1.13 raw LSB at tt).
