@@ -27,6 +27,12 @@ xkp nx VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 xsk1 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units, 3 uA at tt for gm2
 xsk2 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsk3 VG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The resistor adds a sink that follows VG, which sits highest where the driver is strongest
+* (ff, 1.98 V). Without it the VBN sinks alone, weak with high resistors, let n1 reach the
+* pair's drain limit at ff and 70 C and V(R_REF) fell 21 mV under VREF.
+xrg1 VG ng1 VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 0.36 Mohm, 2.2 uA at tt
+xrg2 ng1 ng2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrg3 ng2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * COMPENSATION
 * Cc hangs on nx, which the keeper holds at VDDA in sleep like n1, so the cap keeps
