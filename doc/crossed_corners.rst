@@ -53,8 +53,12 @@ revision 63f6adf, the other two and the ramp check rerun with the changes of ec9
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
 The comparator and core figures are from the second and third commands, after the
-hysteresis change below. The ramp check at ff_passives_high is from a rerun after its
-window was moved (also below).
+hysteresis change below. The ramp_ref and ramp check figures are from a rerun at revision
+46886e2, which adds the resistor on VG described below::
+
+   signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+
+The pump, bias and core were not rerun after that change.
 
 .. list-table::
    :header-rows: 1
@@ -72,17 +76,17 @@ window was moved (also below).
      - 4.07
      - 5.25
    * - ramp_ref phase margin (deg, at least 45)
-     - 61.1
-     - 52.6
-     - 50.4
-     - 47.3
-     - 69.8
+     - 77.8
+     - 68.9
+     - 70.0
+     - 63.4
+     - 84.7
    * - V(R_REF) (V, VREF is 0.5)
-     - 0.503
      - 0.504
-     - 0.499
      - 0.505
-     - 0.479
+     - 0.501
+     - 0.507
+     - 0.497
    * - comparator falling threshold (mV, at least 2)
      - 5.43
      - 6.72
@@ -114,11 +118,11 @@ window was moved (also below).
      - 0.371
      - 0.070
    * - ramp slope (mV/us)
-     - 5.13
-     - 8.11
-     - 8.34
-     - 9.03
-     - 4.57
+     - 5.15
+     - 8.14
+     - 8.37
+     - 9.06
+     - 4.74
    * - ramp bow (mV)
      - 0.003
      - 0.003
@@ -158,16 +162,18 @@ What failed
   longer (L = 12 instead of 10), which lowers the drawn hysteresis from about 4.4 to 3.5 to
   4.2 mV, and the worst sample over the crossings is now 3.94 mV. The locked rows
   comparator_release and comparator_release_mismatch hold this case.
-* At ff_passives_high the ramp_ref loop does not regulate: V(R_REF) is 21 mV low, so the
-  ramp current is 4% under VREF/R_REF. The bias current is low there (high resistors), so
-  the sink on VG is weak against the driver, and the first stage's output reaches its upper
-  limit (0.79 V, its pair's drain limit) before the driver is weak enough. The ramp still
-  reaches 0.525 V in 115 us, inside the 119.9 us window, and the core converts within
-  0.25 LSB, because the two-point correction removes the gain. A longer driver (L = 3 and
-  4 instead of 2) brought V(R_REF) to 0.494 and 0.498 V there, but cut the phase margin to
-  36.8 and 29.4 degrees at ss_passives_low and under 45 degrees at ff_hot, so it was not
-  kept. A wider output pair (W = 8) changed nothing, which showed that the pass devices do
-  not set the limit. This case stands in signoff/pending.
+* At ff_passives_high the ramp_ref loop did not regulate: V(R_REF) was 21 mV low, so the
+  ramp current was 4% under VREF/R_REF. The bias current is low there (high resistors), so
+  the sinks on VG were weak against the driver, and the first stage's output reached its
+  upper limit (0.79 V, its pair's drain limit) before the driver was weak enough. The core
+  still converted within 0.25 LSB, because the two-point correction removes the gain. A
+  longer driver regulated but cut the phase margin under 45 degrees at ss_passives_low and
+  ff_hot, and a wider output pair changed nothing. The fix is a 0.36 Mohm resistor from VG
+  to VSS, whose current follows VG and so is largest at ff and 1.98 V. V(R_REF) is now
+  0.497 V there, the ramp reaches 0.525 V in 111 us (inside the 119.9 us window), and the
+  phase margin is at least 63.4 degrees over the crossings. The other attempts are listed
+  in the design failures note, under Ramp_ref regulation at ff transistors with high
+  passives.
 * The ramp check read its second ramp as the second crossing of each level. At
   ff_passives_high the first ramp does not reach 0.55 V before its reset, so the bench
   found no second crossing. It now reads each level from 150 us on.

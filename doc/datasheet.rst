@@ -590,9 +590,6 @@ Limits of use
   ramp resets. One of 30 mismatch samples at tt has a falling threshold of 1.69 mV, under
   the 2 mV that guarantees this (Mismatch, section Comparator, 30 samples). On such a
   part, a conversion that follows one near 0 V can read about three raw codes low.
-* **Crossed corners.** At ff transistors with high resistors and capacitors, 1.98 V and
-  70 C, the ramp_ref loop regulates 21 mV low and the ramp current is 4% low. The core
-  still converts within 0.25 LSB there (Crossed corners, section What failed).
 * **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
   the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).
 

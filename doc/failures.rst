@@ -305,12 +305,122 @@ Comparator release at a crossed corner
    which stands pending (see the mismatch note).
 
 Ramp_ref regulation at ff transistors with high passives
-   At 1.98 V and 70 C with ff transistors and high resistors and capacitors, V(R_REF) sits
-   21 mV under VREF, because the first stage's output reaches its upper limit before the
-   driver is weak enough against the low bias current on the sink. A driver of L = 3 or 4
-   regulated there (0.494 and 0.498 V) but cut the phase margin to under 45 degrees at
-   ff_hot, ss_passives_low and elsewhere; a wider gated output pair changed nothing. Not
-   mended; it stands pending.
+   At 1.98 V and 70 C with ff transistors and high resistors and capacitors, V(R_REF) sat
+   at 0.479 V, 21 mV under VREF, and the ramp current was 4% low. Cause: the bias current
+   is low there (high resistors), so the three VBN sinks on VG were weak against the
+   driver, and the first stage's output n1 reached its upper limit (0.79 V, its pair's
+   drain limit) before the driver was weak enough. Fix: a 0.36 Mohm resistor from VG to
+   VSS (three 120 um segments like R_REF). Its current follows VG, which sits highest at
+   ff and 1.98 V where the driver is strongest, so it adds 2.4 uA at ff_passives_high
+   against 2.2 uA at tt. n1 now sits at 0.67 V there and V(R_REF) at 0.497 V. Because the
+   driver carries more current, the phase margin rose at every corner, to at least 63.4
+   degrees (ss_passives_low, was 47.3). The loop gain fell to 62 to 73 dB (74 to 88 dB
+   before, where the loop regulated), which still leaves under 0.5 mV of error. Attempts 3
+   to 6 were run in ngspice on the ramp_ref decks that signoff sim wrote for the three
+   locked corners and the five crossings, with only the ramp_ref subcircuit changed, and
+   the kept resistor was then rerun with signoff sim (Crossed corners, section Results).
+   The error given is V(R_REF) minus VREF.
+
+   The ramp_ref bench before (1c79843) and after (46886e2), from ``signoff sim
+   signoff/kahla.toml ramp_ref --corner tt,ss_cold,ff_hot`` and ``signoff sim
+   sweeps/crossed.toml ramp_ref ramp_check`` at the five crossings:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Phase margin before (deg)
+        - Phase margin after (deg)
+        - V(R_REF) before (V)
+        - V(R_REF) after (V)
+      * - tt
+        - 55.4
+        - 74.0
+        - 0.5014
+        - 0.5027
+      * - ss_cold
+        - 58.1
+        - 75.2
+        - 0.5039
+        - 0.5049
+      * - ff_hot
+        - 55.4
+        - 73.1
+        - 0.4944
+        - 0.5002
+      * - ss_hot
+        - 61.1
+        - 77.8
+        - 0.5031
+        - 0.5043
+      * - ff_low_supply
+        - 52.6
+        - 68.9
+        - 0.5039
+        - 0.5055
+      * - ff_cold
+        - 50.4
+        - 70.0
+        - 0.4992
+        - 0.5010
+      * - ss_passives_low
+        - 47.3
+        - 63.4
+        - 0.5051
+        - 0.5067
+      * - ff_passives_high
+        - 69.8
+        - 84.7
+        - 0.4792
+        - 0.4972
+
+   The resistor adds 2.2 uA at tt to the ramp_ref supply (3.4 to 5.6 uA). At ff_hot on
+   46886e2 the sleep bench read 2.18 nA, gate_drain_max_v 1.854 V and VNEG -0.2337 V, the
+   leakage bench a ratio of 30.3, and the convert bench 0.55 LSB (0.79 LSB worst of four
+   mismatch samples) with 326.7 codes over full scale. The bias bench read start-up times
+   of 4.77, 5.40 and 4.03 us at tt, ss_cold and ff_hot.
+
+   Attempt 1
+      A longer driver (L = 3 and 4 instead of 2) brought V(R_REF) to 0.494 and 0.498 V,
+      but cut the phase margin to 36.8 and 29.4 degrees at ss_passives_low and under 45
+      degrees at ff_hot. Not kept.
+
+   Attempt 2
+      A wider gated output pair (W = 8) changed nothing, which showed that the pass
+      devices do not set the limit. Not kept.
+
+   Attempt 3
+      Four, five and six VBN sink units instead of three. The error at ff_passives_high
+      became -9.0, -4.6 and -2.4 mV, and the phase margin rose to at least 54.9, 60.5 and
+      65.1 degrees. Each unit lowers n1 by about the same step at every corner, so the
+      error at ss_passives_low grew from +5.1 to +6.1, +7.4 and +9.9 mV. Not kept, because
+      the resistor gives a better split for the same current.
+
+   Attempt 4
+      An nfet sink of W = 0.42 with its gate on VSTK, which is VDDA while awake, so that
+      its current rises with supply and speed. At L = 10 the error was +1.3 mV at
+      ff_passives_high and +9.1 mV at ss_passives_low, at L = 15 it was -0.2 and +7.2 mV,
+      and the loop gain at ss_passives_low fell to 57.6 and 66.6 dB. At L = 20 the
+      operating point did not converge at the three ss corners. Not kept, because its
+      worst error (+7.2 mV at ss_passives_low) was larger than with the resistor, its
+      current follows VDDA directly, and a slightly longer device left the operating
+      point unsolved.
+
+   Attempt 5
+      The first stage's load pair (xna and xnb) as lvt devices (with the L = 15 sink of
+      attempt 4) or at W = 4 (with a 0.48 Mohm resistor), to lower nda towards n1. The
+      error moved by 0.7 to 2.8 mV in the negative direction at tt and the ff corners, and
+      by under 0.8 mV either way at the ss corners, where ss_passives_low stayed at +7.8
+      and +6.2 mV. Not kept.
+
+   Attempt 6
+      The resistor at 0.24, 0.36, 0.48 and 0.72 Mohm. The error was -1.0, -2.8, -4.4 and
+      -6.9 mV at ff_passives_high against +7.9, +6.7, +6.2 and +5.8 mV at
+      ss_passives_low. 0.36 Mohm was kept.
+
+   The remaining spread (-2.8 to +6.7 mV over the eight corners) is the first stage's own
+   systematic offset. It is largest at the ss corners, where n1 sits lowest (0.20 V at
+   ss_passives_low), and moving nda did not reduce it there (attempt 5).
 
 Ramp check missed its second ramp
    The ramp check read each level at its second crossing. At ff transistors with high

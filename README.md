@@ -70,8 +70,7 @@ of -VREF/2. signoff labels every figure of the macro configuration "on the schem
 because bias, ramp_ref, the pump and the level shifter are not drawn, although ramp,
 sample_hold and comparator are simulated from their extraction in every macro bench.
 
-Two misses found outside CI stand in signoff/pending: the ramp_ref loop at ff transistors
-with high passives (doc/crossed_corners.rst) and one of 30 comparator mismatch samples
+One miss found outside CI stands in signoff/pending: one of 30 comparator mismatch samples
 (doc/mismatch.rst). core_conversion_dc of the drawn-core configuration is judged by signoff
 on the schematic, because bias and ramp_ref are not drawn, and the macro configuration's own
 row core_conversion_extracted runs the same bench on the extraction. doc/model.rst gives the
