@@ -378,7 +378,8 @@ Ramp_ref regulation at ff transistors with high passives
    46886e2 the sleep bench read 2.18 nA, gate_drain_max_v 1.854 V and VNEG -0.2337 V, the
    leakage bench a ratio of 30.3, and the convert bench 0.55 LSB (0.79 LSB worst of four
    mismatch samples) with 326.7 codes over full scale. The bias bench read start-up times
-   of 4.77, 5.40 and 4.03 us at tt, ss_cold and ff_hot.
+   of 4.77, 5.40 and 4.03 us at tt, ss_cold and ff_hot, and the ramp check there read
+   slopes of 6.49, 5.35 and 8.05 mV/us, bows under 0.006 mV and wake errors under 0.001%.
 
    Attempt 1
       A longer driver (L = 3 and 4 instead of 2) brought V(R_REF) to 0.494 and 0.498 V,
