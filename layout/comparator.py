@@ -52,7 +52,7 @@ PMOS_ROW = [
     ("xvcp", "pfet_01v8", 2.0, 2.0, 1, ["VDDA", "vcd"], "VBP"),
     ("tap", "n", "VDDA"),
     ("xp2", "pfet_01v8", 2.0, 2.0, 4, STAGE_NETS, "VBP"),
-    ("xhys", "pfet_01v8", 1.0, 12.0, 1, ["VDDA", "hs"], "VBP"),
+    ("xhys", "pfet_01v8", 1.0, 20.0, 1, ["VDDA", "hs"], "VBP"),
     ("xhsw", "pfet_01v8", 1.0, 0.15, 1, ["hs", "d2"], "x"),
     ("tap", "n", "VDDA"),
     ("space", WELL_SPACE),

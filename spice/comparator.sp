@@ -12,8 +12,8 @@ xinh d2 HOLD cs cs sky130_fd_pr__pfet_01v8_lvt w=32 l=3 ad=9.28 as=9.28 pd=64.58
 * OFFSET AND HYSTERESIS
 * about 0.35 uA pulled from the hold side sets the designed offset
 xoff d2 VBN sn VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 50 nA fed to the hold side once X falls, for 3.5 to 4 mV of hysteresis as drawn
-xhys hs VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 60 nA at tt fed to the hold side once X falls, for about 3 mV of hysteresis as drawn
+xhys hs VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhsw d2 x hs VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLDED CASCODE

@@ -12,7 +12,7 @@ xramp_dnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=35.27 perim=2
 
 * COMPARATOR
 xcomp_nw_cs VSS cs sky130_fd_pr__model__parasitic__diode_ps2nw area=652.57 perim=103.56 ; n-well of the input pair on its common source
-xcomp_nw_vdda VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=404.16 perim=158.09 ; n-well round the PMOS on VDDA
+xcomp_nw_vdda VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=448.12 perim=174.09 ; n-well round the PMOS on VDDA
 xcomp_nw_ring VSS VSS sky130_fd_pr__model__parasitic__diode_ps2nw area=16.82 perim=43.65 ; n-well ring of the deep n-well, outside it
 xcomp_nw_vddd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=7.97 perim=11.50 ; n-well of the output inverter's PMOS
 xcomp_pw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=63.42 perim=32.21 ; p-well round the gated footers
