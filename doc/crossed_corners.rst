@@ -52,9 +52,10 @@ revision 63f6adf, the other two and the ramp check rerun with the changes of ec9
    signoff sim sweeps/crossed.toml comparator --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The comparator and core figures are from the second and third commands, after the
-hysteresis change below. The ramp check at ff_passives_high is from a rerun after its
-window was moved (also below).
+The core figures are from the third command, after the first hysteresis change below.
+The comparator figures are from the second command run again at revision 32a718e, after
+the hysteresis source went to L = 20, and the core was not rerun after that change. The
+ramp check at ff_passives_high is from a rerun after its window was moved (also below).
 
 .. list-table::
    :header-rows: 1
@@ -84,29 +85,29 @@ window was moved (also below).
      - 0.505
      - 0.479
    * - comparator falling threshold (mV, at least 2)
-     - 5.43
-     - 6.72
      - 6.33
-     - 6.18
-     - 5.54
+     - 7.76
+     - 7.14
+     - 6.96
+     - 6.49
    * - the same, worst of 4 mismatch samples
-     - 3.98
-     - 5.09
-     - 4.84
-     - 4.77
-     - 3.94
+     - 4.12
+     - 5.71
+     - 4.99
+     - 4.71
+     - 4.41
    * - comparator hysteresis (mV)
-     - 4.20
-     - 4.03
-     - 3.86
-     - 3.51
-     - 4.14
+     - 3.36
+     - 3.04
+     - 3.11
+     - 2.80
+     - 3.32
    * - trip offset over 0 to 0.55 V (mV)
-     - 12.3 to 19.6
-     - 13.2 to 22.4
-     - 13.6 to 22.8
-     - 11.9 to 20.9
-     - 14.0 to 20.9
+     - 12.4 to 19.8
+     - 13.5 to 22.6
+     - 14.0 to 23.1
+     - 12.2 to 21.2
+     - 14.3 to 21.4
    * - pair drain margin (V)
      - 0.222
      - 0.081
@@ -155,9 +156,11 @@ What failed
 
 * The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
   the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
-  longer (L = 12 instead of 10), which lowers the drawn hysteresis from about 4.4 to 3.5 to
-  4.2 mV, and the worst sample over the crossings is now 3.94 mV. The locked rows
-  comparator_release and comparator_release_mismatch hold this case.
+  longer (L = 12 instead of 10), which lowered the drawn hysteresis from about 4.4 to 3.5 to
+  4.2 mV and the worst sample over the crossings to 3.94 mV. For the release over 30
+  samples at tt the source later went to L = 20, which gives 2.8 to 3.4 mV of hysteresis
+  here and 4.12 mV in the worst sample. The locked rows comparator_release and
+  comparator_release_mismatch hold this case.
 * At ff_passives_high the ramp_ref loop does not regulate: V(R_REF) is 21 mV low, so the
   ramp current is 4% under VREF/R_REF. The bias current is low there (high resistors), so
   the sink on VG is weak against the driver, and the first stage's output reaches its upper

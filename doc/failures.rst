@@ -140,6 +140,40 @@ Falling threshold too low
    threshold at VIN = 0 V was 1.89 mV, under the 2 mV that releases the comparator after
    ramp reset. Fix: 15 pF and the offset restored, giving at least 3.1 mV.
 
+Release margin over 30 mismatch samples
+   With the hysteresis source at W=1 L=12 (about 100 nA at tt), one of 30 fixed-seed
+   samples at tt had its falling threshold at VIN = 0 V at 1.69 mV. The nominal falling
+   thresholds were 5.83, 5.39 and 6.75 mV (tt, ss_cold, ff_hot) with 4.0, 3.8 and 3.9 mV
+   of hysteresis. A larger designed offset would have taken the highest trip offset at
+   ff_hot (23.3 mV) past its 25 mV budget, so the hysteresis was cut instead, within the
+   2 to 5 mV that supply ripple allows (design review, R8). Every figure below is from the
+   extracted comparator at tt, ss_cold and ff_hot.
+
+Attempt 1
+   Hysteresis source at L=16. Hysteresis 3.52, 3.37 and 3.36 mV, falling threshold 6.36,
+   5.85 and 7.39 mV. Over 30 samples at tt the lowest falling threshold was 0.72 mV
+   (sample 13), so it was not kept.
+
+Longer sources
+   The kit's pfet_01v8 models have no bin for W=1 at L=24 or L=28 (ngspice stops with
+   "could not find a valid modelname"), so L=20 is the longest single device. In a
+   transient on the extracted tt netlist with only the source changed, two W=1 L=20
+   devices in series gave 2.17 to 2.48 mV of hysteresis over the three corners, too close
+   to the 2 mV floor, and W=0.55 L=20 gave 2.56 to 2.84 mV. Neither was drawn. The same
+   runs show that only part of the hysteresis comes from the source. From L=12 to L=20
+   its current at tt fell from 103 to 62 nA and the hysteresis from 3.99 to 3.19 mV,
+   which leaves about 2 mV that the source does not set.
+
+Attempt 2
+   Hysteresis source at L=20, about 60 nA at tt. Kept. Hysteresis 3.25, 3.12 and
+   3.01 mV, falling threshold 6.67, 6.11 and 7.77 mV, highest trip offset 21.22, 19.20
+   and 23.66 mV. Every one of 30 samples at tt holds, the lowest at 2.10 mV (sample 13),
+   which is a thin margin (Mismatch, section Comparator, 30 samples), and the four samples of CI read 3.85 mV or more at the three corners. The ripple bench
+   now moves one of its four mid-scale codes by one raw code at ss_cold (0.52 LSB, inside
+   the 1 LSB row, against none in the run of make test at d152824) and none at ff_hot. The
+   drawn core converts within 0.29, 0.20 and 0.44 LSB. The cell is 6.4 um wider and its
+   VDDA n-well grew from 404.16 to 448.12 um2, which spice/core_wells.sp follows.
+
 Bias and ramp reference
 -----------------------
 
@@ -301,8 +335,8 @@ Comparator release at a crossed corner
    threshold at VIN = 0 V at 1.998 mV, under the 2 mV that releases the comparator after
    ramp reset. Cause: the drawn comparator's hysteresis was about 4.4 mV against 3.2 mV on
    the schematic. Fix: the hysteresis source at L = 12 instead of 10; the worst sample over
-   the crossings is now 3.94 mV. Over 30 samples at tt one sample still reads 1.69 mV,
-   which stands pending (see the mismatch note).
+   the crossings was then 3.94 mV. Over 30 samples at tt one sample still read 1.69 mV,
+   which the later source at L = 20 mended (see the comparator section).
 
 Ramp_ref regulation at ff transistors with high passives
    At 1.98 V and 70 C with ff transistors and high resistors and capacitors, V(R_REF) sits

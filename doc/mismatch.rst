@@ -5,8 +5,13 @@ CI holds the comparator's release and the conversion over four fixed-seed mismat
 at tt. ``make mismatch`` runs more samples outside CI: the comparator bench over 30 and the
 convert bench over 10, both at tt with the same fixed seeds, ramp, sample_hold and
 comparator simulated from their extraction and the other blocks from their schematics.
-The figures below are from that target at revision ec9542f (the sweep-target change after
-it touches no circuit).
+The comparator figures below are from the first command of that target, run alone at
+revision 32a718e::
+
+   signoff sim signoff/kahla.toml comparator --corner tt --samples 30
+
+The conversion figures are from the whole target at revision ec9542f and were not rerun
+after the hysteresis change.
 
 Comparator, 30 samples
 ----------------------
@@ -20,43 +25,46 @@ Comparator, 30 samples
      - Lowest
      - Highest
    * - trip offset at its lowest over 0 to 0.55 V (mV)
-     - 13.18
+     - 13.72
      - 1.83
-     - 8.79
-     - 16.32
+     - 8.94
+     - 17.74
    * - trip offset at its highest over 0 to 0.55 V (mV)
-     - 21.23
+     - 21.85
      - 1.83
-     - 16.73
-     - 24.42
+     - 17.04
+     - 25.77
    * - falling threshold at VIN = 0 V (mV)
-     - 6.08
-     - 1.87
-     - 1.69
-     - 9.48
+     - 7.26
+     - 1.89
+     - 2.10
+     - 11.20
    * - hysteresis (mV)
-     - 4.03
-     - 0.09
-     - 3.82
-     - 4.21
+     - 3.24
+     - 0.10
+     - 3.02
+     - 3.45
    * - trip level INL over 17 inputs (mV)
-     - 0.13
+     - 0.14
      - 0.04
-     - 0.05
+     - 0.06
      - 0.22
    * - supply current (uA)
      - 9.25
-     - 1.01
-     - 7.64
-     - 11.49
+     - 0.97
+     - 7.63
+     - 11.48
 
-The random offset is 1.83 mV (1 sigma), under the 2 mV of the offset budget. One sample of
-30 (sample 9) has its falling threshold at 1.69 mV, under the 2 mV that the comparator
-needs to fall again when the ramp resets with VIN at 0 V. The four samples that CI runs
-hold (3.96 mV and more). The margin is short because the designed offset must also keep the
-highest trip offset under 25 mV, and the hold node's gain error spreads the trip offset by
-8 mV over the input range, so only about 4 mV on each side remains for mismatch. This miss
-stands in signoff/pending.
+The random offset is 1.83 mV (1 sigma), under the 2 mV of the offset budget. Every sample
+has its falling threshold at VIN = 0 V at least 2 mV above the reset ramp, the lowest
+being sample 13 at 2.10 mV, so the comparator falls again when the ramp resets.
+
+The margin is thin. The nominal falling threshold at tt is 6.67 mV, about 2.5 sigma above
+the 2 mV line, and with a normal spread one set of 30 samples in five or six would hold a
+miss. The fixed seeds also do not keep a sample's draw when the drawing changes. Between
+the hysteresis source at L = 16 and at L = 20 the nominal falling threshold moved by
+0.31 mV, while single samples moved by up to 2.9 mV. One sample's highest trip offset
+(25.77 mV) is over the 25 mV budget that the designed offset is set against.
 
 Conversion, 10 samples
 ----------------------
