@@ -52,13 +52,14 @@ revision 63f6adf, the other two and the ramp check rerun with the changes of ec9
    signoff sim sweeps/crossed.toml comparator --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The comparator and core figures are from the second and third commands, after the
-hysteresis change below. The ramp_ref and ramp check figures are from a rerun at revision
-46886e2, which adds the resistor on VG described below::
+The comparator figures are from the second command run again at revision 32a718e, after
+the hysteresis source went to L = 20 (below). The ramp_ref and ramp check figures are from a
+rerun at revision 46886e2, which adds the resistor on VG described below::
 
    signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The pump, bias and core were not rerun after that change.
+The core figures are from the third command, after the first hysteresis change and before
+both of these changes, and the pump, bias and core were not rerun after them.
 
 .. list-table::
    :header-rows: 1
@@ -88,29 +89,29 @@ The pump, bias and core were not rerun after that change.
      - 0.507
      - 0.497
    * - comparator falling threshold (mV, at least 2)
-     - 5.43
-     - 6.72
      - 6.33
-     - 6.18
-     - 5.54
+     - 7.76
+     - 7.14
+     - 6.96
+     - 6.49
    * - the same, worst of 4 mismatch samples
-     - 3.98
-     - 5.09
-     - 4.84
-     - 4.77
-     - 3.94
+     - 4.12
+     - 5.71
+     - 4.99
+     - 4.71
+     - 4.41
    * - comparator hysteresis (mV)
-     - 4.20
-     - 4.03
-     - 3.86
-     - 3.51
-     - 4.14
+     - 3.36
+     - 3.04
+     - 3.11
+     - 2.80
+     - 3.32
    * - trip offset over 0 to 0.55 V (mV)
-     - 12.3 to 19.6
-     - 13.2 to 22.4
-     - 13.6 to 22.8
-     - 11.9 to 20.9
-     - 14.0 to 20.9
+     - 12.4 to 19.8
+     - 13.5 to 22.6
+     - 14.0 to 23.1
+     - 12.2 to 21.2
+     - 14.3 to 21.4
    * - pair drain margin (V)
      - 0.222
      - 0.081
@@ -159,21 +160,14 @@ What failed
 
 * The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
   the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
-  longer (L = 12 instead of 10), which lowers the drawn hysteresis from about 4.4 to 3.5 to
-  4.2 mV, and the worst sample over the crossings is now 3.94 mV. The locked rows
-  comparator_release and comparator_release_mismatch hold this case.
-* At ff_passives_high the ramp_ref loop did not regulate: V(R_REF) was 21 mV low, so the
-  ramp current was 4% under VREF/R_REF. The bias current is low there (high resistors), so
-  the sinks on VG were weak against the driver, and the first stage's output reached its
-  upper limit (0.79 V, its pair's drain limit) before the driver was weak enough. The core
-  still converted within 0.25 LSB, because the two-point correction removes the gain. A
-  longer driver regulated but cut the phase margin under 45 degrees at ss_passives_low and
-  ff_hot, and a wider output pair changed nothing. The fix is a 0.36 Mohm resistor from VG
-  to VSS, whose current follows VG and so is largest at ff and 1.98 V. V(R_REF) is now
-  0.497 V there, the ramp reaches 0.525 V in 111 us (inside the 119.9 us window), and the
-  phase margin is at least 63.4 degrees over the crossings. The other attempts are listed
-  in the design failures note, under Ramp_ref regulation at ff transistors with high
-  passives.
+The comparator figures are from the second command run again at revision 32a718e, after
+the hysteresis source went to L = 20 (below). The ramp_ref and ramp check figures are from a
+rerun at revision 46886e2, which adds the resistor on VG described below::
+
+   signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+
+The core figures are from the third command, after the first hysteresis change and before
+both of these changes, and the pump, bias and core were not rerun after them.
 * The ramp check read its second ramp as the second crossing of each level. At
   ff_passives_high the first ramp does not reach 0.55 V before its reset, so the bench
   found no second crossing. It now reads each level from 150 us on.
