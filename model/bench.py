@@ -206,7 +206,8 @@ def conversion_timing(waves, swing):
         if before.size == 0 or after.size == 0:
             continue
         edges = np.sort(np.concatenate([rising[rising >= before[-1]], falling[falling > before[-1]]]))
-        conversions.append({"edge": before[-1], "release": release, "trip": after[0], "edges": edges})
+        conversions.append({"edge": before[-1], "release": release, "trip": after[0], "edges": edges,
+                            "time": comp_t})
     return conversions
 
 
@@ -216,6 +217,22 @@ def code_from_edges(trip, edges):
     if later.size == 0:
         raise BenchError("trip after the last clock edge")
     return int(later[0])
+
+
+def possible_codes(trip, edges, time):
+    """Codes that the logic may latch for a trip, given the simulator's time points.
+
+    The logic's input bridges act at the analog time points, so a clock edge and a trip that
+    fall between the same two points reach the logic at once, and either order is possible.
+    """
+    code = code_from_edges(trip, edges)
+    step = np.searchsorted(time, trip)
+    codes = [code]
+    if code > 0 and np.searchsorted(time, edges[code - 1]) == step:
+        codes.insert(0, code - 1)
+    if np.searchsorted(time, edges[code]) == step:
+        codes.append(code + 1)
+    return codes
 
 
 # BENCH
@@ -333,18 +350,20 @@ def report(work, params, swing):
     half = 0.5 / params.clock.frequency_hz
     vins = [vin for _, vin in sequence]
     predicted = model.trip_time(vins, params)
-    errors, grid_misses = [], 0
+    errors, grid_misses, near_edges = [], 0, 0
     for index, (conversion, code) in enumerate(zip(timing, codes)):
         measured = conversion["trip"] - conversion["release"]
         errors.append((predicted[index] - measured) / half)
-        if code_from_edges(conversion["trip"], conversion["edges"]) != code:
-            grid_misses += 1
+        possible = possible_codes(conversion["trip"], conversion["edges"], conversion["time"])
+        grid_misses += code not in possible
+        near_edges += len(possible) > 1
         print(f"trip_error_codes_{index + 1} = {errors[-1]:.4f}")
     release_delays = [c["release"] - c["edge"] for c in timing]
     print(f"release_delay_ns = {1e9 * float(np.mean(release_delays)):.3f}")
     print(f"model_release_delay_ns = {1e9 * params.clock.release_delay_s:.3f}")
     print(f"trip_error_codes = {max(abs(e) for e in errors):.4f}")
     print(f"grid_misses = {grid_misses}")
+    print(f"trips_at_an_edge = {near_edges}")
 
     model_codes = model.raw_code(vins, params)
     for index, code in enumerate(model_codes, 1):

@@ -139,3 +139,14 @@ def test_garbled_wrdata_fails():
         bench.read_columns(CASES / "ramp_iv_garbled.txt", 2)
     with pytest.raises(bench.BenchError):
         bench.read_columns(CASES / "ramp_iv.txt", 4)
+
+
+def test_trip_sharing_a_time_step_with_an_edge_allows_both_codes():
+    edges = np.arange(10) * HALF
+    time = np.array([0.0, 2.9 * HALF, 3.0 * HALF - 0.5e-9, 3.0 * HALF + 0.5e-9, 10 * HALF])
+    # trip 0.3 ns after edge 3, both inside one time step: the logic may see it at edge 3
+    assert bench.possible_codes(3.0 * HALF + 0.3e-9, edges, time) == [3, 4]
+    # trip 0.3 ns before edge 3 in the same step: edge 3 or edge 4
+    assert bench.possible_codes(3.0 * HALF - 0.3e-9, edges, time) == [3, 4]
+    # a time point between edge and trip decides it
+    assert bench.possible_codes(2.95 * HALF, edges, time) == [3]
