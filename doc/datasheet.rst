@@ -219,18 +219,20 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``make test`` (``signoff run`` on both configurations) at revision d152824. Every
-  transistor figure equals that of the same command at 83188f7, before the model and the
-  flow were added.
+* A: ``make test`` (``signoff run`` on both configurations) at revision 4adb2d9. Its
+  macro configuration failed one row, model_counter_grid at tt, where a trip fell in the
+  same simulator time step as a clock edge. The model bench now accepts either code there
+  (revision a10133a). Every other figure of run A is unaffected by that change.
 * D: the schematic run of ``signoff run signoff/kahla.toml`` at revision ddba0cb, from
   before the second cut.
 * G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` ran it
   after run A.
 * S: ``signoff sim signoff/kahla.toml sleep --corner ff_hot`` at revision e3471c5, with the
-  core extracted. Its row figures are those of run A at ff_hot.
-* M: the model bench (``model``) in run A, at each corner. Its parameters come from block
-  runs at that corner, and its transistor codes from the conversion deck that it runs on
-  the extracted core at the same corner.
+  core extracted. Its split of the sleep current is from before the ramp_ref and comparator
+  changes of run A, whose sleep current at ff_hot it matches (2.18 nA).
+* M: ``signoff sim signoff/kahla.toml model --corner tt,ss_cold,ff_hot`` at revision
+  97299a6. The model's parameters come from block runs at each corner, and its transistor
+  codes from the conversion deck that it runs on the extracted core at the same corner.
 
 "Extracted core" means that ramp, sample_hold and comparator are simulated from their
 extraction (capacitance only) and every other block from its schematic. signoff labels
@@ -251,28 +253,28 @@ after the two-point correction below.
      - Run
    * - conversion error, 10, 250 and 490 mV inputs (LSB)
      - ±2
-     - 0.37
+     - 0.64
      - 0.40
      - 0.39
      - extracted core
      - A
    * - the same, 4 mismatch samples at tt (LSB)
      - ±2
-     - 0.33 to 0.62
+     - 0.31 to 0.62
      -
      -
      - extracted core
      - A
    * - raw codes over 0 to 0.5 V
      - ≥ 256
-     - 404
+     - 403
      - 488
-     - 329
+     - 327
      - extracted core
      - A
    * - burst from sleep, eight-step staircase (LSB)
      - ±2
-     - 0.55
+     - 0.59
      -
      -
      - extracted core
@@ -293,28 +295,28 @@ after the two-point correction below.
      - A
    * - drawn core converting alone (LSB)
      - ±2
-     - 0.32
-     - 0.22
-     - 0.48
+     - 0.29
+     - 0.21
+     - 0.44
      - extracted core
      - A
    * - analog active power at 8 kS/s (uW)
      - ≤ 150
-     - 29.0
+     - 32.9
      -
      -
      - extracted core
      - A
    * - sleep current, VDDA plus VREF (nA)
      - ≤ 10
-     - 1.94
+     - 1.95
      - 1.87
      - 2.18
      - extracted core
      - A
    * - the same at typical, stretch row (nA)
      - ≤ 1
-     - 1.94, not met
+     - 1.95, not met
      -
      -
      - extracted core
@@ -330,7 +332,7 @@ after the two-point correction below.
      - ≥ 20
      -
      -
-     - 30.3
+     - 30.2
      - extracted core
      - A
    * - gate-to-drain stress of gated devices (V)
@@ -342,72 +344,72 @@ after the two-point correction below.
      - A
    * - bias start-up (us)
      - ≤ 10
-     - 4.76
+     - 4.77
      - 5.40
-     - 4.05
+     - 4.03
      - extracted ramp, schematic bias
      - A
    * - VREF/R_REF loop phase margin (deg)
      - ≥ 45
-     - 55.4
-     - 58.1
-     - 55.4
+     - 74.0
+     - 75.2
+     - 73.1
      - extracted ramp, schematic ramp_ref
      - A
    * - comparator falling threshold at VIN = 0 V (mV)
      - ≥ 2
-     - 5.83
-     - 5.39
-     - 6.75
+     - 6.67
+     - 6.11
+     - 7.77
      - extracted comparator
      - A
    * - the same, 4 mismatch samples at tt (mV)
      - ≥ 2
-     - 4.36 to 8.68
+     - 4.47 to 7.83
      -
      -
      - extracted comparator
      - A
    * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
      - ≤ 1, stretch ≤ 0.5
-     - 0.85
+     - 0.82
      - 0.70
-     - 0.91
+     - 0.87
      - model
      - M
    * - DNL, from the model bench (LSB)
      - ≤ 0.5
      - 0.009
-     - 0.006
-     - 0.008
+     - 0.007
+     - 0.010
      - model
      - M
    * - DNL of D rounded to 8 bits, from the model bench (LSB)
      - no row
      - 0.37
      - 0.48
-     - 0.57
+     - 0.58
      - model
      - M
    * - model agreement, worst of the three DC inputs, from the model bench (LSB)
      - ≤ 1
      - 0
      - 0
-     - 0.78
+     - 0
      - model against extracted core
      - M
    * - noise estimate, rms, from the model bench (LSB)
      - no row
-     - 0.051
-     - 0.049
-     - 0.057
+     - 0.050
+     - 0.048
+     - 0.054
      - model
      - M
    * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
      - no row
-     - 0.062
-     - -0.024
-     - -0.061
+     - 0.016
+     - 0.007
+     - -0.040
      - model
      - M
 
@@ -415,14 +417,15 @@ INL and DNL follow IEEE Std 1241 on the raw transition levels, in raw code width
 code is narrower than an LSB at every corner (see raw codes over 0 to 0.5 V), so these
 figures are larger than the same error in LSB.
 
-The INL is a single bow with its deepest point near 150 mV. As the input pair comes to
+The INL is a single bow, deepest between about 150 and 250 mV. As the input pair comes to
 balance, the ramp-side gate stops following its source and takes charge from the ramp,
 2.2 mV of ramp at tt. A conversion of a low input starts inside that region and pays only
-part of it, so trips below about 250 mV arrive early by up to that much. The DNL of the raw code is under 0.01.
-Rounding D to 8 bits leaves bins of one or two raw codes at ff_hot, where a raw code is
-0.78 LSB, so the rounded DNL reaches 0.57 there. The model agreement at ff_hot is one raw
-code at one input. The noise figures are estimates from .noise, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+part of it, so trips below about 250 mV arrive early by up to that much. The DNL of the raw
+code is at most 0.01. Rounding D to 8 bits leaves bins of one or two raw codes at ff_hot,
+where a raw code is 0.78 LSB, so the rounded DNL reaches 0.58 there. The model's codes equal
+the transistors' at all five conversions of every corner. The noise figures are estimates
+from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 .. figure:: figures/transfer_inl_dnl.png
 
@@ -590,9 +593,10 @@ Limits of use
 * **Input range.** Only 0 to 0.5 V is specified. Above it the code rises to 610 and then
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the
-  ramp resets. One of 30 mismatch samples at tt has a falling threshold of 1.69 mV, under
-  the 2 mV that guarantees this (Mismatch, section Comparator, 30 samples). On such a
-  part, a conversion that follows one near 0 V can read about three raw codes low.
+  ramp resets, which needs a falling threshold of at least 2 mV. The worst of 30 mismatch
+  samples at tt reads 2.10 mV (Mismatch, section Comparator, 30 samples), with a spread of
+  1.89 mV about a nominal 6.67 mV, so about one part in 150 is expected under 2 mV. On such
+  a part, a conversion that follows one near 0 V can read about three raw codes low.
 * **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
   the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).
 

@@ -68,8 +68,8 @@ its row stands in signoff/pending.
      - serious
      - Trip level at 16 or more inputs for each corner in the model.
      - model bench at every corner: trip level at 17 inputs from 0 to 0.55 V.
-     - closed: the trip level carries the model's INL (0.85 / 0.70 / 0.91 raw LSB at tt /
-       ss_cold / ff_hot, make test at d152824), and the model's codes equal the
+     - closed: the trip level carries the model's INL (0.82 / 0.70 / 0.87 raw LSB at tt /
+       ss_cold / ff_hot, model bench at 97299a6), and the model's codes equal the
        transistors' at 10 mV at every corner.
    * - R7
      - Codes corrected separately and quantized could read 1.08 LSB of model disagreement.
@@ -77,8 +77,8 @@ its row stands in signoff/pending.
      - One calibration pair of the same transistor run corrects every code of a row.
      - benches/post/adc_codes.py and its tests; model bench with the counter grid and
        latency, and tests of the agreement measure with unequal codes in both orders.
-     - closed: trip-time error under 0.18 raw codes, counter grid equal to the logic's code
-       in every conversion, agreement 0 / 0 / 0.78 LSB (make test at d152824).
+     - closed: trip-time error under 0.17 raw codes, counter grid equal to the logic's code
+       in every conversion, agreement 0 / 0 / 0 LSB (model bench at 97299a6).
    * - R8
      - A ripple budget of 0.6 LSB exceeded one raw code at ss_cold, and a dropout after the
        trip moved the code by two samples.
@@ -87,15 +87,15 @@ its row stands in signoff/pending.
        phases.
      - ripple bench at every corner, four phases; comparator bench hysteresis.
      - closed: shift 0 raw codes at all three corners with 50 mV measured on both rails;
-       hysteresis 2.9 to 3.2 mV.
+       hysteresis 3.0 to 3.3 mV (make test at 4adb2d9).
    * - R9
      - Rounding D to 8 bits gives DNL up to 0.68.
      - moderate
      - D kept with a fractional bit; IEEE 1241 on raw transitions.
      - model bench prints the raw-code INL and DNL and the rounded-code DNL at every
        corner.
-     - closed: DNL under 0.01 raw LSB; rounded-code DNL 0.37 / 0.48 / 0.57, stated in the
-       datasheet.
+     - closed: DNL at most 0.01 raw LSB; rounded-code DNL 0.37 / 0.48 / 0.58, stated in
+       the datasheet.
    * - R10
      - The VNEG load budget left out shifter and flying-plate charge, so VNEG drooped by
        27 to 41 mV.
@@ -144,7 +144,8 @@ its row stands in signoff/pending.
      - Designed offset near +15 mV; the falling threshold at VIN = 0 V at least 2 mV above
        the reset ramp at every corner and mismatch sample.
      - comparator bench, rows comparator_release and comparator_release_mismatch.
-     - closed: at least 5.56 mV over the corners and 3.42 mV over four mismatch samples.
+     - closed: at least 6.11 mV over the corners and 4.47 mV over four mismatch samples
+       (make test at 4adb2d9); 2.10 mV at worst over 30 samples at tt.
    * - R17
      - A host could not tell when START was accepted again, and an over-range conversion
        gave no DONE.

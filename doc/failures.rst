@@ -563,3 +563,11 @@ Planted model fault that did not move the INL
    0.80 raw LSB. Cause: that spread is a gain error, which the correction removes, and the
    INL comes from the pair's charge near balance, which the hold capacitor does not change.
    Fix: the fault doubles the input pair instead (INL 1.13 raw LSB at tt).
+
+Counter grid at a clock edge
+   In ``make test`` at 4adb2d9 the row model_counter_grid read one miss at tt. The
+   437.5 mV trip fell 0.36 ns after a clock edge, and the logic latched the code of that
+   edge. Cause: the clock edge and the trip lay between the same two simulator time points,
+   and the logic's input bridges act at the time points, so both reached the logic at once.
+   Fix: the bench accepts either code for a trip that shares a time step with an edge, and
+   counts such trips.

@@ -30,37 +30,39 @@ Each figure names whether it comes from the schematic or the extraction. "Extrac
 that ramp, sample_hold and comparator are simulated from their extraction (capacitance
 only) and the other blocks from their schematics, with junction areas and estimated wire
 loads. "Model" figures come from the model bench, whose parameters are fitted to block runs
-at the same corner. The figures are from the run `make test` (both `signoff run`
-configurations) at revision d152824, which ended SIGNOFF PASS for the macro configuration
-and SIGNOFF OPEN for the drawn core. Its transistor figures equal those of the same command
-at 83188f7.
+at the same corner. The transistor figures are from the run `make test` at revision 4adb2d9.
+Its macro configuration failed one row there, model_counter_grid at tt, where a trip fell
+in the same simulator time step as a clock edge. The bench now accepts either code in that
+case (revision a10133a), and the model figures are from `signoff sim signoff/kahla.toml
+model --corner tt,ss_cold,ff_hot` at 97299a6, the drawn-core figures from `signoff run
+signoff/kahla_core.toml` at the same revision.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion error, three DC inputs | ±2 LSB | 0.37 | 0.40 | 0.39 | extracted core | met |
-| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.33 to 0.62 | | | extracted core | met |
-| raw codes over 0 to 0.5 V | ≥ 256 | 404 | 488 | 329 | extracted core | met |
-| burst from sleep, eight-step staircase | ±2 LSB | 0.55 | | | extracted core | met |
-| analog active power | ≤ 150 uW | 29.0 | | | extracted core | met |
-| sleep current, VDDA plus VREF | ≤ 10 nA | 1.94 | 1.87 | 2.18 | extracted core | met |
-| sleep current at typical (stretch) | ≤ 1 nA | 1.94 | | | extracted core | not met, three attempts in doc/failures.rst |
-| gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 30.3 | extracted core | met |
+| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.40 | 0.39 | extracted core | met |
+| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.31 to 0.62 | | | extracted core | met |
+| raw codes over 0 to 0.5 V | ≥ 256 | 403 | 488 | 327 | extracted core | met |
+| burst from sleep, eight-step staircase | ±2 LSB | 0.59 | | | extracted core | met |
+| analog active power | ≤ 150 uW | 32.9 | | | extracted core | met |
+| sleep current, VDDA plus VREF | ≤ 10 nA | 1.95 | 1.87 | 2.18 | extracted core | met |
+| sleep current at typical (stretch) | ≤ 1 nA | 1.95 | | | extracted core | not met, three attempts in doc/failures.rst |
+| gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 30.2 | extracted core | met |
 | gate-to-drain stress of gated devices | ≤ 1.98 V | 1.72 | 1.49 | 1.85 | extracted core | met |
 | conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted core | met |
 | mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted core | met |
-| bias start-up | ≤ 10 us | 4.76 | 5.40 | 4.05 | extracted ramp, schematic bias | met |
-| VREF/R_REF loop phase margin | ≥ 45 deg | 55.4 | 58.1 | 55.4 | extracted ramp, schematic ramp_ref | met |
+| bias start-up | ≤ 10 us | 4.77 | 5.40 | 4.03 | extracted ramp, schematic bias | met |
+| VREF/R_REF loop phase margin | ≥ 45 deg | 74.0 | 75.2 | 73.1 | extracted ramp, schematic ramp_ref | met |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
-| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 5.83 | 5.39 | 6.75 | extracted comparator | met |
-| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.36 to 8.68 | | | extracted comparator | met |
-| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.32 | 0.22 | 0.48 | extracted core | met |
-| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.32 | 0.21 | 0.47 | schematic, as signoff judges it | open, tool row in signoff/pending |
+| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 6.67 | 6.11 | 7.77 | extracted comparator | met |
+| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.47 to 7.83 | | | extracted comparator | met |
+| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.29 | 0.21 | 0.44 | extracted core | met |
+| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.29 | 0.20 | 0.44 | schematic, as signoff judges it | open, tool row in signoff/pending |
 | DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
-| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.85 | 0.70 | 0.91 | model | met |
-| INL (stretch) | ±0.5 LSB | 0.85 | 0.70 | 0.91 | model | not met |
-| DNL, in raw LSB | ±0.5 LSB | 0.009 | 0.006 | 0.008 | model | met |
-| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0 | 0 | 0.78 | model, extracted core | met |
-| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.12 | 0.07 | 0.18 | model, extracted core | met |
+| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.82 | 0.70 | 0.87 | model | met |
+| INL (stretch) | ±0.5 LSB | 0.82 | 0.70 | 0.87 | model | not met |
+| DNL, in raw LSB | ±0.5 LSB | 0.009 | 0.007 | 0.010 | model | met |
+| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0 | 0 | 0 | model, extracted core | met |
+| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.14 | 0.07 | 0.17 | model, extracted core | met |
 | transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted core | met |
 | logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.79, 0.087 | | | routed logic | met |
 | logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
@@ -70,12 +72,14 @@ of -VREF/2. signoff labels every figure of the macro configuration "on the schem
 because bias, ramp_ref, the pump and the level shifter are not drawn, although ramp,
 sample_hold and comparator are simulated from their extraction in every macro bench.
 
-One miss found outside CI stands in signoff/pending: one of 30 comparator mismatch samples
-(doc/mismatch.rst). core_conversion_dc of the drawn-core configuration is judged by signoff
-on the schematic, because bias and ramp_ref are not drawn, and the macro configuration's own
-row core_conversion_extracted runs the same bench on the extraction. doc/model.rst gives the
-model's equations, parameters and figures, and doc/datasheet.rst the product's figures with
-the runs that made them.
+signoff/pending holds one row, a tool row: core_conversion_dc of the drawn-core
+configuration is judged by signoff on the schematic, because bias and ramp_ref are not
+drawn, and the macro configuration's own row core_conversion_extracted runs the same bench
+on the extraction. The two misses found outside CI before are mended: all 30 comparator
+mismatch samples at tt now hold (worst 2.10 mV, doc/mismatch.rst), and the ramp_ref loop
+regulates at every crossed corner (doc/crossed_corners.rst). doc/model.rst gives the model's
+equations, parameters and figures, and doc/datasheet.rst the product's figures with the
+runs that made them.
 
 ## Commands
 
