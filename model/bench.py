@@ -108,6 +108,8 @@ def read_columns(path, count):
             raise BenchError(f"{path}:{number}: not a number row")
         if len(values) != count:
             raise BenchError(f"{path}:{number}: expected {count} columns, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: value not finite")
         rows.append(values)
     if len(rows) < 3:
         raise BenchError(f"{path}: no data")

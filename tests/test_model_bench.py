@@ -134,9 +134,12 @@ def test_wrdata_columns_are_read():
     assert current[0] == pytest.approx(65.0e-9)
 
 
-def test_garbled_wrdata_fails():
+def test_garbled_wrdata_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_columns(CASES / "ramp_iv_garbled.txt", 2)
+    (tmp_path / "nan.txt").write_text(" 0.0 6.5e-08\n 0.2 nan\n 0.4 6.5e-08\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "nan.txt", 2)
     with pytest.raises(bench.BenchError):
         bench.read_columns(CASES / "ramp_iv.txt", 4)
 
