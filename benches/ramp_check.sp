@@ -59,8 +59,8 @@ let bow_mv = 1e3*(vecmax(dev) - vecmin(dev))
 let ratio = iramp[length(iramp)-1]/iramp[0]
 echo "bow_mv = $&bow_mv"
 echo "current_end_over_start = $&ratio"
-meas dc ramp_current_na find iramp at=0.25
-let ramp_current_na = ramp_current_na*1e9
+meas dc ramp_current find iramp at=0.25
+let ramp_current_na = ramp_current*1e9
 echo "ramp_current_na = $&ramp_current_na"
 
 * RAMPS
