@@ -107,3 +107,7 @@ the trip deck 130 s one after another, and the conversion deck 5.9 minutes besid
 A local ``make test`` at revision d152824 took 27.3 minutes of wall time on 8 cores. The
 spec check of the macro configuration took 1025 s and its fault check 526 s, most of the
 latter in the model bench that the fault comparator_pair_doubled runs again at three corners.
+
+``bash .ci/run`` in a fresh clone at revision 05062e4 took 25.3 minutes of wall time on 8
+cores, with the spec check of the macro configuration at 1040 s and its fault check at
+400 s.

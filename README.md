@@ -35,7 +35,9 @@ Its macro configuration failed one row there, model_counter_grid at tt, where a 
 in the same simulator time step as a clock edge. The bench now accepts either code in that
 case (revision a10133a), and the model figures are from `signoff sim signoff/kahla.toml
 model --corner tt,ss_cold,ff_hot` at 97299a6, the drawn-core figures from `signoff run
-signoff/kahla_core.toml` at the same revision.
+signoff/kahla_core.toml` at the same revision. `bash .ci/run` in a fresh clone at 05062e4,
+with an empty HOME, gave the same figures with model_counter_grid met, and ended SIGNOFF
+PASS for the macro configuration and SIGNOFF OPEN for the drawn core in 25 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
