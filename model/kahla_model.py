@@ -221,10 +221,9 @@ def linearity(levels):
     return inl, dnl
 
 
-def rounded_levels(params, low_v=0.0, high_v=0.5):
+def rounded_levels(params, codes, levels):
     """Transition levels of the corrected code rounded to 8 bits, with the model's own calibration pair."""
     code_a, code_b = raw_code([CAL_A_V, CAL_B_V], params)
-    codes, levels = transitions(params, low_v, high_v)
     rounded = np.rint(corrected(codes, code_a, code_b))
     below = np.rint(corrected(codes - 1, code_a, code_b))
     return levels[rounded != below]
@@ -234,7 +233,7 @@ def figures(params, low_v=0.0, high_v=0.5):
     """Model figures over the full sweep."""
     codes, levels = transitions(params, low_v, high_v)
     inl, dnl = linearity(levels)
-    _, dnl_rounded = linearity(rounded_levels(params, low_v, high_v))
+    _, dnl_rounded = linearity(rounded_levels(params, codes, levels))
     return {
         "inl_lsb": float(np.max(np.abs(inl))),
         "dnl_lsb": float(np.max(np.abs(dnl))),
