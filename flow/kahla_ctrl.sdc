@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 
 # PORTS
 # comp is sampled on both clock edges, so it also gets a budget from the falling edge.
-# wake and comp pass through two-flop synchronizers and rst_n clears the flops directly.
+# wake, start and comp pass through two-flop synchronizers and rst_n clears the flops directly.
 # Their input delays bound only the first stage and the recovery and removal checks.
 set inputs [list [get_ports rst_n] [get_ports wake] [get_ports start] [get_ports comp]]
 set io_delay [expr {0.2 * $period}]

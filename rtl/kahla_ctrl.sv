@@ -28,6 +28,7 @@ module kahla_ctrl (
     localparam logic [9:0] CODE_OVER = 10'd1023;
 
     logic       wake_meta, wake_sync, was_awake;
+    logic       start_meta, start_sync;
     logic       sleep_entry;
     logic [5:0] warm;
     logic       ready_q, sample_q, reset_q;
@@ -44,6 +45,9 @@ module kahla_ctrl (
     logic       phase_half, phase_gap;
 
     // WAKE SYNCHRONIZER
+    // RST_N is released without a synchronizer. On the first edge after release only
+    // wake_meta, start_meta, the comparator samplers, ph1 and bit 0 of the divider can
+    // change, each on its own, so a release inside the recovery window splits no state.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wake_meta <= 1'b0;
@@ -57,6 +61,20 @@ module kahla_ctrl (
     end
 
     assign sleep_entry = was_awake && !wake_sync;
+
+    // START SYNCHRONIZER
+    // START reaches no flop but start_meta. Taken straight into the sequencer, an edge
+    // inside the setup window split its flops and could leave the logic with neither a
+    // conversion running nor READY high.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+        end else begin
+            start_meta <= start;
+            start_sync <= start_meta;
+        end
+    end
 
     // Gate the registered controls with the synchronized wake so that awake, reset_n,
     // sample and ready change on the same edge. Only one input of each gate moves on
@@ -126,12 +144,10 @@ module kahla_ctrl (
         end else begin
             done <= 1'b0;
 
-            if (warm != 6'(WARM_CYCLES))
+            if (warm < 6'(WARM_CYCLES))
                 warm <= warm + 6'd1;
-            if (warm == 6'(WARM_CYCLES - 1))
-                ready_q <= 1'b1;
 
-            if (start && ready_q) begin
+            if (start_sync && ready_q) begin
                 busy     <= 1'b1;
                 cycle    <= '0;
                 sample_q <= 1'b1;
@@ -139,7 +155,7 @@ module kahla_ctrl (
                 ready_q  <= 1'b0;
                 ovr      <= 1'b0;
             end else if (busy) begin
-                if (cycle == 9'(LAST_CYCLE))
+                if (cycle >= 9'(LAST_CYCLE))
                     busy <= 1'b0;
                 else
                     cycle <= cycle + 9'd1;
@@ -161,6 +177,12 @@ module kahla_ctrl (
                     done    <= 1'b1;
                     reset_q <= 1'b1;
                 end
+            end else begin
+                // Idle sets its whole state on every cycle, so any state that a fault
+                // leaves behind returns to READY on the next edge.
+                sample_q <= 1'b0;
+                reset_q  <= 1'b1;
+                ready_q  <= warm >= 6'(WARM_CYCLES - 1);
             end
         end
     end

@@ -11,6 +11,7 @@ RTL = ROOT / "rtl" / "kahla_ctrl.sv"
 TESTS = ROOT / "tests" / "rtl"
 
 # testbench, figure it prints once at its end
+# RTL_INTERNALS lets the testbench force the logic's inner state, which the netlist has not.
 BENCHES = [
     ("kahla_ctrl_tb", "failures"),
     ("kahla_ctrl_reset_tb", "unknown_outputs"),
@@ -63,7 +64,7 @@ def main():
 
     passed = True
     for bench, figure in BENCHES:
-        passed = run_bench(work, bench, figure) and passed
+        passed = run_bench(work, bench, figure, options=["-DRTL_INTERNALS"]) and passed
 
     if scratch is not None:
         scratch.cleanup()

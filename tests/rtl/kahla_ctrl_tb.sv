@@ -10,6 +10,7 @@ module kahla_ctrl_tb;
     localparam int  LATENCY   = 0;          // half-cycles between the first high sample and the code
     localparam int  LAST_CODE = 610;        // last trip index whose pair is seen before the window end
     localparam int  NEVER     = 4000;       // crossing beyond the window, half-cycles
+    localparam real START_DELAY = 2.0 * PERIOD;  // edge that samples START to the accepting edge
 
     // DUT
     logic       clk = 1'b0;
@@ -265,7 +266,7 @@ module kahla_ctrl_tb;
         ovr_before = ovr;
         start = 1'b1;
         @(posedge clk);
-        accept_t = $realtime;
+        accept_t = $realtime + START_DELAY;
         @(negedge clk);
         start = 1'b0;
     endtask
@@ -360,6 +361,65 @@ module kahla_ctrl_tb;
         check_time("sleep rise after wake fall", sleep_rise_t, asleep_edge);
     endtask
 
+    // Raises START at a phase of CLK after the next rising edge, one period and 2 ns long, and
+    // checks the conversion. At phase 0 START moves with the edge, and either of the two
+    // accepting edges is right.
+    task automatic start_at_phase(input int phase, input real half_cycles);
+        real edge_t, accept_t;
+        string label;
+        label = $sformatf("start phase %0d/16", phase);
+        set_crossing(half_cycles);
+        wait (ready === 1'b1);
+        @(negedge clk);
+        samples_before = sample_rises;
+        dones_before = done_pulses;
+        ovr_before = ovr;
+        @(posedge clk);
+        edge_t = $realtime;
+        #(phase * PERIOD / 16.0);
+        start = 1'b1;
+        #(PERIOD + 2.0);
+        start = 1'b0;
+        accept_t = edge_t + PERIOD + START_DELAY;
+        #(edge_t + PERIOD + START_DELAY + 1.0 - $realtime);
+        if (phase == 0 && sample_rises == samples_before + 1 && near(sample_rise_t, edge_t + START_DELAY))
+            accept_t = edge_t + START_DELAY;
+        finish_conversion(accept_t, label);
+        @(posedge clk);
+    endtask
+
+    // Holds RST_N low for three periods, releases it at a given delay after a rising edge with
+    // WAKE and START high, and checks wake, READY, the fast refresh and the first conversion.
+    task automatic release_reset(input real offset, input string label);
+        real edge_t, release_t, first_edge, awake_at, accept_t;
+        set_crossing(150.5);
+        wake = 1'b1;
+        start = 1'b1;
+        @(posedge clk);
+        #(PERIOD / 3.0);
+        rst_n = 1'b0;
+        @(posedge clk);
+        edge_t = $realtime + 2.0 * PERIOD;
+        #(edge_t + offset - $realtime);
+        release_t = $realtime;
+        clear_pump_log(release_t);
+        rst_n = 1'b1;
+        first_edge = edge_t + $ceil((release_t - edge_t) / PERIOD) * PERIOD;
+        awake_at = first_edge + PERIOD;
+        accept_t = awake_at + 47.0 * PERIOD;
+        samples_before = sample_rises;
+        dones_before = done_pulses;
+        ovr_before = 1'b0;
+        #(awake_at + 1.0 - $realtime);
+        check_time({label, " sleep fall"}, sleep_fall_t, awake_at);
+        #(accept_t + HALF - $realtime);
+        check_time({label, " ready"}, ready_rise_t, awake_at + 46.0 * PERIOD);
+        start = 1'b0;
+        finish_conversion(accept_t, label);
+        #(first_edge + 900.0 * PERIOD - $realtime);
+        check_fast_refresh(label, first_edge);
+    endtask
+
     // TESTS
     real accept_t, wake_t, awake_edge, restart_edge, t0;
     int  dones_held, samples_held;
@@ -396,9 +456,10 @@ module kahla_ctrl_tb;
             ovr_before = ovr;
             #(wake_t + 20000.0 - $realtime);
             start = 1'b1;
-            accept_t = awake_edge + $ceil(($realtime - awake_edge) / PERIOD) * PERIOD;
+            accept_t = awake_edge + $ceil(($realtime - awake_edge) / PERIOD) * PERIOD + START_DELAY;
             #(PERIOD);
             start = 1'b0;
+            #(accept_t + 1.0 - $realtime);
             check_time($sformatf("phase %0d ready", i), ready_rise_t, awake_edge + 46.0 * PERIOD);
             if (ready_rise_t - wake_t > 18750.0 + TOL)
                 fail($sformatf("phase %0d: ready %0.3f ns after wake", i, ready_rise_t - wake_t));
@@ -451,21 +512,38 @@ module kahla_ctrl_tb;
         if (sample_rises != samples_before)
             fail("start accepted in sleep");
 
-        // START BEFORE READY, INCLUDING THE EDGE ON WHICH READY RISES
+        // START BEFORE READY
+        // READY is checked on the accepting edge, so a START sampled two edges before READY
+        // rises is the last one ignored.
         wake_up(PERIOD / 3.0, wake_t, awake_edge);
         samples_before = sample_rises;
         #(awake_edge + 10.0 * PERIOD - HALF - $realtime);
         start = 1'b1;
         #(PERIOD);
         start = 1'b0;
-        #(awake_edge + 46.0 * PERIOD - HALF - $realtime);
+        #(awake_edge + 44.0 * PERIOD - HALF - $realtime);
         start = 1'b1;
         #(PERIOD);
         start = 1'b0;
+        #(4.0 * PERIOD);
         check_time("ready after wake", ready_rise_t, awake_edge + 46.0 * PERIOD);
         if (sample_rises != samples_before)
             fail("start accepted before ready");
         convert(300.7, "first after ready");
+
+        // START SAMPLED ONE EDGE BEFORE READY RISES
+        fall_asleep(restart_edge);
+        #(20.0 * PERIOD);
+        wake_up(2.0 * PERIOD / 3.0, wake_t, awake_edge);
+        set_crossing(20.5);
+        samples_before = sample_rises;
+        dones_before = done_pulses;
+        ovr_before = ovr;
+        #(awake_edge + 45.0 * PERIOD - HALF - $realtime);
+        start = 1'b1;
+        #(PERIOD);
+        start = 1'b0;
+        finish_conversion(awake_edge + 47.0 * PERIOD, "start as ready rises");
 
         // START DURING A CONVERSION AND ONE CYCLE AFTER DONE
         set_crossing(180.6);
@@ -489,7 +567,7 @@ module kahla_ctrl_tb;
         dones_held = done_pulses;
         start = 1'b1;
         @(posedge clk);
-        accept_t = $realtime;
+        accept_t = $realtime + START_DELAY;
         for (int i = 1; i <= 3; i++) begin
             @(posedge done);
             #1;
@@ -537,6 +615,51 @@ module kahla_ctrl_tb;
         // AWAKE AGAIN
         wake_up(0.7 * PERIOD, wake_t, awake_edge);
         convert(50.5, "after abandon");
+
+`ifdef RTL_INTERNALS
+        // FORCED STATES RETURN TO READY
+        // The netlist has none of these names, so the flow bench leaves this case out.
+        // First the state that a split START edge left in the unsynchronized logic.
+        wait (ready === 1'b1);
+        @(negedge clk);
+        force dut.busy = 1'b0;
+        force dut.ready_q = 1'b0;
+        force dut.sample_q = 1'b1;
+        force dut.reset_q = 1'b1;
+        #1;
+        release dut.busy;
+        release dut.ready_q;
+        release dut.sample_q;
+        release dut.reset_q;
+        #(PERIOD);
+        check_bit("ready after the split state", ready, 1'b1);
+        check_bit("sample after the split state", sample, 1'b0);
+        convert(60.5, "after the split state");
+
+        // a cycle count past the conversion's end
+        set_crossing(400.5);
+        begin_conversion(accept_t);
+        #(accept_t + 20.25 * PERIOD - $realtime);
+        force dut.cycle = 9'd400;
+        #1;
+        release dut.cycle;
+        #(2.0 * PERIOD);
+        check_bit("ready after a cycle count past the end", ready, 1'b1);
+        check_bit("reset after a cycle count past the end", reset, 1'b1);
+        convert(70.5, "after a cycle count past the end");
+`endif
+
+        // START AT SIXTEEN PHASES OF CLK
+        for (int i = 0; i < 16; i++)
+            start_at_phase(i, 30.5 + 37.0 * i);
+
+        // RST_N RELEASED AT SIX PHASES, 1 PS EITHER SIDE OF EACH EDGE AMONG THEM
+        release_reset(PERIOD - 0.001, "reset release 1 ps before a rising edge");
+        release_reset(0.001, "reset release 1 ps after a rising edge");
+        release_reset(HALF - 0.001, "reset release 1 ps before a falling edge");
+        release_reset(HALF + 0.001, "reset release 1 ps after a falling edge");
+        release_reset(PERIOD / 4.0, "reset release a quarter period after a rising edge");
+        release_reset(3.0 * PERIOD / 4.0, "reset release three quarters of a period after a rising edge");
 
         finished = 1'b1;
         $display("failures = %0d", failures);
