@@ -28,15 +28,23 @@ cramp RAMP 0 10p
 vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
 xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* COMPARATOR RESET
+* The comparator's RESET follows the ramp's through a kit inverter, as in the core. The
+* hysteresis run adds a pulse with the ramp left running about 13 mV above the rising
+* threshold, so that nothing but RESET can pull COMP down.
+.param pulse = 0
+vcrs CRESET_N 0 pwl(0 0 3.516u 0 3.518u {vdd} 50u {vdd} 50.002u {vdd*(1-pulse)} 52u {vdd*(1-pulse)} 52.002u {vdd})
+xbcrs CRESET_N 0 0 VDDD VDDD CRESET sky130_fd_sc_hd__inv_1
+
 * COMPARATOR AND LOAD
-xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN CS comparator
+xdut VDDA VDDD 0 RAMP HOLD COMP CRESET SLEEP AWAKE WAKE_NEG VSTK VBP VBN CS comparator
 * the well junctions that sit beside the drawn cells, the pair's n-well on CS among them
 xwells VDDA VDDD 0 CS core_wells
 xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save VDDA RAMP HOLD COMP VIN CS xdut.d1 xdut.d2 i(vdda)
+save VDDA RAMP HOLD COMP CRESET VIN CS xdut.d1 xdut.d2 i(vdda)
 
 * pair margin with both inputs at 0 V
 * Node voltages only, as the extracted netlist renumbers the devices. The pair's saturation
@@ -112,25 +120,49 @@ let dev = offs - endfit
 let inl = vecmax(abs(dev))
 print offs
 
-* HYSTERESIS AND FALLING THRESHOLD WITH HOLD AT 0 V
+* HYSTERESIS, FALLING THRESHOLD WITH HOLD AT 0 V, AND RELEASE BY RESET
+* The pulse from 50 to 52 us comes before the triangle turns at 83.5 us, so the falling
+* threshold is taken from the fall after it.
 alter vin dc = 0
 alterparam tri = 1
+alterparam pulse = 1
 reset
 tran 10n 163u 0 20n
-meas tran trise when v(comp)=0.9 rise=1 from=$&trel
+* a failed measurement keeps these values
+let trise = 0
+let tpulse = 0
+let tdrop = 0
+let tback = 0
+let tfall = 0
 let vrise = 1
 let vfall = -1
+let vpulse = -1
+let reset_fall = 1e9
+meas tran trise when v(comp)=0.9 rise=1 from=$&trel
 if trise > trel
   meas tran vrise find v(ramp) at=$&trise
-  meas tran tfall when v(comp)=0.9 fall=1 from=$&trise
-  if tfall > trise
-    meas tran vfall find v(ramp) at=$&tfall
+  meas tran tpulse when v(creset)=0.9 rise=1 from=40u
+  meas tran tdrop when v(comp)=0.9 fall=1 from=$&trise
+  if tpulse > trise
+    meas tran vpulse find v(ramp) at=$&tpulse
+    if tdrop > tpulse
+      let reset_fall = (tdrop - tpulse)*1e9
+    end
+  end
+  meas tran tback when v(comp)=0.9 rise=1 from=52u
+  if tback > 52e-6
+    meas tran tfall when v(comp)=0.9 fall=1 from=$&tback
+    if tfall > tback
+      meas tran vfall find v(ramp) at=$&tfall
+    end
   end
 end
 set tp = $curplot
 setplot const
 let hysteresis = ({$tp}.vrise - {$tp}.vfall)*1e3
 let fall_threshold = {$tp}.vfall*1e3
+let reset_margin = ({$tp}.vpulse - {$tp}.vrise)*1e3
+let reset_fall_ns = {$tp}.reset_fall
 destroy $tp
 
 echo "trip_offset_min_mv = $&omin"
@@ -140,6 +172,8 @@ echo "trip_inl_mv = $&inl"
 echo "trip_failures = $&failed"
 echo "hysteresis_mv = $&hysteresis"
 echo "fall_threshold_mv = $&fall_threshold"
+echo "reset_margin_mv = $&reset_margin"
+echo "reset_fall_ns = $&reset_fall_ns"
 echo "tail_margin_v = $&tail_margin"
 echo "pair_margin_v = $&pair_margin"
 echo "supply_current_ua = $&supply_current"

@@ -71,7 +71,8 @@ The pins are those of the ``kahla`` subcircuit.
      - input
      - VDDD
      - Asynchronous reset, active low. In reset every output is low, the macro is asleep
-       with its ramp held in reset, and the pump is not refreshed.
+       with its ramp held in reset, and the pump is not refreshed. It may be released at
+       any phase of CLK.
    * - WAKE
      - input
      - VDDD
@@ -80,7 +81,8 @@ The pins are those of the ``kahla`` subcircuit.
    * - START
      - input
      - VDDD
-     - Sampled on rising CLK edges. A high sample while READY is high starts a conversion.
+     - Sampled on rising CLK edges through a two-flop synchronizer, so it may change at
+       any time. A conversion begins two edges after a high sample if READY is high then.
        Held high, it starts conversions back to back.
    * - CODE9 to CODE0
      - output
@@ -172,6 +174,36 @@ Conversion
 A conversion takes 320 clock cycles (125 us), so START held high gives 8 kS/s. Edges are
 the rising CLK edges counted from the one that accepts START (edge 0).
 
+START is sampled on every rising edge and passes through a two-flop synchronizer before it
+reaches the sequencer. The edge that accepts it is the second one after the edge that
+first samples it high, and READY must be high just before that edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - START timing
+     - Value
+   * - Sampled on
+     - rising CLK edges
+   * - Sampling edge to edge 0
+     - 2 cycles (781 ns)
+   * - START rise to SAMPLE rise
+     - 2 to 3 cycles (0.78 to 1.17 us)
+   * - Minimum high time
+     - one CLK period plus 1 ns
+   * - Setup and hold at the sampling edge
+     - none; a START that changes at an edge is taken on that edge or the next one
+   * - Low from, for a single conversion
+     - edge 318
+
+A pulse shorter than one period can fall between two edges and is then missed. Because
+READY is checked on the accepting edge, a START sampled on the edge before READY rises, or
+on that edge, begins a conversion, and one sampled earlier is ignored. A START still high on
+edge 318 begins the next conversion on edge 320, so a held START gives conversions with no
+gap. The logic bench checks START at 16 phases of CLK and RST_N released at six phases, on
+the RTL and on the synthesized netlist.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 80
@@ -179,7 +211,8 @@ the rising CLK edges counted from the one that accepts START (edge 0).
    * - Edge
      - Event
    * - 0
-     - START is sampled high with READY high. SAMPLE rises, READY falls and OVR clears.
+     - The synchronized START is seen with READY high. SAMPLE rises, READY falls and OVR
+       clears.
    * - 8
      - SAMPLE falls, so VIN is tracked for 8 cycles.
    * - 9
@@ -195,7 +228,8 @@ the rising CLK edges counted from the one that accepts START (edge 0).
    * - 319
      - READY rises.
    * - 320
-     - The next START may be accepted.
+     - The next conversion begins here at the earliest, for a START sampled high on
+       edge 318 or later.
 
 COMP passes through a two-flop synchronizer on each edge, and the trip needs two
 consecutive high samples, so a single high sample does not end the count. The ramp must

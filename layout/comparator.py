@@ -22,6 +22,7 @@ NMOS_ROW = [
     ("xoff", "nfet_01v8", 1.0, 5.0, 1, ["d2", "sn"], "VBN"),
     ("xsnk2", "nfet_01v8", 6.0, 6.0, 1, ["sn", "d2"], "gn"),
     ("xcas2", "nfet_01v8", 2.0, 1.0, 1, ["d2", "o2"], "vcn"),
+    ("xclamp", "nfet_01v8", 0.42, 0.5, 1, ["o2", "sn"], "RESET"),
     ("xsfk", "nfet_01v8", 4.0, 0.15, 1, ["sn", "sfm"], "VSTK"),
     ("tap", "p", "VSS"),
     ("xvcu", "nfet_01v8", 0.42, 1.0, 1, ["VDDA", "vcn"], "SLEEP"),
@@ -84,7 +85,7 @@ CAP_CLEARANCE = 3.0
 CAP_WIRE = 0.8
 CAP_LANE = 1.2
 
-PORTS = ["VDDA", "VDDD", "VSS", "RAMP", "HOLD", "COMP", "SLEEP", "AWAKE", "WAKE_NEG", "VSTK", "VBP", "VBN", "cs"]
+PORTS = ["VDDA", "VDDD", "VSS", "RAMP", "HOLD", "COMP", "RESET", "SLEEP", "AWAKE", "WAKE_NEG", "VSTK", "VBP", "VBN", "cs"]
 
 
 def device_height(item):

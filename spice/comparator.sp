@@ -1,4 +1,4 @@
-.subckt comparator VDDA VDDD VSS RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN cs
+.subckt comparator VDDA VDDD VSS RAMP HOLD COMP RESET SLEEP AWAKE WAKE_NEG VSTK VBP VBN cs
 * cs is a port only so that the pair's n-well junction, which Magic does not extract, can
 * sit with the other well junctions beside the cell.
 
@@ -25,6 +25,12 @@ xcas2 o2 vcn d2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * sinks mirror the ramp side; W/L of 1 keeps o1 under 0.8 V at ss_cold
 xsnk1 d1 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsnk2 d2 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* RELEASE
+* While the ramp is held in reset, the output node is pulled to the sink line, which turns
+* the second stage and the hysteresis off. COMP then falls at every ramp reset, whatever
+* the thresholds of the sample, and the path stays behind the sink footer in sleep.
+xclamp o2 RESET sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sink mirror diode, opened in sleep on the logic level, as it blocks no path to VSS
 xgng o1 AWAKE gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -63,7 +63,7 @@ xramp VDDA VSS vg RESET WAKE_NEG vstk ramp vcas iref ramp
 
 * SAMPLING AND COMPARISON
 xsh VIN hold SAMPLE VSS sample_hold
-xcomp VDDA VDDD VSS ramp hold COMP SLEEP AWAKE WAKE_NEG vstk vbp vbn comp_cs comparator
+xcomp VDDA VDDD VSS ramp hold COMP RESET SLEEP AWAKE WAKE_NEG vstk vbp vbn comp_cs comparator
 
 * WELL JUNCTIONS OF THE DRAWN CELLS
 xwells VDDA VDDD VSS comp_cs core_wells

@@ -25,7 +25,7 @@ hsense isense 0 vheld 1
 xbc VDDA 0 SLEEP AWAKE WAKE_NEG vbpc vbnc vcasc vstkc bias
 vhold HOLD 0 0.25
 vramp RAMP 0 0.25 ac 1
-xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG vstkc vbpc vbnc CS comparator
+xdut VDDA VDDD 0 RAMP HOLD COMP 0 SLEEP AWAKE WAKE_NEG vstkc vbpc vbnc CS comparator
 xwells VDDA VDDD 0 CS core_wells
 xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 

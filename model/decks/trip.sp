@@ -30,7 +30,7 @@ vrst RESET 0 pwl(0 {vdd} 3.516u {vdd} 3.518u 0)
 xrst RAMP RESET 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR AND ITS NEXT STAGE
-xdut VDDA VDDD 0 RAMP HOLD COMP SLEEP AWAKE WAKE_NEG VSTK VBP VBN CS comparator
+xdut VDDA VDDD 0 RAMP HOLD COMP RESET SLEEP AWAKE WAKE_NEG VSTK VBP VBN CS comparator
 xwells VDDA VDDD 0 CS core_wells
 xload COMP 0 0 VDDD VDDD COMP_BUF sky130_fd_sc_hd__buf_1
 cw_comp COMP 0 10f
