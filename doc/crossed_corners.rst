@@ -52,14 +52,15 @@ revision 63f6adf, the other two and the ramp check rerun with the changes of ec9
    signoff sim sweeps/crossed.toml comparator --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The comparator figures are from the second command run again at revision 32a718e, after
-the hysteresis source went to L = 20 (below). The ramp_ref and ramp check figures are from a
-rerun at revision 46886e2, which adds the resistor on VG described below::
+The comparator figures are from the second command run again at revision 146b9a1, which
+holds the comparator's output stage released while RESET is high (below), with
+``-j 3 --out build/signoff/crossed_comparator`` added. The ramp_ref and ramp check figures
+are from a rerun at revision 46886e2, which adds the resistor on VG described below::
 
    signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
 The core figures are from the third command, after the first hysteresis change and before
-both of these changes, and the pump, bias and core were not rerun after them.
+the later changes above, and the pump, bias and core were not rerun after them.
 
 .. list-table::
    :header-rows: 1
@@ -89,35 +90,47 @@ both of these changes, and the pump, bias and core were not rerun after them.
      - 0.507
      - 0.497
    * - comparator falling threshold (mV, at least 2)
-     - 6.33
-     - 7.76
-     - 7.14
-     - 6.96
-     - 6.49
+     - 6.37
+     - 7.81
+     - 7.18
+     - 6.98
+     - 6.53
    * - the same, worst of 4 mismatch samples
-     - 4.12
-     - 5.71
-     - 4.99
-     - 4.71
-     - 4.41
+     - 2.84
+     - 3.92
+     - 3.42
+     - 3.53
+     - 2.64
    * - comparator hysteresis (mV)
-     - 3.36
+     - 3.35
      - 3.04
      - 3.11
-     - 2.80
-     - 3.32
+     - 2.82
+     - 3.30
    * - trip offset over 0 to 0.55 V (mV)
      - 12.4 to 19.8
      - 13.5 to 22.6
-     - 14.0 to 23.1
+     - 13.9 to 23.0
      - 12.2 to 21.2
-     - 14.3 to 21.4
+     - 14.3 to 21.3
+   * - COMP fall after RESET rises, ramp 8 to 17 mV above the rising threshold (ns)
+     - 13.4
+     - 10.4
+     - 12.4
+     - 11.0
+     - 16.5
+   * - the same, slowest of 4 mismatch samples
+     - 14.9
+     - 11.2
+     - 15.2
+     - 12.6
+     - 20.5
    * - pair drain margin (V)
-     - 0.222
-     - 0.081
+     - 0.221
+     - 0.080
      - 0.220
      - 0.371
-     - 0.070
+     - 0.069
    * - ramp slope (mV/us)
      - 5.15
      - 8.14
@@ -160,14 +173,28 @@ What failed
 
 * The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
   the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
-The comparator figures are from the second command run again at revision 32a718e, after
-the hysteresis source went to L = 20 (below). The ramp_ref and ramp check figures are from a
-rerun at revision 46886e2, which adds the resistor on VG described below::
-
-   signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
-
-The core figures are from the third command, after the first hysteresis change and before
-both of these changes, and the pump, bias and core were not rerun after them.
+  longer (L = 12 instead of 10), which lowered the drawn hysteresis from about 4.4 to 3.5 to
+  4.2 mV and the worst sample over the crossings to 3.94 mV. For the release over 30
+  samples at tt the source later went to L = 20, which gives 2.8 to 3.4 mV of hysteresis
+  here and 4.12 mV in the worst sample. The locked rows comparator_release and
+  comparator_release_mismatch hold this case. At revision 146b9a1 the comparator's output
+  node is pulled to its sink line while RESET is high, so COMP falls at every ramp reset
+  whatever the falling threshold. With RESET raised while the ramp stood 8 to 17 mV above
+  the rising threshold, COMP fell within 20.5 ns at every crossing and sample. The added
+  device changed the mismatch draws, and the worst sample's falling threshold is now
+  2.64 mV (ff_passives_high), which the release no longer rests on.
+* At ff_passives_high the ramp_ref loop did not regulate: V(R_REF) was 21 mV low, so the
+  ramp current was 4% under VREF/R_REF. The bias current is low there (high resistors), so
+  the sinks on VG were weak against the driver, and the first stage's output reached its
+  upper limit (0.79 V, its pair's drain limit) before the driver was weak enough. The core
+  still converted within 0.25 LSB, because the two-point correction removes the gain. A
+  longer driver regulated but cut the phase margin under 45 degrees at ss_passives_low and
+  ff_hot, and a wider output pair changed nothing. The fix is a 0.36 Mohm resistor from VG
+  to VSS, whose current follows VG and so is largest at ff and 1.98 V. V(R_REF) is now
+  0.497 V there, the ramp reaches 0.525 V in 111 us (inside the 119.9 us window), and the
+  phase margin is at least 63.4 degrees over the crossings. The other attempts are listed
+  in the design failures note, under Ramp_ref regulation at ff transistors with high
+  passives.
 * The ramp check read its second ramp as the second crossing of each level. At
   ff_passives_high the first ramp does not reach 0.55 V before its reset, so the bench
   found no second crossing. It now reads each level from 150 us on.

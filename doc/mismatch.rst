@@ -5,13 +5,13 @@ CI holds the comparator's release and the conversion over four fixed-seed mismat
 at tt. ``make mismatch`` runs more samples outside CI: the comparator bench over 30 and the
 convert bench over 10, both at tt with the same fixed seeds, ramp, sample_hold and
 comparator simulated from their extraction and the other blocks from their schematics.
-The comparator figures below are from the first command of that target, run alone at
-revision 32a718e::
+The comparator figures below are from the first command of that target, run by hand on
+three cores at revision 146b9a1::
 
-   signoff sim signoff/kahla.toml comparator --corner tt --samples 30
+   signoff sim -j 3 signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
 
 The conversion figures are from the whole target at revision ec9542f and were not rerun
-after the hysteresis change.
+after the hysteresis change or the reset clamp.
 
 Comparator, 30 samples
 ----------------------
@@ -25,46 +25,72 @@ Comparator, 30 samples
      - Lowest
      - Highest
    * - trip offset at its lowest over 0 to 0.55 V (mV)
-     - 13.72
-     - 1.83
-     - 8.94
-     - 17.74
+     - 12.65
+     - 1.78
+     - 9.45
+     - 16.45
    * - trip offset at its highest over 0 to 0.55 V (mV)
-     - 21.85
-     - 1.83
-     - 17.04
-     - 25.77
+     - 20.75
+     - 1.79
+     - 17.42
+     - 24.59
+   * - rising threshold at VIN = 0 V (mV)
+     - 9.45
+     - 1.81
+     - 6.11
+     - 13.27
    * - falling threshold at VIN = 0 V (mV)
-     - 7.26
-     - 1.89
-     - 2.10
-     - 11.20
+     - 6.21
+     - 1.84
+     - 2.79
+     - 10.07
    * - hysteresis (mV)
      - 3.24
      - 0.10
-     - 3.02
-     - 3.45
+     - 3.04
+     - 3.42
+   * - COMP fall after RESET rises (ns)
+     - 13.42
+     - 1.48
+     - 11.34
+     - 16.29
+   * - ramp above the rising threshold as RESET rises (mV)
+     - 13.22
+     - 1.84
+     - 9.35
+     - 16.61
    * - trip level INL over 17 inputs (mV)
-     - 0.14
+     - 0.15
      - 0.04
-     - 0.06
-     - 0.22
+     - 0.09
+     - 0.24
    * - supply current (uA)
-     - 9.25
-     - 0.97
-     - 7.63
-     - 11.48
+     - 9.27
+     - 0.98
+     - 7.73
+     - 11.56
 
-The random offset is 1.83 mV (1 sigma), under the 2 mV of the offset budget. Every sample
-has its falling threshold at VIN = 0 V at least 2 mV above the reset ramp, the lowest
-being sample 13 at 2.10 mV, so the comparator falls again when the ramp resets.
+The comparator's output node is pulled to its sink line while RESET is high, which turns
+the second stage and the hysteresis current off. COMP therefore falls at every ramp reset,
+whatever the sample's thresholds. The bench shows it by raising RESET while the ramp still
+stands above the rising threshold, where nothing else would pull COMP down. In every sample
+COMP fell within 16.3 ns.
 
-The margin is thin. The nominal falling threshold at tt is 6.67 mV, about 2.5 sigma above
-the 2 mV line, and with a normal spread one set of 30 samples in five or six would hold a
-miss. The fixed seeds also do not keep a sample's draw when the drawing changes. Between
-the hysteresis source at L = 16 and at L = 20 the nominal falling threshold moved by
-0.31 mV, while single samples moved by up to 2.9 mV. One sample's highest trip offset
-(25.77 mV) is over the 25 mV budget that the designed offset is set against.
+The release no longer rests on the falling threshold. When RESET falls, the next
+conversion needs COMP to stay low with the ramp at 0 V, that is a rising threshold above
+0 V. It is 9.45 mV on average and at least 6.11 mV, 5.2 sigma above 0 V, and it is part of
+the effective offset that the offset budget keeps above 5 mV anyway.
+
+The falling threshold is still measured, and the rows comparator_release and
+comparator_release_mismatch still hold it to 2 mV. Over these samples it is 2.3 sigma above
+that line, lowest in sample 16 at 2.79 mV, so a set of 30 can still hold a sample under
+2 mV, which would now convert correctly. The added device changed every sample's draw, so
+these samples cannot be compared one by one with the earlier run at revision 32a718e (mean
+7.26 mV, sigma 1.89 mV, lowest 2.10 mV).
+
+The random offset is 1.78 mV (1 sigma), under the 2 mV of the offset budget. One sample's
+highest trip offset (24.59 mV) is close to the 25 mV budget that the designed offset is set
+against.
 
 Conversion, 10 samples
 ----------------------
