@@ -27,10 +27,10 @@ xsnk1 d1 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=1
 xsnk2 d2 gn sn VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * RELEASE
-* While the ramp is held in reset, the output node is pulled to the sink line, which turns
-* the second stage and the hysteresis off. COMP then falls at every ramp reset, whatever
-* the thresholds of the sample, and the path stays behind the sink footer in sleep.
-xclamp o2 RESET sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* While RESET is high the output node is pulled to the sink line, which turns the second
+* stage and the hysteresis off, so COMP falls at every ramp reset whatever the sample's
+* thresholds. It returns to sn and not to VSS, so that it stays behind the footer in sleep.
+xclamp o2 RESET sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L = 0.5 for low leakage on o2
 
 * sink mirror diode, opened in sleep on the logic level, as it blocks no path to VSS
 xgng o1 AWAKE gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
