@@ -194,14 +194,14 @@ first samples it high, and READY must be high just before that edge.
      - one CLK period plus 1 ns
    * - Setup and hold at the sampling edge
      - none; a START that changes at an edge is taken on that edge or the next one
-   * - Low from, for a single conversion
+   * - Low by, for a single conversion
      - edge 318
 
 A pulse shorter than one period can fall between two edges and is then missed. Because
-READY is checked on the accepting edge, a START sampled on the edge before READY rises, or
-on that edge, begins a conversion, and one sampled earlier is ignored. A START still high on
-edge 318 begins the next conversion on edge 320, so a held START gives conversions with no
-gap. The logic bench checks START at 16 phases of CLK and RST_N released at six phases, on
+READY is checked on the accepting edge, a START sampled high on the edge before READY
+rises, or on that edge, begins a conversion, and a START that is low again by the edge
+before READY rises is ignored. A START still high on edge 318 begins the next conversion on
+edge 320, so a held START gives conversions with no gap. The logic bench checks START at 16 phases of CLK and RST_N released at six phases, on
 the RTL and on the synthesized netlist.
 
 .. list-table::
