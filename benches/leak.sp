@@ -21,7 +21,7 @@ vstart start 0 0
 * The control part and the gated core are the macro's own. The core has its supply and
 * reference taken apart so that its current can be read alone.
 .ic v(xcontrol.vneg)=-0.24
-xcontrol vdda vddd 0 vref clk rst_n wake start comp
+xcontrol vdda vddd vddd 0 vref clk rst_n wake start comp
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ovr ready
 + sample reset sleep awake wake_neg kahla_control
 vcore_a core_a 0 {vdd}

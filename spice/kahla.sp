@@ -1,9 +1,14 @@
 .subckt kahla VDDA VDDD VSS VREF VIN CLK RST_N WAKE START
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
-xcontrol VDDA VDDD VSS VREF CLK RST_N WAKE START comp
+xcontrol VDDA VDDD vddd_analog VSS VREF CLK RST_N WAKE START comp
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
 + sample reset sleep awake wake_neg kahla_control
-xcore VDDA VDDD VSS VREF VIN comp sample reset sleep awake wake_neg kahla_core
+xcore VDDA vddd_analog VSS VREF VIN comp sample reset sleep awake wake_neg kahla_core
+
+* ANALOG SHARE OF VDDD
+* The analog blocks take VDDD through their own branch, so that their sleep current can be
+* counted apart from the control logic's. The source is a 0 V meter.
+vanalog_vddd VDDD vddd_analog 0
 
 * ESTIMATED WIRE LOADS
 * about 0.15 fF/um of metal 2 to 4 over the routes of a 300 x 300 um macro
@@ -17,7 +22,7 @@ cw_vin VIN VSS 10f
 .ends
 
 * LOGIC, NEGATIVE RAIL AND GATE DRIVE
-.subckt kahla_control VDDA VDDD VSS VREF CLK RST_N WAKE START COMP
+.subckt kahla_control VDDA VDDD VDDD_ANALOG VSS VREF CLK RST_N WAKE START COMP
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE OVR READY
 + SAMPLE RESET SLEEP AWAKE WAKE_NEG
 
@@ -45,8 +50,9 @@ xbph1 ph1_l VSS VSS VDDD VDDD ph1 sky130_fd_sc_hd__buf_1
 xbph2 ph2_l VSS VSS VDDD VDDD ph2 sky130_fd_sc_hd__buf_1
 
 * NEGATIVE RAIL AND GATE DRIVE
-xshwake VDDA VDDD VSS vneg AWAKE WAKE_NEG level_shifter
-xpump VDDA VDDD VSS VREF vneg ph1 ph2 pump
+xshwake VDDA VDDD_ANALOG VSS vneg AWAKE WAKE_NEG level_shifter
+xpump VDDA VDDD_ANALOG VSS VREF vneg ph1 ph2 pump
+xwells VSS vneg vneg_wells
 
 * ESTIMATED WIRE LOADS
 cw_ph1 ph1 VSS 5f
