@@ -1,8 +1,10 @@
 .subckt level_shifter VDDA VDDD VSS VNEG IN OUT
 
 * INPUT INVERTER ON THE LOGIC RAIL
-xinp inb IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinn inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* thick oxide, because the stage below kicks inb about 30 mV outside the rails through the
+* gate of xpa
+xinp inb IN VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinn inb IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CROSS-COUPLED STAGE, VNEG TO VDDA
 * long pull-downs let the pull-ups win at 1.62 V against 2.23 V of gate drive
@@ -21,6 +23,6 @@ xon OUT xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=
 xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30 ; tied to VSS, unbiased
 * N-WELLS
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=80 perim=36 ; thick-oxide PMOS, about 8 x 10 um
-xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=9 perim=12 ; input inverter
+xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=16 perim=16 ; input inverter, about 4 x 4 um
 
 .ends

@@ -25,8 +25,13 @@ xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 * The phase line is one node of the latch and has no output inverter, so that only the
 * line and the small hold node swing. The capacitor kicks the hold node on each edge, which
 * turns the line's pull-down off before its PMOS turns on, and on at once when it falls.
-xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, drives 9 fF
-xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The hold node finishes its swing of VDDA - VNEG after the kick and couples back onto the
+* inverter's output, which leaves the rails by about 0.13 V on every edge. A wider inverter
+* or a capacitor on that node moved it by 10 mV or less, so the kick inverters are
+* thick-oxide devices like the rest of the drive. They also leak far less than the
+* minimum 1.8 V inverters did (about 1.9 nA each at ff_hot).
+xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the hold node
 xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over xn1 in DC, so a missed kick cannot leave the line low
 xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wins over xn1h in DC even without the kick
@@ -35,8 +40,8 @@ xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 xn1h ph1_hold ph1_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GATE DRIVE, PHASE 2
-xi2p ph2b PH2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi2n ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p ph2b PH2 VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2n ph2b PH2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk2 ph2_hold ph2b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xp2 ph2_neg ph2b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2h ph2_hold PH2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -57,5 +62,5 @@ xres VSS VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * pull-downs); the p-well junction is in vneg_wells
 xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56 ; tied to VSS, unbiased
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=22 ; drive pull-ups, about 5 x 6 um
-xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=9 perim=12 ; input inverters
+xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=20 perim=18 ; kick inverters, about 4 x 5 um
 .ends
