@@ -31,6 +31,10 @@ xsu2 nst VBN foot VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * xsu3 returns to VSS and not to foot. In sleep nst is high, so from foot it gave the branches'
 * leakage a path round the footer through VBP and its pull-down.
 xsu3 VBP nst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* After a long sleep nst sits near VDDA, and the footer's turn-on at wake lifted it 24 mV
+* over VDDA while VBP dipped 12 mV under VSS, which is 2.005 V on xsu3. The capacitor
+* holds nst down and adds about 50 ns to the start-up.
+xcst nst VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
 
 * FOOTER
 xft1 foot VSTK nft VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV at 3 uA
@@ -51,12 +55,19 @@ xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * 1.96 V from VNEG). The drains must still stay high, because the open-gate leakage that
 * the leakage ratio compares against falls with them. The diode holds the sleep level from
 * below and draws no current. Nothing could pull VSTK down from VDDA at sleep entry, so the
-* gated line's own fall of VDDA - VNEG kicks it down through a small MIM capacitor, and
-* its rise at wake gives the charge back while the pull-up is already on.
-xstp VSTK SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gated line's own fall of VDDA - VNEG kicks it down through a small MIM capacitor.
+* The line's rise at wake gives that charge back. With the pull-up already on, the kick
+* drove VSTK 44 mV over VDDA for about 25 ns at ff_hot, which put 2.02 V on the stack
+* devices above the gated footers. The pull-up therefore waits for WAKE_NEG through a
+* thick-oxide inverter, and the kick is cut to about 0.2 V so that VSTK sleeps just above
+* the diode's own level and the diode adds no charge that the wake kick would then return.
+xstp nstp SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off first at sleep entry
+xstw VSTK wake_negb nstp VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on only once WAKE_NEG is up
+xwip wake_negb WAKE_NEG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwin wake_negb WAKE_NEG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it switches late in the rise
 xstd VDDA VDDA VSTK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstk VSTK WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, a 0.3 V kick against the line below
-xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
+xstk VSTK WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF
+xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; 0.72 pF
 
 * DECOUPLING
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -67,8 +78,8 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
 * from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
 * The ring is tied to VSS, so both junctions are unbiased.
-xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=15.54 perim=16 ; p-well 3.32 x 4.68 um, xft2a xft2b xdp2 xdc2 and tap
-xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=36.26 perim=24.24 ; deep n-well 5.38 x 6.74 um round that p-well
+xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=21.15 perim=18.4 ; p-well 4.52 x 4.68 um, xft2a xft2b xdp2 xdc2 xwin and tap
+xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=44.35 perim=26.64 ; deep n-well 6.58 x 6.74 um round that p-well
 
 * n-well of every PMOS here, about 12 x 30 um
 xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=360 perim=84
