@@ -2,6 +2,8 @@ KAHLA pump and its gate drive in sleep, with the WAKE_NEG shifter and its line a
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
+* the pump and the shifter take VDDD through their own source, as in the macro
+vddd_analog vddd_analog 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source vref 100
 
@@ -14,7 +16,7 @@ xbph2 ph2_source 0 0 vddd vddd ph2 sky130_fd_sc_hd__buf_1
 cw_ph1 ph1 0 5f
 cw_ph2 ph2 0 5f
 
-xpump vdda vddd 0 vref vneg ph1 ph2 pump
+xpump vdda vddd_analog 0 vref vneg ph1 ph2 pump
 cw_vneg vneg 0 30f
 .ic v(vneg)=-0.24
 
@@ -22,14 +24,11 @@ cw_vneg vneg 0 30f
 * its line carries about 45 fF of wire and the gates of the gated devices, about 1 pF in all
 vsleep sleep_source 0 {vdd}
 xbwake sleep_source 0 0 vddd vddd awake sky130_fd_sc_hd__inv_1
-xshwake vdda vddd 0 vneg awake wake_neg level_shifter
+xshwake vdda vddd_analog 0 vneg awake wake_neg level_shifter
 cw_wake_neg wake_neg 0 1p
 
 * P-WELLS AT VNEG
-* on a follower of VNEG, since the kit's diode loses charge on the pumped node
-vwells_s wells_s 0 0
-ewells wells_n 0 vneg 0 1
-xwells wells_s wells_n vneg_wells
+xwells 0 vneg vneg_wells
 
 * DRIVE STARTED IN ITS WRONG STATE
 * A second pump with PH1 held high starts with its line low and its hold node high, as a
@@ -43,7 +42,7 @@ xstuck vdda_stuck vddd 0 vref vneg_stuck ph1_stuck ph2_stuck pump
 
 .control
 set num_threads=1
-save i(vdda) i(vref) i(vddd) i(vwells_s) v(vdda) v(vneg) v(ph1) v(wake_neg) v(xstuck.ph1_neg)
+save i(vdda) i(vref) i(vddd_analog) v(vdda) v(vneg) v(ph1) v(wake_neg) v(xstuck.ph1_neg) v(xpump.ph1b) v(xpump.ph2b)
 tran 50n 1001u
 
 * two whole refresh periods at the end
@@ -51,8 +50,7 @@ meas tran t_first when v(ph1)=0.9 rise=8
 meas tran t_last when v(ph1)=0.9 rise=10
 meas tran ivdda avg i(vdda) from=t_first to=t_last
 meas tran ivref avg i(vref) from=t_first to=t_last
-meas tran ivddd avg i(vddd) from=t_first to=t_last
-meas tran iwells avg i(vwells_s) from=t_first to=t_last
+meas tran ivddd avg i(vddd_analog) from=t_first to=t_last
 meas tran vneg_first avg v(vneg) from=t_first to='t_first+100u'
 meas tran vneg_second avg v(vneg) from='t_last-100u' to=t_last
 meas tran vneg_v avg v(vneg) from=t_first to=t_last
@@ -62,7 +60,7 @@ let period = (t_last - t_first)/2
 let charge_per_refresh_vdda_fc = -ivdda*period*1e15
 let charge_per_refresh_vref_fc = -ivref*period*1e15
 let charge_per_refresh_vddd_fc = -ivddd*period*1e15
-let current_na = -(ivdda + ivref)*1e9 + abs(iwells)*1e9
+let current_na = -(ivdda + ivref + ivddd)*1e9
 let vneg_drift_mv = (vneg_second - vneg_first)*1e3
 echo "vneg_v = $&vneg_v"
 echo "vneg_drift_mv = $&vneg_drift_mv"
@@ -71,6 +69,18 @@ echo "charge_per_refresh_fc_vref = $&charge_per_refresh_vref_fc"
 echo "charge_per_refresh_fc_vddd = $&charge_per_refresh_vddd_fc"
 echo "current_na = $&current_na"
 echo "wake_neg_v = $&wake_neg_v"
+
+* kick inverter outputs over the whole run
+let kick_low_v = vecmin(v(xpump.ph1b))
+let kick_high_v = vecmax(v(xpump.ph1b))
+if vecmin(v(xpump.ph2b)) < kick_low_v
+  let kick_low_v = vecmin(v(xpump.ph2b))
+end
+if vecmax(v(xpump.ph2b)) > kick_high_v
+  let kick_high_v = vecmax(v(xpump.ph2b))
+end
+echo "kick_low_v = $&kick_low_v"
+echo "kick_high_v = $&kick_high_v"
 
 * recovery of the drive from its wrong state
 let level = 0.9*v(vdda)[0]
