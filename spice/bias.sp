@@ -31,9 +31,9 @@ xsu2 nst VBN foot VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * xsu3 returns to VSS and not to foot. In sleep nst is high, so from foot it gave the branches'
 * leakage a path round the footer through VBP and its pull-down.
 xsu3 VBP nst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* After a long sleep nst sits near VDDA, and the footer's turn-on at wake lifted it 24 mV
-* over VDDA while VBP dipped 12 mV under VSS, which is 2.005 V on xsu3. The capacitor
-* holds nst down and adds about 50 ns to the start-up.
+* Without the capacitor nst drifted up to 1.97 V over a 400 us sleep, and the footer's
+* turn-on at wake lifted it 24 mV over VDDA while VBP dipped 12 mV under VSS, which is
+* 2.005 V on xsu3 at ff_hot. With it nst stays near its 1.4 V operating point in sleep.
 xcst nst VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
 
 * FOOTER

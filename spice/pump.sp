@@ -26,10 +26,11 @@ xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 * line and the small hold node swing. The capacitor kicks the hold node on each edge, which
 * turns the line's pull-down off before its PMOS turns on, and on at once when it falls.
 * The hold node finishes its swing of VDDA - VNEG after the kick and couples back onto the
-* inverter's output, which leaves the rails by about 0.13 V on every edge. A wider inverter
-* or a capacitor on that node moved it by 10 mV or less, so the kick inverters are
-* thick-oxide devices like the rest of the drive. They also leak far less than the
-* minimum 1.8 V inverters did (about 1.9 nA each at ff_hot).
+* inverter's output, which leaves the rails by 0.06 to 0.14 V on every edge. A wider 1.8 V
+* inverter cut that to 0.03 to 0.05 V but leaked 80 nA at ff_hot, and a capacitor on the
+* node made it larger, so the kick inverters are thick-oxide devices like the rest of the
+* drive. With the shifter's input inverter they draw 0.28 nA from VDDD in sleep at ff_hot,
+* against about 2 nA for the minimum 1.8 V inverters.
 xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the hold node
