@@ -8,8 +8,8 @@ vddd vddd 0 {vdd}
 * The operating point is a settled sleep. The macro wakes at 1 us, sleeps from 25 us and
 * wakes at 430 us, then sleeps again from 450 us and wakes at 470 us. The divider refreshes
 * at CLK/16 for 100 us after the first sleep entry, and the currents average the two whole
-* 10 kHz refresh periods that follow. The second sleep is short, so the line VSTK wakes
-* from the level its entry kick left, not from the diode's.
+* 10 kHz refresh periods that follow. The second sleep is short, so VSTK wakes close to
+* the level that its entry kick left.
 .ic v(xdut.xcontrol.vneg)=-0.23
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd} 25u {vdd} 25.002u 0 430u 0 430.002u {vdd}
