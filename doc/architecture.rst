@@ -20,8 +20,10 @@ diode-connection switches had lines near VDDA on both sides. With VNEG at -0.25 
   from VDDA holds it a threshold under VDDA from below, so the gated drains float up to
   about VDDA - 2 Vt (1.38 to 1.62 V at ff_hot) instead of VDDA - Vt. Nothing could pull
   VSTK down from VDDA at sleep entry, so a 0.1 pF MIM capacitor from the gated line kicks
-  it down by about 0.3 V when the line falls by VDDA - VNEG, and gives the charge back at
-  wake while the pull-up is already on. VSTK draws no static current. A VSTK held by the
+  it down by about 0.19 V when the line falls by VDDA - VNEG, against 0.72 pF to VSS. The
+  line's rise at wake gives that charge back. With the pull-up already on, that kick took
+  VSTK 44 mV over VDDA at ff_hot, so the pull-up now waits for WAKE_NEG through a
+  thick-oxide inverter. VSTK draws no static current. A VSTK held by the
   diode alone sagged at wake by the stack devices' gate charge and starved the ramp_ref
   pass device at ff_hot, which is why it is switched to VDDA while awake.
 * The gated drain must not be held much lower than that. The open-gate leakage that the
@@ -120,6 +122,11 @@ and returns it to VNEG. A coupling capacitor on the line itself does not reduce 
 because the line swings further than the logic and the capacitor's charge must change by
 the difference. The new drive takes about 33 fC per line per refresh from VDDA, 23 fC for
 the line and 10 fC for the hold node and its capacitor.
+
+The complement of each phase comes from an inverter on VDDD. The hold node finishes its
+swing after the kick and couples back through the 9 fF onto that inverter's output, which
+left the rails by up to 0.14 V on every edge, so the two kick inverters are thick-oxide
+devices. The level shifter's input inverter is thick oxide for the same reason.
 
 WAKE_NEG keeps the static level shifter. It switches only at sleep entry and wake, and its
 line carries about 1 pF of gates.
