@@ -22,37 +22,59 @@ set num_threads=1
 
 * DEVICES OF THE STRESS FIGURE
 * Each entry is a group, a name, and the gate, drain and source nodes. Group 1 holds every
-* 1.8 V device whose gate goes to VNEG or that touches a node below VSS: the gated devices,
-* the stack devices above them, and the devices on s2 and nf1, which the gated line pulls
-* below VSS at sleep entry.
-set stress_list = ( 1 bias.xdp2 v(xdut.wake_neg) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) 1 bias.xdc2 v(xdut.wake_neg) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) 1 bias.xft2 v(xdut.wake_neg) v(xdut.xcore.xbias.nft) vss )
-set stress_list = ( $stress_list 1 ramp_ref.xf1b v(xdut.wake_neg) v(xdut.xcore.xref.nf1b) vss 1 ramp_ref.xos2 v(xdut.wake_neg) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) 1 ramp_ref.xfr2 v(xdut.wake_neg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) )
-set stress_list = ( $stress_list 1 ramp.xrs2 v(xdut.wake_neg) v(xdut.xcore.xramp.nrs) vss 1 comparator.xsfg v(xdut.wake_neg) v(xdut.xcore.xcomp.sfm) vss 1 comparator.xvfg v(xdut.wake_neg) v(xdut.xcore.xcomp.vfm) vss 1 comparator.xs2g v(xdut.wake_neg) v(xdut.xcore.xcomp.s2m) vss )
-set stress_list = ( $stress_list 1 bias.xdp1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.sw2) 1 bias.xdc1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.sw3) 1 bias.xft1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.foot) v(xdut.xcore.xbias.nft) )
-set stress_list = ( $stress_list 1 ramp_ref.xf1a v(xdut.xcore.vstk) v(xdut.xcore.xref.nf1) v(xdut.xcore.xref.nf1b) 1 ramp_ref.xos1 v(xdut.xcore.vstk) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nos) 1 ramp_ref.xfr1 v(xdut.xcore.vstk) v(xdut.xcore.iref) v(xdut.xcore.xref.nfr) )
-set stress_list = ( $stress_list 1 ramp.xrs3 v(xdut.xcore.vstk) v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nrs) 1 comparator.xsfk v(xdut.xcore.vstk) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.sfm) 1 comparator.xvfk v(xdut.xcore.vstk) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.vfm) 1 comparator.xs2k v(xdut.xcore.vstk) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.s2m) )
-set stress_list = ( $stress_list 1 comparator.xn2 v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.x) v(xdut.xcore.xcomp.s2) 1 ramp_ref.xna v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1) 1 ramp_ref.xnb v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nf1) )
+* 1.8 V device of the analog blocks, and the window below decides at each time point
+* whether a device counts. Group 2 holds the pump's kick inverters, which are thick-oxide
+* devices counted over the whole run. Parallel units and fingers on the same three nodes
+* are one entry, and the drawn cells' dummies, whose terminals are tied together, have none.
 
-* OTHER DEVICES ON THE SAME NODES
-* Group 2 holds every other 1.8 V device with a drain or source on a node of a gated or
-* stack device. Its figure is printed apart.
-set stress_list = ( $stress_list 2 bias.xmp2 v(xdut.xcore.vbp) v(xdut.xcore.xbias.nd2) v(vdda) 2 bias.xmn2 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.nrs) 2 bias.xmc v(xdut.xcore.vcas) v(xdut.xcore.xbias.ndc) v(vdda) 2 bias.xmcn v(xdut.xcore.vbn) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.foot) )
-set stress_list = ( $stress_list 2 bias.xmn1 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd1) v(xdut.xcore.xbias.foot) 2 bias.xsu2 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nst) v(xdut.xcore.xbias.foot) 2 bias.xsu3 v(xdut.xcore.xbias.nst) v(xdut.xcore.vbp) vss 2 bias.xpd1 v(xdut.sleep) v(xdut.xcore.vbp) vss 2 bias.xpd3 v(xdut.sleep) v(xdut.xcore.vcas) vss )
-set stress_list = ( $stress_list 2 ramp_ref.xdrv v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nx) v(vdda) 2 ramp_ref.xkp v(xdut.xcore.vbp) v(xdut.xcore.xref.nx) v(vdda) 2 ramp_ref.xsk v(xdut.xcore.vbn) v(xdut.xcore.vg) vss 2 ramp_ref.xpd2 v(xdut.sleep) v(xdut.xcore.vg) vss )
-set stress_list = ( $stress_list 2 ramp.xcr v(xdut.xcore.vcas) v(xdut.xcore.iref) v(xdut.xcore.xramp.nsr) 2 ramp.xrs1 v(xdut.reset) v(xdut.xcore.ramp) v(xdut.xcore.xramp.nrm) 2 comparator.xoff v(xdut.xcore.vbn) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.sn) )
-set stress_list = ( $stress_list 2 comparator.xsnk1 v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.d1) v(xdut.xcore.xcomp.sn) 2 comparator.xsnk2 v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.sn) 2 comparator.xvcd v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vs) )
+* bias
+set stress_list = ( 1 bias.xmp1 v(xdut.xcore.vbp) v(xdut.xcore.xbias.nd1) v(vdda) 1 bias.xmp2 v(xdut.xcore.vbp) v(xdut.xcore.xbias.nd2) v(vdda) 1 bias.xmn1 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd1) v(xdut.xcore.xbias.foot) 1 bias.xmn2 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.nrs) )
+set stress_list = ( $stress_list 1 bias.xdn v(xdut.awake) v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd1) 1 bias.xdp1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.sw2) 1 bias.xdp2 v(xdut.wake_neg) v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) )
+set stress_list = ( $stress_list 1 bias.xmc v(xdut.xcore.vcas) v(xdut.xcore.xbias.ndc) v(vdda) 1 bias.xmcn v(xdut.xcore.vbn) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.foot) 1 bias.xdc1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.sw3) 1 bias.xdc2 v(xdut.wake_neg) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) )
+set stress_list = ( $stress_list 1 bias.xsu1 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nst) v(vdda) 1 bias.xsu2 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nst) v(xdut.xcore.xbias.foot) 1 bias.xsu3 v(xdut.xcore.xbias.nst) v(xdut.xcore.vbp) vss )
+set stress_list = ( $stress_list 1 bias.xft1 v(xdut.xcore.vstk) v(xdut.xcore.xbias.foot) v(xdut.xcore.xbias.nft) 1 bias.xft2 v(xdut.wake_neg) v(xdut.xcore.xbias.nft) vss )
+set stress_list = ( $stress_list 1 bias.xpd1 v(xdut.sleep) v(xdut.xcore.vbp) vss 1 bias.xpd3 v(xdut.sleep) v(xdut.xcore.vcas) vss 1 bias.xpu2 v(xdut.sleep) v(vdda) v(xdut.xcore.vbn) )
+set stress_list = ( $stress_list 1 bias.xstp v(xdut.sleep) v(xdut.xcore.xbias.nstp) v(vdda) 1 bias.xstw v(xdut.xcore.xbias.wake_negb) v(xdut.xcore.vstk) v(xdut.xcore.xbias.nstp) 1 bias.xstd v(vdda) v(vdda) v(xdut.xcore.vstk) )
 
-* group 3, the pump's kick inverters, thick oxide and counted over the whole run
-set stress_list = ( $stress_list 3 pump.xi1p v(xdut.xcontrol.ph1) v(xdut.xcontrol.xpump.ph1b) v(xdut.vddd_analog) 3 pump.xi1n v(xdut.xcontrol.ph1) v(xdut.xcontrol.xpump.ph1b) vss 3 pump.xi2p v(xdut.xcontrol.ph2) v(xdut.xcontrol.xpump.ph2b) v(xdut.vddd_analog) 3 pump.xi2n v(xdut.xcontrol.ph2) v(xdut.xcontrol.xpump.ph2b) vss )
+* ramp_ref
+set stress_list = ( $stress_list 1 ramp_ref.xtail v(xdut.xcore.vbp) v(xdut.xcore.xref.ntail) v(vdda) 1 ramp_ref.xpa v(vref) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.ntail) 1 ramp_ref.xpb v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.ntail) )
+set stress_list = ( $stress_list 1 ramp_ref.xna v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1) 1 ramp_ref.xnb v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nf1) 1 ramp_ref.xdd v(xdut.awake) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nmg) )
+set stress_list = ( $stress_list 1 ramp_ref.xf1a v(xdut.xcore.vstk) v(xdut.xcore.xref.nf1) v(xdut.xcore.xref.nf1b) 1 ramp_ref.xf1b v(xdut.wake_neg) v(xdut.xcore.xref.nf1b) vss )
+set stress_list = ( $stress_list 1 ramp_ref.xdrv v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xos1 v(xdut.xcore.vstk) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nos) 1 ramp_ref.xos2 v(xdut.wake_neg) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) )
+set stress_list = ( $stress_list 1 ramp_ref.xkp v(xdut.xcore.vbp) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xsk v(xdut.xcore.vbn) v(xdut.xcore.vg) vss )
+set stress_list = ( $stress_list 1 ramp_ref.xfr1 v(xdut.xcore.vstk) v(xdut.xcore.iref) v(xdut.xcore.xref.nfr) 1 ramp_ref.xfr2 v(xdut.wake_neg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) )
+set stress_list = ( $stress_list 1 ramp_ref.xsw1 v(xdut.sleep) v(xdut.xcore.vbn) v(xdut.xcore.xref.nmg) 1 ramp_ref.xpd2 v(xdut.sleep) v(xdut.xcore.vg) vss )
 
-save i(vdda) v(vdda) i(vref) i(vddd) i(v.xdut.vanalog_vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.wake_neg) v(xdut.sleep) v(xdut.reset) v(xdut.xcore.vstk)
-save v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.foot)
-save v(xdut.xcore.xbias.nd1) v(xdut.xcore.xbias.nrs) v(xdut.xcore.xbias.nst) v(xdut.xcore.vbn) v(xdut.xcore.vg) v(xdut.xcore.iref) v(xdut.xcore.ramp)
-save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.nf1) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.n1)
-save v(xdut.xcore.xramp.nrs) v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nsr)
-save v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.x)
-save v(xdut.xcore.xcomp.d1) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vcd)
-save v(xdut.xcontrol.ph1) v(xdut.xcontrol.ph2) v(xdut.xcontrol.xpump.ph1b) v(xdut.xcontrol.xpump.ph2b) v(xdut.vddd_analog)
+* ramp
+set stress_list = ( $stress_list 1 ramp.xmo v(xdut.xcore.vg) v(xdut.xcore.xramp.nso) v(vdda) 1 ramp.xmr v(xdut.xcore.vg) v(xdut.xcore.xramp.nsr) v(vdda) 1 ramp.xco v(xdut.xcore.vcas) v(xdut.xcore.ramp) v(xdut.xcore.xramp.nso) 1 ramp.xcr v(xdut.xcore.vcas) v(xdut.xcore.iref) v(xdut.xcore.xramp.nsr) )
+set stress_list = ( $stress_list 1 ramp.xrs1 v(xdut.reset) v(xdut.xcore.ramp) v(xdut.xcore.xramp.nrm) 1 ramp.xrs3 v(xdut.xcore.vstk) v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nrs) 1 ramp.xrs2 v(xdut.wake_neg) v(xdut.xcore.xramp.nrs) vss )
+
+* sample_hold
+set stress_list = ( $stress_list 1 sample_hold.xsw v(xdut.sample) v(vin) v(xdut.xcore.hold) )
+
+* comparator
+set stress_list = ( $stress_list 1 comparator.xtail v(xdut.xcore.vbp) v(xdut.xcore.comp_cs) v(vdda) 1 comparator.xinr v(xdut.xcore.ramp) v(xdut.xcore.xcomp.d1) v(xdut.xcore.comp_cs) 1 comparator.xinh v(xdut.xcore.hold) v(xdut.xcore.xcomp.d2) v(xdut.xcore.comp_cs) )
+set stress_list = ( $stress_list 1 comparator.xoff v(xdut.xcore.vbn) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.sn) 1 comparator.xhys v(xdut.xcore.vbp) v(xdut.xcore.xcomp.hs) v(vdda) 1 comparator.xhsw v(xdut.xcore.xcomp.x) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.hs) )
+set stress_list = ( $stress_list 1 comparator.xld1 v(xdut.xcore.vbp) v(xdut.xcore.xcomp.o1) v(vdda) 1 comparator.xld2 v(xdut.xcore.vbp) v(xdut.xcore.xcomp.o2) v(vdda) 1 comparator.xcas1 v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.d1) 1 comparator.xcas2 v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.d2) )
+set stress_list = ( $stress_list 1 comparator.xsnk1 v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.d1) v(xdut.xcore.xcomp.sn) 1 comparator.xsnk2 v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.sn) 1 comparator.xclamp v(xdut.reset) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.sn) )
+set stress_list = ( $stress_list 1 comparator.xgng v(xdut.awake) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.gn) 1 comparator.xgnu v(xdut.sleep) v(vdda) v(xdut.xcore.xcomp.gn) 1 comparator.xsfk v(xdut.xcore.vstk) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.sfm) 1 comparator.xsfg v(xdut.wake_neg) v(xdut.xcore.xcomp.sfm) vss )
+set stress_list = ( $stress_list 1 comparator.xvcp v(xdut.xcore.vbp) v(xdut.xcore.xcomp.vcd) v(vdda) 1 comparator.xvcd v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vs) 1 comparator.xvcg v(xdut.awake) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vcn) 1 comparator.xvcu v(xdut.sleep) v(vdda) v(xdut.xcore.xcomp.vcn) )
+set stress_list = ( $stress_list 1 comparator.xvfk v(xdut.xcore.vstk) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.vfm) 1 comparator.xvfg v(xdut.wake_neg) v(xdut.xcore.xcomp.vfm) vss )
+set stress_list = ( $stress_list 1 comparator.xp2 v(xdut.xcore.vbp) v(xdut.xcore.xcomp.x) v(vdda) 1 comparator.xn2 v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.x) v(xdut.xcore.xcomp.s2) 1 comparator.xs2k v(xdut.xcore.vstk) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.s2m) 1 comparator.xs2g v(xdut.wake_neg) v(xdut.xcore.xcomp.s2m) vss )
+set stress_list = ( $stress_list 1 comparator.xop v(xdut.xcore.xcomp.x) v(xdut.comp) v(xdut.vddd_analog) 1 comparator.xon v(xdut.xcore.xcomp.x) v(xdut.comp) vss )
+
+* kick inverters
+set stress_list = ( $stress_list 2 pump.xi1p v(xdut.xcontrol.ph1) v(xdut.xcontrol.xpump.ph1b) v(xdut.vddd_analog) 2 pump.xi1n v(xdut.xcontrol.ph1) v(xdut.xcontrol.xpump.ph1b) vss 2 pump.xi2p v(xdut.xcontrol.ph2) v(xdut.xcontrol.xpump.ph2b) v(xdut.vddd_analog) 2 pump.xi2n v(xdut.xcontrol.ph2) v(xdut.xcontrol.xpump.ph2b) vss )
+
+save i(vdda) v(vdda) i(vref) i(vddd) i(v.xdut.vanalog_vddd) v(xdut.xcontrol.vneg) v(xdut.xcontrol.ph1_l) v(xdut.xcore.vstk)
+save v(vin) v(vref) v(xdut.awake) v(xdut.comp) v(xdut.reset) v(xdut.sample) v(xdut.sleep) v(xdut.vddd_analog) v(xdut.wake_neg) v(xdut.xcontrol.ph1) v(xdut.xcontrol.ph2)
+save v(xdut.xcontrol.xpump.ph1b) v(xdut.xcontrol.xpump.ph2b) v(xdut.xcore.comp_cs) v(xdut.xcore.hold) v(xdut.xcore.iref) v(xdut.xcore.ramp) v(xdut.xcore.vbn)
+save v(xdut.xcore.vbp) v(xdut.xcore.vcas) v(xdut.xcore.vg) v(xdut.xcore.xbias.foot) v(xdut.xcore.xbias.nd1) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.ndc) v(xdut.xcore.xbias.nft)
+save v(xdut.xcore.xbias.nrs) v(xdut.xcore.xbias.nst) v(xdut.xcore.xbias.nstp) v(xdut.xcore.xbias.sw2) v(xdut.xcore.xbias.sw3) v(xdut.xcore.xbias.wake_negb) v(xdut.xcore.xcomp.d1)
+save v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.hs) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.s2m)
+save v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.x)
+save v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nrs) v(xdut.xcore.xramp.nso) v(xdut.xcore.xramp.nsr) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1)
+save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.ntail) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nc)
 tran 50n 480u
 
 * SLEEP CURRENT
@@ -82,18 +104,20 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 
 * GATE-OXIDE STRESS
 * The whole run counts: the settled sleep of the operating point, three wakes and two sleep
-* entries. A device is counted, gate to drain and gate to source, at every time point where
-* its gate is below VSS or one of its three nodes is more than 10 mV outside the rails.
-* Elsewhere it sits between the rails, where an ordinary device sees VDDA plus the few mV
-* that switching edges leave (SLEEP and WAKE_NEG rise 4 mV over VDDA), so that figure is
-* printed apart as gate_drain_rails_max_v.
+* entries. A device counts, gate to drain and gate to source, at every time point where its
+* gate is below VSS or one of its three nodes is more than 10 mV outside the rails. Between
+* the rails an ordinary device sees at most VDDA plus the few mV that switching edges leave
+* (SLEEP and WAKE_NEG rise 4 mV over VDDA), so that figure is printed apart as
+* gate_drain_rails_max_v, and the window with no margin as gate_drain_no_margin_v.
 let vss = 0*v(vdda)
 let rail = v(vdda)
 let margin = 0.01
-let group_max = vector(3)*0
-let group_rails = vector(3)*0
+let stress_max = 0
+let no_margin_max = 0
+let rails_max = 0
+let kick_max = 0
 set worst_stressed = none
-set worst_neighbour = none
+set worst_no_margin = none
 let entries = $#stress_list/5
 let count = 0
 while count < entries
@@ -110,46 +134,47 @@ while count < entries
   let gate = $gate_node
   let drain = $drain_node
   let source = $source_node
-  let outside = (gate lt 0) or (drain lt -margin) or (source lt -margin)
-  let outside = outside or (gate gt rail + margin) or (drain gt rail + margin) or (source gt rail + margin)
-  if group = 3
-    let outside = 1 + 0*gate
-  end
   let across = abs(gate - drain)
   let across_source = abs(gate - source)
-  let stress = vecmax(across*outside)
-  if vecmax(across_source*outside) > stress
-    let stress = vecmax(across_source*outside)
-  end
-  let rails = vecmax(across*(1 - outside))
-  if vecmax(across_source*(1 - outside)) > rails
-    let rails = vecmax(across_source*(1 - outside))
-  end
-  let slot = group - 1
-  if stress > group_max[slot]
-    let group_max[slot] = stress
-    if group = 1
+  let across = across*(across ge across_source) + across_source*(across_source gt across)
+  if group = 2
+    if vecmax(across) > kick_max
+      let kick_max = vecmax(across)
+    end
+  else
+    let low = gate lt 0
+    let outside = low or (drain lt -margin) or (source lt -margin)
+    let outside = outside or (gate gt rail + margin) or (drain gt rail + margin) or (source gt rail + margin)
+    let outside_no_margin = low or (drain lt 0) or (source lt 0)
+    let outside_no_margin = outside_no_margin or (gate gt rail) or (drain gt rail) or (source gt rail)
+    let stress = vecmax(across*outside)
+    let stress_no_margin = vecmax(across*outside_no_margin)
+    let rails = vecmax(across*(1 - outside))
+    if stress > stress_max
+      let stress_max = stress
       set worst_stressed = $device
     end
-    if group = 2
-      set worst_neighbour = $device
+    if stress_no_margin > no_margin_max
+      let no_margin_max = stress_no_margin
+      set worst_no_margin = $device
     end
-  end
-  if rails > group_rails[slot]
-    let group_rails[slot] = rails
+    if rails > rails_max
+      let rails_max = rails
+    end
   end
   let count = count + 1
 end
-let gate_drain_max_v = group_max[0]
-let gate_drain_rails_max_v = group_rails[0]
-let neighbours_max_v = group_max[1]
-let kick_max_v = group_max[2]
+let gate_drain_max_v = stress_max
 echo "gate_drain_max_v = $&gate_drain_max_v"
-echo "gate_drain_rails_max_v = $&gate_drain_rails_max_v"
 echo "worst stressed device: $worst_stressed"
-echo "gate_drain_neighbours_max_v = $&neighbours_max_v"
-echo "worst neighbouring device: $worst_neighbour"
-echo "kick_inverter_max_v = $&kick_max_v"
+echo "gate_drain_no_margin_v = $&no_margin_max"
+echo "worst device with no margin: $worst_no_margin"
+echo "gate_drain_rails_max_v = $&rails_max"
+echo "kick_inverter_max_v = $&kick_max"
+
+* COMPENSATION NODES OF RAMP_REF
+meas tran ramp_ref_nx_max max v(xdut.xcore.xref.nx)
+meas tran ramp_ref_nc_max max v(xdut.xcore.xref.nc)
 
 * STACK LINE AT EACH WAKE
 meas tran vstk_wake_first max v(xdut.xcore.vstk) from=1u to=3u
