@@ -41,7 +41,7 @@ set stress_list = ( $stress_list 1 ramp_ref.xtail v(xdut.xcore.vbp) v(xdut.xcore
 set stress_list = ( $stress_list 1 ramp_ref.xna v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1) 1 ramp_ref.xnb v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nf1) 1 ramp_ref.xdd v(xdut.awake) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nmg) )
 set stress_list = ( $stress_list 1 ramp_ref.xf1a v(xdut.xcore.vstk) v(xdut.xcore.xref.nf1) v(xdut.xcore.xref.nf1b) 1 ramp_ref.xf1b v(xdut.wake_neg) v(xdut.xcore.xref.nf1b) vss )
 set stress_list = ( $stress_list 1 ramp_ref.xdrv v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xos1 v(xdut.xcore.vstk) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nos) 1 ramp_ref.xos2 v(xdut.wake_neg) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) )
-set stress_list = ( $stress_list 1 ramp_ref.xkp v(xdut.xcore.vbp) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xsk v(xdut.xcore.vbn) v(xdut.xcore.vg) vss )
+set stress_list = ( $stress_list 1 ramp_ref.xkp v(xdut.xcore.vbp) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xpu v(xdut.xcore.xref.npu) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xsk v(xdut.xcore.vbn) v(xdut.xcore.vg) vss )
 set stress_list = ( $stress_list 1 ramp_ref.xfr1 v(xdut.xcore.vstk) v(xdut.xcore.iref) v(xdut.xcore.xref.nfr) 1 ramp_ref.xfr2 v(xdut.wake_neg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) )
 set stress_list = ( $stress_list 1 ramp_ref.xsw1 v(xdut.sleep) v(xdut.xcore.vbn) v(xdut.xcore.xref.nmg) 1 ramp_ref.xpd2 v(xdut.sleep) v(xdut.xcore.vg) vss )
 
@@ -74,7 +74,7 @@ save v(xdut.xcore.xbias.nrs) v(xdut.xcore.xbias.nst) v(xdut.xcore.xbias.nstp) v(
 save v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.hs) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.s2m)
 save v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.x)
 save v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nrs) v(xdut.xcore.xramp.nso) v(xdut.xcore.xramp.nsr) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1)
-save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.ntail) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nc)
+save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.ntail) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nc) v(xdut.xcore.xref.npu)
 tran 50n 480u
 
 * SLEEP CURRENT
@@ -104,11 +104,14 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 
 * GATE-OXIDE STRESS
 * The whole run counts: the settled sleep of the operating point, three wakes and two sleep
-* entries. A device counts, gate to drain and gate to source, at every time point where its
-* gate is below VSS or one of its three nodes is more than 10 mV outside the rails. Between
-* the rails an ordinary device sees at most VDDA plus the few mV that switching edges leave
-* (SLEEP and WAKE_NEG rise 4 mV over VDDA), so that figure is printed apart as
-* gate_drain_rails_max_v, and the window with no margin as gate_drain_no_margin_v.
+* entries. A device counts, gate to drain and gate to source, at every time point where one
+* of its three nodes is more than 10 mV outside the rails, so every gate on WAKE_NEG counts
+* through sleep. The rest of the time the device sits between the rails, where it sees VDDA
+* plus the few mV that switching edges leave, and that figure is printed apart as
+* gate_drain_rails_max_v. The margin applies to the gate as well, because every logic edge
+* and every pull-down that opens leaves its line 1 to 9 mV under VSS for a few ns at
+* ff_hot (SLEEP, AWAKE, VG, VCAS), which put each device with that gate and a terminal at
+* VDDA at VDDA plus those mV. The figure with no margin is printed as gate_drain_no_margin_v.
 let vss = 0*v(vdda)
 let rail = v(vdda)
 let margin = 0.01
@@ -142,10 +145,9 @@ while count < entries
       let kick_max = vecmax(across)
     end
   else
-    let low = gate lt 0
-    let outside = low or (drain lt -margin) or (source lt -margin)
+    let outside = (gate lt -margin) or (drain lt -margin) or (source lt -margin)
     let outside = outside or (gate gt rail + margin) or (drain gt rail + margin) or (source gt rail + margin)
-    let outside_no_margin = low or (drain lt 0) or (source lt 0)
+    let outside_no_margin = (gate lt 0) or (drain lt 0) or (source lt 0)
     let outside_no_margin = outside_no_margin or (gate gt rail) or (drain gt rail) or (source gt rail)
     let stress = vecmax(across*outside)
     let stress_no_margin = vecmax(across*outside_no_margin)

@@ -24,6 +24,9 @@ xmc ndc VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xmcn ndc VBN foot VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdc1 ndc VSTK sw3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdc2 sw3 WAKE_NEG VCAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WAKE_NEG's rise at wake kicks ndc through the switches, 27 mV over VDDA at ff_hot with
+* about 23 fF on the node. The capacitor to VDDA cuts that to a few mV.
+xcdc ndc VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF
 
 * START-UP
 xsu1 nst VBN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, W=0.42 bin fails at ss

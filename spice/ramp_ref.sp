@@ -35,10 +35,19 @@ xrg2 ng1 ng2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrg3 ng2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * COMPENSATION
-* Cc hangs on nx, which the keeper holds at VDDA in sleep like n1, so the cap keeps
-* nearly its active voltage through sleep and wake needs no slewing.
-xcc nc n1 sky130_fd_pr__cap_mim_m3_1 w=57 l=57 ; 6.5 pF
-xrz nx nc VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; LHP zero near the crossover
+* The resistor sits on the n1 side, and a pull-up holds nx at VDDA in sleep. At sleep entry
+* n1 rises about 1.3 V and nx only 0.9 V. With the resistor on the nx side and only the
+* keeper on nx, that step lifted nc to 2.30 V and nx to 2.156 V at ff_hot, which put
+* 2.153 V on the keeper. Now nc follows n1 through the resistor, and the pull-up sinks the
+* few uA that flow through it.
+xrz n1 nc VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; LHP zero near the crossover
+xcc nc nx sky130_fd_pr__cap_mim_m3_1 w=57 l=57 ; 6.5 pF
+xpu nx npu VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 5 mV over VDDA at sleep entry, ff_hot
+* The pull-up's gate follows AWAKE with a time constant of about 18 ns, so that its channel
+* charge goes back to VDDA at wake. Switched at once, even a minimum device kicked nx 18 mV
+* over VDDA.
+xrpu AWAKE npu VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 0.36 Mohm
+xcpu npu VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
 
 * REFERENCE BRANCH
 xfr1 IREF VSTK nfr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,7 +75,7 @@ xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ;
 xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
 
 * N-WELLS
-xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50 ; tail, driver and keeper, about 10 x 15 um
+xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50 ; tail, driver, keeper and pull-up, about 10 x 15 um
 xnwp VSS ntail sky130_fd_pr__model__parasitic__diode_ps2nw area=96 perim=40 ; input pair on its common source, about 8 x 12 um
 
 .ends ramp_ref
