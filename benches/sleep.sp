@@ -112,6 +112,7 @@ echo "vneg_drift_mv = $&vneg_drift_mv"
 * and every pull-down that opens leaves its line 1 to 9 mV under VSS for a few ns at
 * ff_hot (SLEEP, AWAKE, VG, VCAS), which put each device with that gate and a terminal at
 * VDDA at VDDA plus those mV. The figure with no margin is printed as gate_drain_no_margin_v.
+* A node missing from the run leaves 1 kV in its place, so that the figure fails.
 let vss = 0*v(vdda)
 let rail = v(vdda)
 let margin = 0.01
@@ -134,6 +135,9 @@ while count < entries
   set drain_node = $stress_list[$&index]
   let index = index + 1
   set source_node = $stress_list[$&index]
+  let gate = 1e3 + 0*rail
+  let drain = 1e3 + 0*rail
+  let source = 1e3 + 0*rail
   let gate = $gate_node
   let drain = $drain_node
   let source = $source_node
