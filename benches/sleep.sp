@@ -26,6 +26,9 @@ set num_threads=1
 * whether a device counts. Group 2 holds the pump's kick inverters, which are thick-oxide
 * devices counted over the whole run. Parallel units and fingers on the same three nodes
 * are one entry, and the drawn cells' dummies, whose terminals are tied together, have none.
+* The kit's logic cells that drive SLEEP, AWAKE, RESET, SAMPLE, PH1 and PH2 are not scanned.
+* Their outputs leave the rails by up to 15 mV on edges at ff_hot (AWAKE 1.995 V, PH1 -9 mV),
+* and the devices that those lines drive are scanned.
 
 * bias
 set stress_list = ( 1 bias.xmp1 v(xdut.xcore.vbp) v(xdut.xcore.xbias.nd1) v(vdda) 1 bias.xmp2 v(xdut.xcore.vbp) v(xdut.xcore.xbias.nd2) v(vdda) 1 bias.xmn1 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd1) v(xdut.xcore.xbias.foot) 1 bias.xmn2 v(xdut.xcore.vbn) v(xdut.xcore.xbias.nd2) v(xdut.xcore.xbias.nrs) )
