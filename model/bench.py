@@ -194,13 +194,27 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def arrivals(time, value, level, rising):
+    """First time points past the level in one direction.
+
+    The logic's input bridges act at the analog time points, so the logic takes a clock edge
+    at the first point past its threshold. The bench clock lands a point just there.
+    """
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[index + 1]
+
+
 def conversion_timing(waves, swing):
     """Release edge, release and trip of each conversion of the transistor run."""
     ramp_t, _, _, _, comp_t, comp, clock_t, clock, reset_t, reset = waves
     releases = crossings(reset_t, reset, 0.5 * swing, rising=False)
     trips = crossings(comp_t, comp, LOGIC_THRESHOLD_V, rising=True)
-    rising = crossings(clock_t, clock, LOGIC_THRESHOLD_V, rising=True)
-    falling = crossings(clock_t, clock, LOGIC_THRESHOLD_V, rising=False)
+    rising = arrivals(clock_t, clock, LOGIC_THRESHOLD_V, rising=True)
+    falling = arrivals(clock_t, clock, LOGIC_THRESHOLD_V, rising=False)
     conversions = []
     for release in releases:
         before = rising[rising <= release]

@@ -89,6 +89,15 @@ def test_crossings_of_known_edges():
     assert falling[0] == pytest.approx(HALF + 1e-9)
 
 
+def test_arrivals_take_the_first_point_past_the_level():
+    t = np.array([0.0, 20e-9, 20.3e-9, 40e-9, HALF, HALF + 0.3e-9, HALF + 20e-9])
+    v = np.array([0.0, 0.0, 1.5, 1.8, 1.8, 0.3, 0.0])
+    assert bench.arrivals(t, v, 0.9, rising=True) == pytest.approx([20.3e-9])
+    assert bench.arrivals(t, v, 0.9, rising=False) == pytest.approx([HALF + 0.3e-9])
+    # a crossing halfway between two points is taken at the later one, not interpolated
+    assert bench.crossings(t, v, 0.9, rising=True)[0] < 20.3e-9
+
+
 def test_code_from_edges_counts_half_periods():
     edges = np.arange(10) * HALF
     assert bench.code_from_edges(2.5 * HALF, edges) == 3
@@ -99,7 +108,7 @@ def test_code_from_edges_counts_half_periods():
 
 def test_conversion_timing_finds_release_edge_and_trip():
     clock_t, clock = clock_wave(40)
-    release = 10 * 2 * HALF + 1.5e-9
+    release = 10 * 2 * HALF + 4.5e-9
     trip = release + 7.4 * HALF
     reset_t = np.array([0, release - 0.1e-9, release + 0.1e-9, 40 * 2 * HALF])
     reset = np.array([1.8, 1.8, 0.0, 0.0])
@@ -108,7 +117,7 @@ def test_conversion_timing_finds_release_edge_and_trip():
     waves = (comp_t, comp, comp_t, comp, comp_t, comp, clock_t, clock, reset_t, reset)
     timing = bench.conversion_timing(waves, 1.8)
     assert len(timing) == 1
-    assert timing[0]["edge"] == pytest.approx(10 * 2 * HALF + 1e-9)
+    assert timing[0]["edge"] == pytest.approx(10 * 2 * HALF + 2e-9)
     assert bench.code_from_edges(timing[0]["trip"], timing[0]["edges"]) == 8
 
 
