@@ -198,7 +198,8 @@ def arrivals(time, value, level, rising):
     """First time points past the level in one direction.
 
     The logic's input bridges act at the analog time points, so the logic takes a clock edge
-    at the first point past its threshold. The bench clock lands a point just there.
+    at the first point past its threshold. The bench fixture puts a time mark there, 0.3 ns
+    after each crossing of VDD/2.
     """
     above = value >= level
     if rising:
