@@ -9,9 +9,7 @@ rref vref_source vref 100
 
 * CLOCK AND HOST PINS
 * The macro is reset into sleep and stays there, with its pump refreshed by its own logic.
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 193.3125n 390.625n)
-rclk clk_source clk 50
-cclk clk 0 20f
+.include $ROOT/benches/include/clock.inc
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 rrst rst_source rst_n 1k
 vwake wake 0 0
