@@ -6,7 +6,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * HOST
-* START rises between clock edges and stays high, so conversions run back to back from 25.0 us
+* START rises between clock edges and stays high, so after its synchronizer the conversions
+* run back to back from 25.78 us
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd})
 vstart start_source 0 pwl(0 0 24.8u 0 24.802u {vdd})
@@ -22,11 +23,11 @@ save v(done) v(codev) i(vdda) i(vref) i(vddd) v(vdda) v(vref_source)
 tran 50n 652u
 
 * analog power over the five conversions, VDDD apart
-meas tran ivdda avg i(vdda) from=25u to=650u
-meas tran ivref avg i(vref) from=25u to=650u
-meas tran ivddd avg i(vddd) from=25u to=650u
-meas tran vsupply avg v(vdda) from=25u to=650u
-meas tran vreference avg v(vref_source) from=25u to=650u
+meas tran ivdda avg i(vdda) from=25.78u to=650.78u
+meas tran ivref avg i(vref) from=25.78u to=650.78u
+meas tran ivddd avg i(vddd) from=25.78u to=650.78u
+meas tran vsupply avg v(vdda) from=25.78u to=650.78u
+meas tran vreference avg v(vref_source) from=25.78u to=650.78u
 let active_power_uw = -(ivdda*vsupply + ivref*vreference)*1e6
 let logic_power_uw = -ivddd*vsupply*1e6
 echo "active_power_uw = $&active_power_uw"

@@ -12,9 +12,9 @@ vdda supply_node vdda 0
 vddd supply_node vddd 0
 
 * HOST
-* The calibration pair and the quiet mid-scale code run back to back from 25.0 us. The four
-* rippled conversions start 16 clock cycles apart from the previous end, at 406.25, 537.5,
-* 668.75 and 800.0 us, so the square's phase at ramp release steps by a quarter period.
+* The calibration pair and the quiet mid-scale code run back to back from 25.78 us. The four
+* rippled conversions start 16 clock cycles apart from the previous end, at 407.03, 538.28,
+* 669.53 and 800.78 us, so the square's phase at ramp release steps by a quarter period.
 vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vwake wake_source 0 pwl(0 0 1u 0 1.002u {vdd})
 vstart start_source 0 pwl(0 0 24.8u 0 24.802u {vdd} 290u {vdd} 290.002u 0
