@@ -19,9 +19,13 @@ VNEG p-well diodes lose charge in the transient
    20 us. Cause: the diode's series resistance is 0.9 nohm times the model's area unit,
    about 1e-11 ohm at our areas, and ngspice's transient loses charge through the node
    behind it. A diode whose anode is on ground (the p-wells at VSS, every deep n-well to
-   substrate diode) is unaffected. Fix: the junctions of the p-wells at VNEG are held in
-   spice/vneg_wells.sp and simulated on their own sources at the nominal VNEG. The sleep
-   bench adds their VDDA current to the macro's.
+   substrate diode) is unaffected. First fix: the junctions sat on a follower of VNEG in
+   the benches, which was an ideal source standing in for the pumped node. Fix: the kit's
+   card of the same junction without the series resistance (pw2dn_noresistor), wrapped in
+   a subcircuit of the card's name, so that the junctions sit on the pumped VNEG in the
+   macro netlist. A
+   5 pF node set to -0.25 V at ff and 70 C read -2.08 V after 20 us with the kit's card
+   and -0.249998 V with the new one, and the two give the same DC leakage.
 
 The co-simulation cannot be restarted
    An operating point before the transient left the Icarus model with no ports in the
@@ -571,3 +575,92 @@ Counter grid at a clock edge
    and the logic's input bridges act at the time points, so both reached the logic at once.
    Fix: the bench accepts either code for a trip that shares a time step with an edge, and
    counts such trips.
+
+Wake, stress and release
+------------------------
+
+VSTK over VDDA at every wake
+   Starting from a settled sleep at ff_hot, VSTK peaked at 2.024 V about 16 ns after SLEEP
+   fell, which put up to 2.021 V on the stack devices above the gated footers. Cause: the
+   pull-up was already on when WAKE_NEG rose, and the line's rise kicked VSTK through the
+   0.1 pF MIM capacitor. Delaying the pull-up until WAKE_NEG was up still gave 1.989 V,
+   because VSTK had slept below its diode's level and the diode had added charge that the
+   wake kick then returned. Fix: the pull-up waits for WAKE_NEG through a thick-oxide
+   inverter, and 0.72 pF (19 x 19 um) from VSTK to VSS cuts the entry kick to about
+   0.19 V. VSTK peaks at 1.980 to 1.985 V at the three wakes. A 22 x 22 um capacitor gave
+   1.9835 V but left VSTK at 1.85 V in sleep, which raises the gated drains.
+
+Start-up node over VDDA at wake
+   The start-up node nst drifted to 1.97 V over a 400 us sleep, and the footer's turn-on
+   lifted it 24 mV over VDDA at wake while VBP dipped 12 mV under VSS, 2.005 V on xsu3 at
+   ff_hot. Fix: 50 fF from nst to VSS holds it near its 1.4 V operating point.
+
+Kick inverters outside the rails
+   In the pump bench at ff_hot the kick inverters' outputs swung from -0.060 to 2.117 V at
+   every refresh edge, 2.158 V across minimum 1.8 V devices. Cause: the hold node finishes
+   its swing of VDDA - VNEG after the kick and couples back through the 9 fF capacitor. A
+   wider 1.8 V inverter cut the excursion to -0.032 and 2.030 V but leaked 83 nA at
+   ff_hot, and 50 fF on the node made it larger (-0.152 V). Fix: the kick inverters and
+   the level shifter's input inverter, which had the same fault, are thick-oxide devices.
+   They draw 0.28 nA from VDDD in sleep at ff_hot.
+
+Junction wrapper under a name of our own
+   A subcircuit of our own name for the VNEG p-well junctions was refused by signoff, and
+   inside spice/vneg_wells.sp its diode line was rewritten into a call that ngspice could
+   not resolve. Cause: signoff takes a device that a cell's schematic does not define only
+   under a kit name. Fix: the wrapper carries the kit card's own name and is loaded through
+   the configuration's [spice] include.
+
+START could trap the logic
+   With the split state forced in Icarus (busy clear, READY low, SAMPLE high), READY stayed
+   low and SAMPLE high until the testbench's watchdog, three failures. Cause: START fed
+   about 14 flops directly, and the idle state was never rebuilt. Fix: a two-flop
+   synchronizer on START, and the idle branch sets SAMPLE, RESET and READY on every cycle.
+
+Comparator release on its thresholds
+   Over 30 samples at tt the falling threshold at VIN = 0 V sat 2.3 to 2.5 sigma above the
+   2 mV that the release needs (lowest sample 2.10 mV, later 2.79 mV). Cause: COMP fell at
+   the ramp reset only if the offset exceeded the hysteresis. Fix: a clamp on o2, gated by
+   RESET, turns the second stage and the hysteresis off while the ramp is reset. COMP falls
+   within 20.5 ns of RESET at every corner and sample tried.
+
+Ramp_ref output stage over VDDA at sleep entry
+   The wider stress scan found nx at 2.156 V and nc at 2.30 V at every sleep entry at
+   ff_hot, with VBP at 0 V, which put 2.153 V across the keeper xkp (1.94 V at tt). Cause:
+   n1 rises about 1.26 V at sleep entry while nx needs only 0.92 V, and the 6.5 pF
+   compensation capacitor carried the step onto nc and through the zero resistor onto nx,
+   which only the weak keeper held. A pull-up switched by AWAKE (W = 1, L = 0.5) with the
+   resistor on the n1 side took nx 107 mV over VDDA at wake by its channel charge. A
+   minimum switch gave 18 mV at both edges, 0.2 pF on nx lifted VG 0.12 V at wake, and a
+   half-size dummy switch overcorrected (+14 and -23 mV). Fix: the resistor on the n1 side
+   and a W = 1.5, L = 0.15 pull-up whose gate follows AWAKE through 0.36 Mohm and about
+   50 fF. nx peaks at 1.985 V and nc at 1.977 V, and the phase margin is unchanged.
+
+Bias cascode node over VDDA at wake
+   ndc rose 27 mV over VDDA at the first wake at ff_hot (2.008 V on xmc), kicked by
+   WAKE_NEG's rise through the switches. Fix: 0.2 pF from ndc to VDDA, which leaves 2.6 mV.
+
+CI cost
+-------
+
+Smooth clock without time marks
+   A clock with smooth edges and nothing else cut a 150 us cut of the convert deck from 77
+   to 48 CPU-s, but the logic saw edges up to 50 ns late (21.6 ns on average), because the
+   simulator stepped over the crossings. Fix: a time mark 0.3 ns after each crossing, 40 s.
+   With the 20 fF pin capacitor kept, the marks gave 26,050 time points, more than before.
+   A trapezoid clock without the pin capacitor saved 27% of the points, but 53 of 760 edges
+   were seen 4 ns late, because some end-of-edge breakpoints were never set. A 1 kohm clock
+   source gave more points (22,192).
+
+Simulator settings that moved the answer
+   Setting xtrtol back to 7 (XSPICE lowers trtol to 1) saved 20% of the CPU but moved the
+   trip by 22 ns against a 10 ns maximum-step reference, and xtrtol = 3 saved 16% and moved
+   it by 10 ns. method = gear was 28% slower. The model's trip deck at a 100 ns maximum
+   step took 40 s instead of 86 s but moved trip levels by up to 0.57 mV, about half a raw
+   LSB, and the core bench at a 50 ns step instead of 20 ns moved the signed error from
+   +0.29 to -0.27 LSB. None was kept.
+
+Ramp dummies as plain diffusion and poly
+   The ramp's dummy devices redrawn without contacts passed DRC, LVS and extraction, but the
+   extraction gained 66 floating nodes and 177 coupling capacitors, and a cut of the convert
+   deck took 46.9 s instead of 38.1 s. Reverted.
