@@ -23,7 +23,8 @@ vvin vin_source 0 pwl(0 0.0625 90.08u 0.0625 90.18u 0.4375 215.08u 0.4375 215.18
 .control
 set num_threads=1
 save v(done) v(codev) v(xdut.xcontrol.awake_l) v(xdut.xcore.vbn)
-tran 50n 1300u
+* steps of up to 100 ns, since the clock marks give a time point at every edge
+tran 50n 1300u 0 100n
 meas tran vbn_before_wake_v find v(xdut.xcore.vbn) at=9.9u
 meas tran asleep_at when v(xdut.xcontrol.awake_l)=0.9 fall=1 td=20u
 let sleep_again_us = asleep_at*1e6

@@ -20,6 +20,7 @@ vvin vin_source 0 pwl(0 0.0625 85u 0.0625 85.1u 0.010 210u 0.010 210.1u 0.250
 .control
 set num_threads=1
 save v(done) v(codev) i(vdda) i(vref) i(vddd) v(vdda) v(vref_source)
+* steps of up to 100 ns, since the clock marks give a time point at every edge
 tran 50n 652u 0 100n
 
 * analog power over the five conversions, VDDD apart

@@ -29,7 +29,8 @@ vvin vin_source 0 pwl(0 0.0625 85u 0.0625 85.1u 0.4375 210u 0.4375 210.1u 0.250)
 .control
 set num_threads=1
 save v(done) v(codev) v(vdda) v(vddd)
-tran 50n 927u
+* steps of up to 100 ns, since the clock marks give a time point at every edge
+tran 50n 927u 0 100n
 
 * the square reached both rails through the conversions
 meas tran vdda_top max v(vdda) from=401u to=925u

@@ -21,7 +21,8 @@ vvin vin_source 0 pwl(0 0.250 90u 0.250 90.1u 0.0625 215u 0.0625 215.1u 0.4375
 .control
 set num_threads=1
 save v(done) v(codev) v(ready) v(xdut.xcore.vbn) v(xdut.wake_neg)
-tran 50n 532u
+* steps of up to 100 ns, since the clock marks give a time point at every edge
+tran 50n 532u 0 100n
 
 * sleep levels just before the wake
 meas tran vbn_before_wake_v find v(xdut.xcore.vbn) at=9.9u
