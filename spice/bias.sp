@@ -46,7 +46,7 @@ xft2a nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd
 xft2b nft WAKE_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * SLEEP LEVELS
-xpd1 VBP SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd1 VBP SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; slow, so the loads' drains rise gently at sleep entry
 xpd3 VCAS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * VBN is pulled up in sleep, so every NMOS on it is on and the gated footer alone blocks each
 * branch. The nfet pull-up stops near VDDA - Vt (1.69 to 1.72 V at ff_hot).
@@ -66,8 +66,16 @@ xpu2 VDDA SLEEP VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * the diode's own level and the diode adds no charge that the wake kick would then return.
 xstp nstp SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off first at sleep entry
 xstw VSTK wake_negb nstp VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on only once WAKE_NEG is up
+* SLEEP's rise kicked nstp 27 mV over VDDA through xstp before xstw could pass it to VSTK.
+xcnp nstp VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF
 xwip wake_negb WAKE_NEG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwin wake_negb WAKE_NEG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it switches late in the rise
+* WAKE_NEG's fall at sleep entry took wake_negb 60 mV under VSS through the inverter's gates.
+xcwn wake_negb VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
+* WAKE_NEG hold
+* The level shifter's pull-up is slow, and VBP's rise through xcwk lifted WAKE_NEG 10 mV over
+* VDDA. This pull-up holds the line once wake_negb has fallen.
+xwh WAKE_NEG wake_negb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstd VDDA VDDA VSTK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstk VSTK WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF
 xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; 0.72 pF
@@ -76,6 +84,11 @@ xcstk VSTK VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; 0.72 pF
 xcbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccs VDDA VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The footers' turn-on at wake pulls the PMOS drains down, and their gate charge took VBP
+* 25 mV under VSS just after the start-up clamp let go. WAKE_NEG's rise through this
+* capacitor lifts VBP by more than that. At sleep entry VBP is still far above VSS when
+* WAKE_NEG falls.
+xcwk VBP WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 0.17 pF
 
 * WELL DIODES
 * Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um

@@ -15,7 +15,11 @@ xnb xb x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 
 * OUTPUT DRIVER
 * its pull-down takes the gated gate lines to VNEG
-xop OUT xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pull-up is long so that the gated line rises in about 100 ns and the footers turn on
+* gently. With L = 0.5 they turned on within 3 ns, and the fall of their drains pushed
+* comp_cs and the comparator's cascode bias node over VDDA. The bias block holds the line
+* at VDDA once it is up.
+xop OUT xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon OUT xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DEEP N-WELL
