@@ -71,7 +71,7 @@ xcnp nstp VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF
 xwip wake_negb WAKE_NEG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwin wake_negb WAKE_NEG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it switches late in the rise
 * WAKE_NEG's fall at sleep entry took wake_negb 60 mV under VSS through the inverter's gates.
-xcwn wake_negb VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
+xcwn wake_negb VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 0.13 pF
 * WAKE_NEG hold
 * The level shifter's pull-up is slow, and VBP's rise through xcwk lifted WAKE_NEG 10 mV over
 * VDDA. This pull-up holds the line once wake_negb has fallen.
