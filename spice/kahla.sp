@@ -83,9 +83,4 @@ cw_iref iref VSS 10f
 cw_ramp ramp VSS 15f
 cw_hold hold VSS 10f
 cw_vstk vstk VSS 20f
-
-* DECOUPLING
-* The input pair's channel charge lifted comp_cs 22 mV over VDDA at every wake, and its rise
-* at sleep entry kicked the comparator's cascode bias node over VDDA.
-xccs comp_cs VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 .ends
