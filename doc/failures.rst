@@ -640,6 +640,40 @@ Bias cascode node over VDDA at wake
    ndc rose 27 mV over VDDA at the first wake at ff_hot (2.008 V on xmc), kicked by
    WAKE_NEG's rise through the switches. Fix: 0.2 pF from ndc to VDDA, which leaves 2.6 mV.
 
+VBP under VSS at wake
+   VBP dipped 25 mV under VSS at every wake at ff_hot, 2.005 V on the eight PMOS devices
+   on it. Cause: the footers turned on within about 3 ns, and the long PMOS devices on VBP
+   released their gate charge as their drains fell. An extra VBP pull-down on wake_negb
+   (W = 0.42, L = 0.5) left the dip as it was and sent the comparator's hs to -1.46 V at
+   sleep entry. A W = 4 hold released late gave -14 mV, 3.2 pF on VBP gave -14 mV, a
+   W = 8 hold gave -10 mV with its own gate at 2.34 and -0.61 V, and a strong start-up
+   clamp gave -19 mV, because the drains fall faster than any clamp answers. Fix: about
+   0.17 pF from VBP to WAKE_NEG, which lifts VBP while the drains fall (-3 mV), with a
+   thick-oxide hold on WAKE_NEG so that VBP's rise cannot lift the line over VDDA.
+
+Comparator nodes over VDDA at wake
+   The comparator's vcd rose 37 mV and comp_cs 22 mV over VDDA at wake at ff_hot. Cause:
+   WAKE_NEG rose in 16 ns and the footers turned on at once. Fix: the level shifter's
+   output pull-up at L = 2, so that WAKE_NEG rises in 113 ns (10 to 90%). L = 4 and 10
+   alone left VBP's dip, and W = 0.84 kicked VSTK to 1.991 V at the second wake.
+
+Bias nodes outside the rails at sleep entry
+   The node between the two VSTK pull-ups (nstp) rose 27 mV over VDDA through xstp's gate
+   at SLEEP's rise, and wake_negb dipped 69 mV under VSS at WAKE_NEG's fall (xstw 2.003 V).
+   A thick-oxide keeper from nstp to VSTK lifted VSTK's sleep level to 1.958 V by xstp's
+   leakage. Fix: about 0.2 pF from nstp to VDDA and 0.13 pF from wake_negb to VSS, and
+   VBP's pull-down at L = 2 so that VBP falls more slowly at sleep entry.
+
+Comparator vcd over VDDA at sleep entry (open)
+   With every repair above the stress figure reads 1.995 V at ff_hot, set by xvcg: the
+   comparator's vcd rises about 16 mV over VDDA while o2 rises and AWAKE falls. vcd has no
+   capacitance of its own and is coupled in the extraction to o2 (9.1 fF), x (7.9 fF) and
+   vcn (7.7 fF), and its only pull-up, xvcp, is weak while VBP is still about 0.4 V.
+   50 fF from vcd to VDDA in a copy of the extracted comparator gained only 1.5 mV, so the
+   rise is not a plain capacitive kick. VBP's pull-down at L = 4 to 8 brought vcd to
+   1.992 V but took o1 over VDDA (1.997 to 2.002 V on xgng), and an RC delay on the
+   comparator's AWAKE did not help. The row stands in signoff/pending.
+
 CI cost
 -------
 
