@@ -1,113 +1,120 @@
 CPU cost
 ========
 
-The benches were timed one at a time at tt with ``/usr/bin/time`` around ``ngspice -b`` on the
-decks that ``signoff run signoff/kahla.toml`` wrote for the schematic (one thread, 8-core
-machine, other jobs running beside them). The leak bench exists at ff_hot only and was timed
-there.
+CI must pass on a machine with two cores inside its 120 minutes, so ``bash .ci/run`` is held
+to 120 CPU-minutes on an 8-core machine. The run below is the fresh-clone run at revision
+62eef76, with an empty HOME and nothing else running. ``/usr/bin/time -v`` gave 4475 s of
+user and 71 s of system time, 75.8 CPU-minutes, in 12.7 minutes of wall time. The spec check
+of the macro configuration took 543 s of wall time and its fault check 119 s. Both
+configurations ended as expected (SIGNOFF OPEN, with only the rows of signoff/pending open).
+
+The split by bench comes from process accounting (``accton``) over the same run. Each
+ngspice process was matched to its run folder by the time its log was last written.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Simulated time
-     - Clock cycles
+   * - Bench or tool
+     - Runs
      - CPU time (s)
-     - CPU per cycle (ms)
-   * - convert
-     - 652 us
-     - 1669
-     - 148
-     - 89
-   * - burst
-     - 1300 us
-     - 3328
-     - 282
-     - 85
+     - CPU per run (s)
+   * - convert (three corners and four samples at tt)
+     - 7
+     - 728
+     - 104
+   * - model (four decks at each of three corners)
+     - 12
+     - 779
+     - 65
    * - ripple
-     - 927 us
-     - 2373
-     - 236
-     - 100
-   * - wake
-     - 532 us
-     - 1362
-     - 109
-     - 80
+     - 3
+     - 674
+     - 225
+   * - comparator (three corners and four samples at tt)
+     - 7
+     - 391
+     - 56
    * - sleep
-     - 460 us
-     - 1178
-     - 97
-     - 83
-   * - leak (ff_hot)
-     - 2 x 60 us
-     -
-     - 2.7
-     -
-   * - bias
-     - 80 us
-     -
-     - 11
-     -
-   * - ramp_ref
-     - AC
-     -
-     - 2.1
-     -
-   * - comparator
-     - about 1.4 ms
-     -
-     - 20
-     -
-   * - gidl (DC)
-     -
-     -
-     - 0.2
-     -
-   * - flow (OpenROAD, four threads)
-     - 6.8 ms in Icarus
-     -
+     - 3
      - 259
+     - 86
+   * - core, macro configuration
+     - 3
+     - 221
+     - 74
+   * - core, drawn-core configuration
+     - 3
+     - 219
+     - 73
+   * - wake
+     - 3
+     - 212
+     - 71
+   * - burst (tt)
+     - 1
+     - 180
+     - 180
+   * - leak (ff_hot)
+     - 1
+     - 170
+     - 170
+   * - bias
+     - 3
+     - 73
+     - 24
+   * - ramp_ref
+     - 3
+     - 7
+     - 2
+   * - fault comparator_pair_doubled (model bench at ff_hot)
+     - 4
+     - 213
+     - 53
+   * - fault ramp_ref_no_zero_resistor
+     - 3
+     - 6
+     - 2
+   * - OpenROAD (flow bench)
+     -
+     - 301
+     -
+   * - Python (pytest, signoff, model fits, post scripts)
+     -
+     - 43
+     -
+   * - KLayout and Magic (DRC, LVS, extraction)
+     -
+     - 38
+     -
+   * - everything else (apt, Yosys, Icarus, make)
+     -
+     - 13
      -
 
-The flow bench was timed with ``/usr/bin/time`` around ``signoff sim signoff/kahla.toml flow``
-at revision 0b50bd4. It took 2.5 minutes of wall time, nearly all of it in the flow, and the
-logic bench and reset test on the synthesized netlist add about a second.
+ngspice took 4132 s of the 4530 s that accounting recorded.
 
-One clock cycle of the whole macro with its logic costs about 85 ms of CPU at tt, and the
-supply square of the ripple bench raises it to 100 ms. The longest run, the burst, takes
-4.7 CPU minutes, under the 10 minutes allowed for one full-circuit transient.
+How the cost was cut
+--------------------
 
-A whole ``signoff run`` starts 17 macro runs (convert at three corners and four mismatch
-samples, wake, sleep and ripple at three corners, and the burst) beside the block benches,
-about 45 CPU minutes from the figures above. In CI at revision ddba0cb the spec check took
-434 s of wall time on 8 cores, and the whole of ``.ci/run`` 7.5 minutes.
+At revision 68db856 the same command took 231 CPU-minutes of user time. No row, corner,
+sample, fault or check was removed. Three changes brought it down:
 
-Second cut, with the core extracted
------------------------------------
+* The bench clock. The clock pin was a 50 ohm source into 20 fF, a 1 ps time constant, and
+  each corner of its trapezoid cut the time step to picoseconds, which took about a dozen
+  points to grow back. The clock is now a smooth 2 ns edge (10 to 90%) through the same
+  50 ohm, and a time mark 0.3 ns after each crossing makes the simulator land on every
+  edge. The logic takes every edge 0.3 ns late, where before it took each edge 0 to 1 ns
+  late. On a 150 us cut of the convert deck the time points fell from 20,403 to 8,633, the
+  iterations from 53,227 to 29,009 and the CPU time from 77 s to 40 s. The codes of every
+  macro bench stayed the same at tt, and the model's trip time moved by under 0.01 raw
+  codes. The sleep current at tt moved by 1.2%. The leak bench shares the same clock.
+* Steps of at most 100 ns instead of 50 ns in the convert, burst, ripple and wake decks,
+  since the clock marks set a point at every edge. The convert deck at tt fell from 124 to
+  107 CPU-s, with the same codes at tt and ss_cold and the same error at ff_hot as the
+  earlier run (0.39 LSB). The sleep and model decks keep their steps, because the stress
+  peaks and the trip levels are read from them.
+* The planted fault comparator_pair_doubled is aimed at the row inl_fast_hot, the model's
+  INL at ff_hot, where the doubled pair was always caught (1.27 raw LSB in this run). It
+  reruns the model bench at one corner instead of three.
 
-With ramp, sample_hold and comparator simulated from their extraction (about 1.05 pF of
-wiring capacitance in 276 capacitors), a local ``make clean test`` at revision 83188f7 took
-20.6 minutes of wall time and 131 CPU minutes on 8 cores, with the spec check of the macro
-configuration at 1157 s. The ripple runs were the longest, with about 6.5 CPU minutes each
-seen on the process list while they ran, still under the 10 minutes allowed for one
-full-circuit transient. The leakage bench now runs the macro's control part and two cores
-for 520 us, and the drawn-core bench converts five inputs in about a minute. The timings of
-the single benches were not measured again one at a time. ``bash .ci/run`` in a fresh clone
-at 3f5960d took 17.1 minutes of wall time and 113 CPU minutes.
-
-Model bench
------------
-
-The model bench runs its conversion deck beside the chain of block decks, two ngspice runs
-at a time on one thread each. In the ``make test`` below, its run at tt took 5.9 minutes of
-wall time while other benches shared the cores: the noise deck 42 s, the ramp deck 53 s and
-the trip deck 130 s one after another, and the conversion deck 5.9 minutes beside them.
-
-A local ``make test`` at revision d152824 took 27.3 minutes of wall time on 8 cores. The
-spec check of the macro configuration took 1025 s and its fault check 526 s, most of the
-latter in the model bench that the fault comparator_pair_doubled runs again at three corners.
-
-``bash .ci/run`` in a fresh clone at revision 05062e4 took 25.3 minutes of wall time on 8
-cores, with the spec check of the macro configuration at 1040 s and its fault check at
-400 s.
+Attempts that did not work are in Design failures, section CI cost.
