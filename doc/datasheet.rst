@@ -19,8 +19,8 @@ and stops the count at the first two consecutive high samples.
 
 The core (ramp, sample_hold, comparator) is drawn. Bias, ramp_ref, the pump and the level
 shifter are not drawn yet. The control logic is placed and routed on its own by the kit's
-OpenROAD flow on sky130hd (79.5 x 79.5 um) with no violation, and with 116.79 ns of setup
-slack and 0.087 ns of hold slack over slow and fast cells with a 5% derate (run A). Its
+OpenROAD flow on sky130hd (79.5 x 79.5 um) with no violation, and with 116.78 ns of setup
+slack and 0.089 ns of hold slack over slow and fast cells with a 5% derate (run A). Its
 netlist passes the logic bench and the reset test in Icarus. The routed logic is not yet
 placed beside the drawn cells.
 
@@ -201,8 +201,8 @@ A pulse shorter than one period can fall between two edges and is then missed. B
 READY is checked on the accepting edge, a START sampled high on the edge before READY
 rises, or on that edge, begins a conversion, and a START that is low again by the edge
 before READY rises is ignored. A START still high on edge 318 begins the next conversion on
-edge 320, so a held START gives conversions with no gap. The logic bench checks START at 16 phases of CLK and RST_N released at six phases, on
-the RTL and on the synthesized netlist.
+edge 320, so a held START gives conversions with no gap. The logic bench checks START at 16
+phases of CLK and RST_N released at six phases, on the RTL and on the synthesized netlist.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,8 @@ Wake and sleep
 
 WAKE reaches the logic two rising edges after it rises, and AWAKE, which wakes the analog,
 rises on that edge. READY rises 46 cycles later, 47 to 48 cycles (18.36 to 18.75 us) after
-WAKE. The wake bench read 18.52 us at tt (run D below), and the wake row holds a
-conversion started 20.0 us after WAKE.
+WAKE. The wake bench read 18.52 us at tt, ss_cold and ff_hot (run A below), and the wake
+row holds a conversion started 20.0 us after WAKE.
 
 When WAKE falls the macro is asleep two rising edges later. A conversion in progress stops
 without DONE. The pump is refreshed at CLK/16 for 16 of its periods after sleep entry and
@@ -253,20 +253,12 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``make test`` (``signoff run`` on both configurations) at revision 4adb2d9. Its
-  macro configuration failed one row, model_counter_grid at tt, where a trip fell in the
-  same simulator time step as a clock edge. The model bench now accepts either code there
-  (revision a10133a). Every other figure of run A is unaffected by that change.
-* D: the schematic run of ``signoff run signoff/kahla.toml`` at revision ddba0cb, from
-  before the second cut.
-* G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` ran it
-  after run A.
-* S: ``signoff sim signoff/kahla.toml sleep --corner ff_hot`` at revision e3471c5, with the
-  core extracted. Its split of the sleep current is from before the ramp_ref and comparator
-  changes of run A, whose sleep current at ff_hot it matches (2.18 nA).
-* M: ``signoff sim signoff/kahla.toml model --corner tt,ss_cold,ff_hot`` at revision
-  97299a6. The model's parameters come from block runs at each corner, and its transistor
-  codes from the conversion deck that it runs on the extracted core at the same corner.
+* A: ``bash .ci/run`` in a fresh clone at revision 62eef76 with an empty HOME, which runs
+  ``make test`` (``signoff run`` on both configurations). The model figures come from the
+  model bench of the same run, whose parameters come from block runs at each corner and
+  whose transistor codes come from the conversion deck that it runs on the extracted core
+  at the same corner.
+* G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` ran it.
 
 "Extracted core" means that ramp, sample_hold and comparator are simulated from their
 extraction (capacitance only) and every other block from its schematic. signoff labels
@@ -294,7 +286,7 @@ after the two-point correction below.
      - A
    * - the same, 4 mismatch samples at tt (LSB)
      - ±2
-     - 0.31 to 0.62
+     - 0.42 to 0.73
      -
      -
      - extracted core
@@ -330,7 +322,7 @@ after the two-point correction below.
    * - drawn core converting alone (LSB)
      - ±2
      - 0.29
-     - 0.21
+     - 0.20
      - 0.44
      - extracted core
      - A
@@ -341,16 +333,16 @@ after the two-point correction below.
      -
      - extracted core
      - A
-   * - sleep current, VDDA plus VREF (nA)
+   * - sleep current, VDDA, VREF and the analog blocks' VDDD (nA)
      - ≤ 10
-     - 1.95
-     - 1.87
-     - 2.18
+     - 2.09
+     - 2.07
+     - 2.75
      - extracted core
      - A
    * - the same at typical, stretch row (nA)
      - ≤ 1
-     - 1.95, not met
+     - 2.09, not met
      -
      -
      - extracted core
@@ -366,21 +358,21 @@ after the two-point correction below.
      - ≥ 20
      -
      -
-     - 30.2
+     - 29.2
      - extracted core
      - A
-   * - gate-to-drain stress of gated devices (V)
+   * - gate-oxide stress of 1.8 V analog devices outside the rails (V)
      - ≤ 1.98
-     - 1.72
-     - 1.49
-     - 1.85
+     - 1.82
+     - 1.64
+     - 1.99, not met
      - extracted core
      - A
    * - bias start-up (us)
      - ≤ 10
-     - 4.77
-     - 5.40
-     - 4.03
+     - 5.18
+     - 5.81
+     - 4.41
      - extracted ramp, schematic bias
      - A
    * - VREF/R_REF loop phase margin (deg)
@@ -392,60 +384,74 @@ after the two-point correction below.
      - A
    * - comparator falling threshold at VIN = 0 V (mV)
      - ≥ 2
-     - 6.67
-     - 6.11
-     - 7.77
+     - 6.70
+     - 6.14
+     - 7.84
      - extracted comparator
      - A
    * - the same, 4 mismatch samples at tt (mV)
      - ≥ 2
-     - 4.47 to 7.83
+     - 4.36 to 7.52
+     -
+     -
+     - extracted comparator
+     - A
+   * - COMP fall after RESET, ramp above the rising threshold (ns)
+     - ≤ 100
+     - 12.8
+     - 16.3
+     - 11.1
+     - extracted comparator
+     - A
+   * - the same, 4 mismatch samples at tt (ns)
+     - ≤ 100
+     - 12.3 to 15.3
      -
      -
      - extracted comparator
      - A
    * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
      - ≤ 1, stretch ≤ 0.5
-     - 0.82
-     - 0.70
-     - 0.87
+     - 0.80
+     - 0.68
+     - 0.88
      - model
-     - M
+     - A
    * - DNL, from the model bench (LSB)
      - ≤ 0.5
      - 0.009
      - 0.007
      - 0.010
      - model
-     - M
+     - A
    * - DNL of D rounded to 8 bits, from the model bench (LSB)
      - no row
      - 0.37
      - 0.48
      - 0.58
      - model
-     - M
+     - A
    * - model agreement, worst of the three DC inputs, from the model bench (LSB)
      - ≤ 1
      - 0
      - 0
      - 0
      - model against extracted core
-     - M
+     - A
    * - noise estimate, rms, from the model bench (LSB)
      - no row
      - 0.050
      - 0.048
      - 0.054
      - model
-     - M
+     - A
    * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
      - no row
-     - 0.016
-     - 0.007
-     - -0.040
+     - 0.126
+     - -0.051
+     - -0.024
      - model
-     - M
+     - A
 
 INL and DNL follow IEEE Std 1241 on the raw transition levels, in raw code widths. A raw
 code is narrower than an LSB at every corner (see raw codes over 0 to 0.5 V), so these
@@ -476,14 +482,14 @@ Sleep current
 -------------
 
 The sleep bench averages the current over two whole 10 kHz refresh periods once the fast
-refresh has ended, with VIN at 0.25 V. Its row figure is the VDDA and VREF current of the
-whole macro plus the VNEG p-well junctions of the pump and the WAKE_NEG level shifter.
-Those junctions cannot sit on the pumped node in a transient (Design failures, section
-Simulator and kit), so a copy of them runs on a follower of VNEG. Their
-current is added in full, although the pump serves it from VREF at half the charge. VDDD is
-measured apart. The leak bench powers the core from its own supply, with its gated line
-from the macro's own level shifter on the pumped VNEG, beside a second core whose gated
-line is at 0 V.
+refresh has ended, with VIN at 0.25 V. Its row figure is the current of the analog blocks
+from every rail: VDDA, VREF, and the VDDD current of the pump's kick inverters, the level
+shifter's input inverter and the comparator's output stage, which take VDDD through a
+0 V meter of their own in the macro netlist. The VNEG p-well junctions of the pump and the
+level shifter sit on the pumped node. The control logic's kit buffers draw the rest of
+VDDD, which is printed apart. The leak bench powers the core from its own supply, with its
+gated line from the macro's own level shifter on the pumped VNEG, beside a second core
+whose gated line is at 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -495,59 +501,55 @@ line is at 0 V.
      - ff_hot
      - Bench
      - Run
-   * - VDDA plus VREF, with the VNEG p-well junctions (nA)
-     - 1.94
-     - 1.87
-     - 2.18
+   * - analog blocks, row figure (nA)
+     - 2.09
+     - 2.07
+     - 2.75
      - sleep
      - A
    * - VDDA (nA)
-     -
-     -
-     - 1.318
+     - 1.196
+     - 1.201
+     - 1.464
      - sleep
-     - S
+     - A
    * - VREF (nA)
-     -
-     -
-     - 0.865
+     - 0.780
+     - 0.771
+     - 0.874
      - sleep
-     - S
-   * - VNEG p-well junctions (pA)
-     -
-     -
-     - 0.42
+     - A
+   * - VDDD of the analog blocks (nA)
+     - 0.109
+     - 0.093
+     - 0.413
      - sleep
-     - S
+     - A
+   * - VDDD of the logic's kit buffers and inverters (nA)
+     - 0.293
+     - 0.418
+     - 0.792
+     - sleep
+     - A
    * - gated core alone, bias to comparator (pA)
      -
      -
-     - 26.7
+     - 28.7
      - leak
      - A
    * - the same core with its gated line at 0 V (pA)
      -
      -
-     - 806.9
+     - 837.4
      - leak
      - A
-   * - VDDD (nA)
-     -
-     -
-     - 2.81
-     - sleep
-     - S
 
 The gated core is about 1% of the figure at ff_hot. Most of the rest is the pump's refresh
-charge, and the pump bench alone draws 1.47 to 1.72 nA at the crossed corners (Crossed
-corners, section Results). The stretch row (1 nA at tt) is missed after three attempts on
-the pump's gate drive (Design failures, section Sleep current at typical).
+charge. The stretch row (1 nA at tt) is missed after three attempts on the pump's gate
+drive (Design failures, section Sleep current at typical).
 
-At ff_hot VDDD draws more than VDDA and VREF together in sleep, and no row judges it. Its figure
-covers the kit buffers and inverters, the comparator's output inverter and the input
-inverters of the pump and level shifter. The control logic runs in Icarus in every
-bench and draws no current there, so its leakage and the clock it still receives in sleep
-are not in any figure.
+The control logic runs in Icarus in every bench and draws no current there, so its own
+leakage and the clock that it still receives in sleep are in no figure.
 
 VNEG
 ----
@@ -583,7 +585,7 @@ voltage, and the model cannot show where.
 .. figure:: figures/gidl_sweep.png
 
    Drain current of a gated nfet_01v8 against its gate voltage at ff_hot (run G), with VNEG
-   from the sleep bench of run S and -VREF/2.
+   from the sleep bench of run A and -VREF/2.
 
 Calibration
 -----------
@@ -613,10 +615,10 @@ Limits of use
   bench uses 50%. Clock jitter has not been simulated.
 * **Clock in sleep.** The pump is refreshed from CLK, so CLK must keep running in sleep.
   Without it, or in reset, VNEG is not held and the gated devices lose their negative gate.
-* **START.** START is sampled on rising CLK edges without a synchronizer, so the host must
-  drive it synchronous to CLK. The benches change it between edges. RST_N asserts
-  asynchronously, but its release is not synchronized and must also be kept away from a
-  rising edge.
+* **START and RST_N.** START passes a two-flop synchronizer, so it may change at any time,
+  but a pulse shorter than one clock period can be missed (Timing, section Conversion).
+  RST_N asserts asynchronously. Its release is not synchronized, and the logic bench
+  releases it at six phases of CLK, 1 ps either side of both edges among them.
 * **VIN source.** The benches drive VIN through 10 kOhm into about 15 pF of hold
   capacitance, a time constant of 150 ns plus the sample switch. Eight cycles of tracking
   (3.125 us) are about 21 time constants. A full-scale step settles to a quarter of an LSB
@@ -627,10 +629,10 @@ Limits of use
 * **Input range.** Only 0 to 0.5 V is specified. Above it the code rises to 610 and then
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the
-  ramp resets, which needs a falling threshold of at least 2 mV. The worst of 30 mismatch
-  samples at tt reads 2.10 mV (Mismatch, section Comparator, 30 samples), with a spread of
-  1.89 mV about a nominal 6.67 mV, so about one part in 150 is expected under 2 mV. On such
-  a part, a conversion that follows one near 0 V can read about three raw codes low.
+  ramp resets. RESET holds the comparator's output stage off while the ramp is reset, so
+  COMP falls within 16.3 ns at every corner of run A, within 16.3 ns over 30 samples at
+  tt (Mismatch, section Comparator, 30 samples) and within 20.5 ns over the samples of the
+  crossed corners (Crossed corners, section Results), whatever the sample's thresholds.
 * **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
   the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).
 
