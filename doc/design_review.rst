@@ -275,3 +275,105 @@ other block from its schematic, unless the row names another run.
        that state.
      - pump bench at every corner.
      - closed: the line recovers within 0.11 us at tt, ss_cold and ff_hot.
+
+Review of the finished specification
+------------------------------------
+
+Runs at revision 68db856, where the macro configuration passed, found R30 to R36. Figures
+below are from ``bash .ci/run`` in a fresh clone at revision 62eef76 (run A of the
+datasheet), with ramp, sample_hold and comparator simulated from their extraction and every
+other block from its schematic, unless the row names another run. The 30 comparator samples
+and the crossed corners are from the runs that Mismatch and Crossed corners name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R30
+     - VSTK rose to 2.024 V at every wake at ff_hot, about 16 ns after SLEEP fell, because
+       its pull-up was already on when WAKE_NEG rose and kicked it through the 0.1 pF MIM.
+       Stack devices with their sources near 0 V saw up to 2.021 V for about 25 ns. The
+       sleep bench scanned only the gated devices against WAKE_NEG and did not see it.
+     - serious
+     - The pull-up waits for WAKE_NEG through a thick-oxide inverter, the capacitor from
+       VSTK to VSS grew to 0.72 pF so that the entry kick is about 0.19 V, and 50 fF holds
+       the start-up node. The stress scan covers gate to drain and gate to source of every
+       1.8 V device of the analog blocks through two sleep entries and three wakes. The
+       wider scan found more: WAKE_NEG now rises in 113 ns, 0.17 pF from VBP to WAKE_NEG
+       lifts VBP at wake, a pull-up holds ramp_ref's nx at VDDA in sleep, and capacitors
+       hold three bias nodes.
+     - sleep bench at every corner.
+     - open: the stress row reads 1.817 / 1.637 / 1.995 V at tt / ss_cold / ff_hot in run
+       A, with every 1.8 V analog device scanned. VSTK peaks at 1.980 to 1.985 V at the
+       three wakes at ff_hot, so the stack devices are inside the limit. The figure is set
+       by the comparator's vcd at sleep entry (Design failures, section Wake, stress and
+       release); the row stands in signoff/pending.
+   * - R31
+     - The pump's kick inverters were driven outside the rails by the hold node through the
+       9 fF kick capacitor (ph1b from -0.060 to 2.117 V in the pump bench at ff_hot), which
+       put 2.158 V across the minimum 1.8 V inverters.
+     - moderate
+     - The kick inverters and the level shifter's input inverter are thick-oxide devices.
+       A wider 1.8 V inverter and a capacitor on the node were tried first (doc/failures).
+     - pump and sleep benches.
+     - closed: the kick inverters are thick oxide and out of the 1.8 V scan. In
+       ``signoff sim signoff/kahla.toml pump --corner ff_hot`` at 749b9f4 their node swings
+       from -0.136 to 2.107 V, and in run A the thick devices see at most 2.04 V.
+   * - R32
+     - A START edge inside the setup and hold window could split the 14 flops that
+       ``start && ready_q`` fed, leaving busy, READY and SAMPLE in a state that only WAKE or
+       RST_N left.
+     - serious
+     - START passes a two-flop synchronizer, and the idle branch sets SAMPLE, RESET and
+       READY on every cycle, so every state returns to READY.
+     - rtl bench: START at 16 clock phases, RST_N released at six phases, START just before
+       READY, and the split state forced; the same bench on the routed netlist.
+     - closed: rtl failures 0 and reset unknowns 0 on the RTL and on the routed netlist in
+       run A. The forced split state returns to READY on the next edge. The planted fault
+       logic_ready_late is still caught (88 failures).
+   * - R33
+     - The sleep figure counted VDDA and VREF only, and left out the analog blocks' VDDD
+       current (pump kick inverters, level shifter input, comparator output).
+     - moderate
+     - The analog blocks take VDDD through a 0 V meter in the macro netlist, and the sleep
+       figure adds its current. The logic and its kit buffers are printed apart.
+     - sleep bench at every corner.
+     - closed: 2.09 / 2.07 / 2.75 nA at tt / ss_cold / ff_hot in run A, of which
+       0.11 / 0.09 / 0.41 nA is the analog blocks' VDDD. The logic's kit buffers draw
+       0.29 / 0.42 / 0.79 nA apart.
+   * - R34
+     - The comparator fell again at the ramp reset only by its falling threshold at 0 V,
+       7.26 mV on average with a sigma of 1.89 mV over 30 samples, about 2.5 sigma from the
+       2 mV needed.
+     - serious
+     - A clamp on the first stage's output, gated by RESET, turns the second stage and the
+       hysteresis off while the ramp is reset, so COMP falls at every reset whatever the
+       thresholds. New rows comparator_reset_release and comparator_reset_release_mismatch.
+     - comparator bench at every corner and 4 samples; 30 samples and the crossed corners
+       outside CI.
+     - closed: COMP falls 12.8 / 16.3 / 11.1 ns after RESET at tt / ss_cold / ff_hot and
+       12.3 to 15.3 ns over the four samples in run A. Over 30 samples at tt it falls within
+       16.3 ns, and within 20.5 ns at the crossed corners. The falling threshold at 0 V is
+       still judged (6.70 / 6.14 / 7.84 mV, samples 4.36 to 7.52 mV).
+   * - R35
+     - The p-well junctions at VNEG sat on an ideal follower of VNEG in the sleep and pump
+       benches.
+     - moderate
+     - The junctions sit on the pumped node in the macro netlist, through the kit's model
+       card without its series resistance, and the followers are gone.
+     - sleep, pump and leak benches.
+     - closed: VNEG -0.237 / -0.239 / -0.234 V with the junctions on the pumped node in
+       run A; the leakage ratio at ff_hot is 29.2.
+   * - R36
+     - The pending row of the drawn core called a documented behaviour of signoff a tool
+       fault.
+     - moderate
+     - The row's reason names bias, ramp_ref and core_wells as the cells with no layout.
+     - signoff/pending.
+     - closed: reworded. The row stays until bias and ramp_ref are drawn.
