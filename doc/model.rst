@@ -100,10 +100,9 @@ takes less of that charge.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/kahla.toml model --corner
-tt,ss_cold,ff_hot`` at revision 97299a6, where the model bench ran at each corner with ramp,
-sample_hold and comparator extracted and every other block from its schematic. The same
-bench in ``make test`` at 4adb2d9 gave the same figures.
+The figures below are from the model bench in ``bash .ci/run`` in a fresh clone at revision
+62eef76, where it ran at each corner with ramp, sample_hold and comparator extracted and
+every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +136,9 @@ bench in ``make test`` at 4adb2d9 gave the same figures.
      - 0.007
      - 0.035
    * - comparator delay at S0 (ns)
-     - 700
-     - 828
-     - 526
+     - 686
+     - 790
+     - 534
    * - spread of the static trip offset over 0 to 0.55 V (mV)
      - 10.1
      - 8.6
@@ -147,11 +146,11 @@ bench in ``make test`` at 4adb2d9 gave the same figures.
    * - raw codes over 0 to 0.5 V
      - 403.5
      - 488.1
-     - 326.3
-   * - INL (raw LSB), row inl at most 1
-     - 0.82
-     - 0.70
-     - 0.87
+     - 326.4
+   * - INL (raw LSB), rows inl and inl_fast_hot at most 1
+     - 0.80
+     - 0.68
+     - 0.88
    * - DNL (raw LSB), row dnl at most 0.5
      - 0.009
      - 0.007
@@ -165,12 +164,12 @@ bench in ``make test`` at 4adb2d9 gave the same figures.
      - 0.048
      - 0.054
    * - mid-scale shift under the supply square, one phase (LSB)
-     - 0.016
-     - 0.007
-     - -0.040
+     - 0.126
+     - -0.051
+     - -0.024
    * - worst trip-time error against the transistors (raw codes), own row at most 0.5
-     - 0.14
-     - 0.07
+     - 0.13
+     - 0.06
      - 0.17
    * - model agreement at 10, 250 and 490 mV (LSB), row model_agreement at most 1
      - 0
@@ -178,27 +177,30 @@ bench in ``make test`` at 4adb2d9 gave the same figures.
      - 0
 
 At every corner the model's codes equal the transistor codes at all five conversions.
-Placing each transistor trip on the measured clock edges gives the code that the logic
-latched in every conversion (own row model_counter_grid). One trip at tt (the 437.5 mV
-calibration input) fell 0.36 ns after a clock edge, inside the same simulator time step.
-The logic's input bridges act at the analog time points, so both reach the logic at once
-and either code is possible. The bench counts such trips (trips_at_an_edge) and accepts
-either code for them. It counted this one as a miss in ``make test`` at 4adb2d9, before
-that rule.
+Placing each transistor trip on the clock edges gives the code that the logic latched in
+every conversion (own row model_counter_grid). The logic's input bridges act at the analog
+time points, so a trip that shares a time step with a clock edge reaches the logic with it,
+and either code is possible. The bench counts such trips (trips_at_an_edge, one at tt in
+this run) and accepts either code for them. One such trip was counted as a miss in
+``make test`` at 4adb2d9, before that rule.
 
 The bow from the cascode's output resistance is under 0.01 mV, so the INL comes almost
 entirely from the trip level. The static offset rises by 8.6 to 12.1 mV over the input range,
 mostly as a gain error that the correction removes, and the bend near balance leaves the bow
-of up to 0.87 raw LSB. The stretch row inl_stretch (0.5) is not met at any corner.
+of up to 0.88 raw LSB. The stretch row inl_stretch (0.5) is not met at any corner.
 
-The model's release delay, half the output bridge's edge plus the RESET inverter (0.69 to
-0.83 ns), is 1.4 to 1.6 ns shorter than the delay from the clock edge to the ramp's release
-in the transistor run (2.20 to 2.39 ns). We have not traced where in the co-simulated logic
-path the rest arises. It moves every trip by under 0.01 raw codes, so the release delay is
-left as the block runs give it.
+The bench takes each clock edge at the first time point past the logic's threshold, which
+the bench clock's time marks place 0.3 ns after the crossing, because that is where the
+logic sees it. The model's release delay, half the output bridge's edge plus the RESET
+inverter (0.70 to 0.84 ns), is then about 1 ns shorter than the delay from that edge to the
+ramp's release in the transistor run (1.71 to 1.90 ns). We have not traced where in the
+co-simulated logic path the rest arises. It moves every trip by under 0.01 raw codes, so
+the release delay is left as the block runs give it.
 
 The planted fault comparator_pair_doubled doubles the input pair in layout and schematic.
 It raised the INL at tt from 0.85 to 1.13 raw LSB in ``signoff sim signoff/kahla.toml model
---corner tt`` on a patched copy at revision a0a541d. In the fault check of ``make test`` at
-4adb2d9 it gave 0.91 to 1.28 raw LSB over the three corners and was caught by the row inl
-at ff_hot.
+--corner tt`` on a patched copy at revision a0a541d, and gave 0.91 to 1.28 raw LSB over the
+three corners in the fault check of ``make test`` at 4adb2d9, where the row inl caught it
+at ff_hot. The fault is now aimed at the row inl_fast_hot, the same figure at ff_hot alone,
+so that the fault check reruns the model bench at one corner. In the fresh-clone run at
+62eef76 it read 1.27 raw LSB there.
