@@ -130,3 +130,41 @@ devices. The level shifter's input inverter is thick oxide for the same reason.
 
 WAKE_NEG keeps the static level shifter. It switches only at sleep entry and wake, and its
 line carries about 1 pF of gates.
+
+Wake and sleep entry edges
+--------------------------
+
+Every 1.8 V device of the analog blocks must stay within 1.98 V from gate to drain and from
+gate to source whenever one of its nodes leaves the rails. At wake the footers once turned
+on within 3 ns, and long devices pushed their charge onto light nodes, which took nodes of
+the comparator up to 37 mV over VDDA and VBP 25 mV under VSS. Four changes address this:
+
+* WAKE_NEG rises in about 113 ns (10 to 90%), through an output pull-up at L = 2 in the
+  level shifter, so that the footers turn on gradually. A thick-oxide device in the bias
+  block holds the line at VDDA once it is up.
+* About 0.17 pF from VBP to WAKE_NEG lifts VBP while the PMOS drains fall at wake.
+* A pull-up holds ramp_ref's output node nx at VDDA in sleep, with the zero resistor on the
+  first stage's side. Before, the compensation capacitor carried the first stage's rise at
+  sleep entry onto nx and took it to 2.16 V at ff_hot.
+* Capacitors hold the bias nodes that were left isolated at sleep entry (nst, nstp,
+  wake_negb) and the cascode node ndc at wake.
+
+The comparator's vcd still rises about 16 mV over VDDA at sleep entry at ff_hot, which is
+why the stress row stands open.
+
+Supply of the analog blocks
+---------------------------
+
+The pump's kick inverters, the level shifter's input inverter and the comparator's output
+stage run from VDDD. In the macro netlist they take VDDD through a 0 V meter of their own,
+so that the sleep figure counts them with the analog blocks and the control logic's kit
+buffers are read apart.
+
+Control logic
+-------------
+
+START passes a two-flop synchronizer, as WAKE does, and the idle state sets SAMPLE, RESET
+and READY on every cycle. An unregistered START had reached about 14 flops, and an edge
+inside their setup window could leave the logic with no conversion running and READY low.
+The comparator takes RESET, which holds its output stage off while the ramp is reset, so
+COMP falls at every reset whatever the comparator's thresholds.
