@@ -10,8 +10,10 @@ three cores at revision 146b9a1::
 
    signoff sim -j 3 signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
 
-The conversion figures are from the whole target at revision ec9542f and were not rerun
-after the hysteresis change or the reset clamp.
+The conversion figures are from the second command of the target, run by hand on six cores
+at revision 1786526 (the circuits of the fresh-clone run at 62eef76)::
+
+   signoff sim -j 6 signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
 
 Comparator, 30 samples
 ----------------------
@@ -104,17 +106,18 @@ Conversion, 10 samples
      - Lowest
      - Highest
    * - worst conversion error of the 10, 250 and 490 mV inputs, signed (LSB)
-     - -0.08
-     - 0.52
-     - -0.82
-     - 0.62
+     - -0.01
+     - 0.61
+     - -0.73
+     - 0.66
    * - raw codes over 0 to 0.5 V
-     - 405.6
-     - 11.8
-     - 385.3
-     - 421.3
+     - 402.4
+     - 10.7
+     - 386.7
+     - 424.0
 
-Every sample converts within 0.82 LSB of the ±2 LSB limit, and the nominal run reads
--0.37 LSB and 404 codes. The spread of the raw codes (3% sigma) is the mirror ratio of the
-ramp, which the two-point correction removes. The codes are whole raw codes, so the error
-of a single conversion moves in steps of about 0.64 LSB at tt.
+Every sample converts within 0.73 LSB of the ±2 LSB limit, and the nominal run reads
+0.64 LSB and 403 codes. The first four samples are those of CI. The spread of the raw codes
+(3% sigma) is the mirror ratio of the ramp, which the two-point correction removes. The
+codes are whole raw codes, so the error of a single conversion moves in steps of about
+0.64 LSB at tt.
