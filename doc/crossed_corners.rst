@@ -59,8 +59,9 @@ are from a rerun at revision 46886e2, which adds the resistor on VG described be
 
    signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The core figures are from the third command, after the first hysteresis change and before
-the later changes above, and the pump, bias and core were not rerun after them.
+The core figures are from the third command, run again with ``-j 5`` at revision 1786526
+(the circuits of the fresh-clone run at 62eef76). The pump and bias figures are from before
+the bias and level shifter changes of that revision and were not rerun after them.
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +157,17 @@ the later changes above, and the pump, bias and core were not rerun after them.
      - 1.53
      - 1.72
    * - core conversion error (LSB, at most 2)
-     - 0.26
-     - 0.46
-     - 0.37
-     - 0.35
-     - 0.25
+     - 0.24
+     - 0.41
+     - 0.41
+     - 0.32
+     - 0.28
    * - raw codes over 0 to 0.5 V (at least 256)
-     - 508
-     - 324
-     - 314
+     - 507
+     - 323
+     - 313
      - 290
-     - 571
+     - 551
 
 What failed
 -----------
