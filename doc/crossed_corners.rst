@@ -60,8 +60,8 @@ are from a rerun at revision 46886e2, which adds the resistor on VG described be
    signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
 The core figures are from the third command, run again with ``-j 5`` at revision 1786526
-(the circuits of the fresh-clone run at 62eef76). The pump and bias figures are from before
-the bias and level shifter changes of that revision and were not rerun after them.
+(the circuits of the fresh-clone run at 62eef76), and so are the bias and pump figures,
+from the first command with only ``bias pump`` and ``-j 8``.
 
 .. list-table::
    :header-rows: 1
@@ -73,11 +73,11 @@ the bias and level shifter changes of that revision and were not rerun after the
      - ss_passives_low
      - ff_passives_high
    * - bias start-up (us, at most 10)
-     - 5.57
-     - 4.32
-     - 4.01
-     - 4.07
-     - 5.25
+     - 6.04
+     - 4.76
+     - 4.33
+     - 4.44
+     - 5.69
    * - ramp_ref phase margin (deg, at least 45)
      - 77.8
      - 68.9
@@ -145,17 +145,17 @@ the bias and level shifter changes of that revision and were not rerun after the
      - 0.004
      - 0.003
    * - VNEG in the pump bench (V)
-     - -0.2387
-     - -0.2358
+     - -0.2389
+     - -0.2354
      - -0.2355
      - -0.2355
-     - -0.2369
-   * - pump current (nA)
-     - 1.50
-     - 1.47
-     - 1.52
-     - 1.53
+     - -0.2367
+   * - pump current, VDDA, VREF and VDDD (nA)
+     - 1.59
+     - 1.76
      - 1.72
+     - 1.67
+     - 2.05
    * - core conversion error (LSB, at most 2)
      - 0.24
      - 0.41
