@@ -61,7 +61,9 @@ are from a rerun at revision 46886e2, which adds the resistor on VG described be
 
 The core figures are from the third command, run again with ``-j 5`` at revision 1786526
 (the circuits of the fresh-clone run at 62eef76), and so are the bias and pump figures,
-from the first command with only ``bias pump`` and ``-j 8``.
+from the first command with only ``bias pump`` and ``-j 8``, and the sleep figures, from::
+
+   signoff sim -j 5 sweeps/crossed.toml sleep --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +170,32 @@ from the first command with only ``bias pump`` and ``-j 8``.
      - 313
      - 290
      - 551
+   * - sleep current, VDDA, VREF and the analog blocks' VDDD (nA, at most 10)
+     - 2.17
+     - 2.23
+     - 2.32
+     - 1.78
+     - 2.29
+   * - VNEG in the sleep bench (V)
+     - -0.2390
+     - -0.2357
+     - -0.2347
+     - -0.2363
+     - -0.2370
+   * - gate-oxide stress of 1.8 V analog devices outside the rails (V, at most 1.98)
+     - 1.638
+     - 1.639
+     - 1.995
+     - 1.638
+     - 1.995
 
 What failed
 -----------
+
+* The stress figure misses 1.98 V at ff_cold and ff_passives_high (1.995 V), the two
+  crossings at 1.98 V, from the same cause as at ff_hot: the comparator's vcd rises about
+  16 mV over VDDA at sleep entry (Design failures, section Wake, stress and release). The
+  macro entered sleep and held VNEG at every crossing.
 
 * The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
   the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
