@@ -183,13 +183,17 @@ def trip_table(vins, levels, slope, delay, root):
 
 
 # TRANSISTOR RUN
-def crossings(time, value, level, rising):
-    """Interpolated instants at which the wave crosses the level in one direction."""
+def crossing_points(value, level, rising):
+    """Indices of the last time points before each crossing of the level in one direction."""
     above = value >= level
     if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
+        return np.nonzero(~above[:-1] & above[1:])[0]
+    return np.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def crossings(time, value, level, rising):
+    """Interpolated instants at which the wave crosses the level in one direction."""
+    index = crossing_points(value, level, rising)
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -201,12 +205,7 @@ def arrivals(time, value, level, rising):
     at the first point past its threshold. The bench fixture puts a time mark there, 0.3 ns
     after each crossing of VDD/2.
     """
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return time[index + 1]
+    return time[crossing_points(value, level, rising) + 1]
 
 
 def conversion_timing(waves, swing):
