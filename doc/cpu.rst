@@ -8,7 +8,13 @@ user and 71 s of system time, 75.8 CPU-minutes, in 12.7 minutes of wall time. Th
 of the macro configuration took 543 s of wall time and its fault check 119 s. Both
 configurations ended as expected (SIGNOFF OPEN, with only the rows of signoff/pending open).
 
-The split by bench comes from process accounting (``accton``) over the same run. Each
+The same command on the final revision ca27c5b, whose only code change after 62eef76 is a
+shared helper in the model bench, gave exactly the same figures in every row and took 5629 s
+of user and 89 s of system time, 95.3 CPU-minutes, in 16.6 minutes of wall time. Nothing
+else ran on the machine in either run, so the two show how far the cost of one run can
+move on this kind of machine. Both are under 120 CPU-minutes.
+
+The split by bench, from the run at 62eef76, comes from process accounting (``accton``) over the same run. Each
 ngspice process was matched to its run folder by the time its log was last written.
 
 .. list-table::

@@ -33,7 +33,8 @@ loads. "Model" figures come from the model bench, whose parameters are fitted to
 at the same corner. Every figure below is from `bash .ci/run` in a fresh clone at revision
 62eef76 with an empty HOME. It exited 0 after 12.7 minutes and 75.8 CPU-minutes
 (doc/cpu.rst), and ended SIGNOFF OPEN for both configurations, each with one open row, both
-listed in signoff/pending.
+listed in signoff/pending. The same command at ca27c5b gave the same figures in 16.6 minutes
+and 95.3 CPU-minutes.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
