@@ -300,6 +300,12 @@ def draw_all(layout):
     for net in ("WAKE_NEG", "sfm", "vfm", "s2m", "VSS", "VDDA"):
         channels[0].need("sd", net)
 
+    # vcd on the PMOS row's top track, beside VDDA alone. Its only pull-up is weak while VBP
+    # falls at sleep entry, and between the o2 and x tracks it was lifted 15 mV over VDDA.
+    for key in (("sd", "VDDA"), ("sd", "vcd")):
+        channels[3].keys.remove(key)
+        channels[3].keys.append(key)
+
     # heights, bottom up from the first channel
     channels[0].place(0.0)
     row_ys = []
