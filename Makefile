@@ -73,11 +73,12 @@ mismatch: rtl layout
 	$(SIGNOFF) sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert || status=1; \
 	exit $$status
 
-# each block's shortest bench at the crossed corners; figures go to doc/crossed_corners.rst by hand
+# each block's shortest bench and the sleep bench at the crossed corners; figures go to
+# doc/crossed_corners.rst by hand
 CROSSED := ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 crossed: rtl layout
 	status=0; \
-	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner $(CROSSED) --out build/signoff/crossed || status=1; \
+	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump sleep --corner $(CROSSED) --out build/signoff/crossed || status=1; \
 	$(SIGNOFF) sim sweeps/crossed_core.toml core --corner $(CROSSED) --out build/signoff/crossed_core || status=1; \
 	exit $$status
 

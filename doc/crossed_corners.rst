@@ -43,27 +43,15 @@ else, and ``make crossed`` runs them. They are not part of CI.
 Results
 -------
 
-Every figure comes from ``signoff sim``, with ramp, sample_hold and comparator simulated
-from their extraction and the other blocks from their schematics. The first command ran at
-revision 63f6adf, the other two and the ramp check rerun with the changes of ec9542f
-(committed just after). The commands were::
+Every figure comes from ``make crossed`` at revision 174fa77, with ramp, sample_hold and
+comparator simulated from their extraction and the other blocks from their schematics. The
+target runs::
 
-   signoff sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
-   signoff sim sweeps/crossed.toml comparator --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+   signoff sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump sleep --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The comparator figures are from the second command run again at revision 146b9a1, which
-holds the comparator's output stage released while RESET is high (below), with
-``-j 3 --out build/signoff/crossed_comparator`` added. The ramp_ref and ramp check figures
-are from a rerun at revision 46886e2, which adds the resistor on VG described below::
-
-   signoff sim sweeps/crossed.toml ramp_ref ramp_check --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
-
-The core figures are from the third command, run again with ``-j 5`` at revision 1786526
-(the circuits of the fresh-clone run at 62eef76), and so are the bias and pump figures,
-from the first command with only ``bias pump`` and ``-j 8``, and the sleep figures, from::
-
-   signoff sim -j 5 sweeps/crossed.toml sleep --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+The sleep bench joined the first command at that revision. Its figures come from the same
+command with ``sleep`` alone, run by hand on the same tree just before the commit.
 
 .. list-table::
    :header-rows: 1
@@ -93,41 +81,41 @@ from the first command with only ``bias pump`` and ``-j 8``, and the sleep figur
      - 0.507
      - 0.497
    * - comparator falling threshold (mV, at least 2)
-     - 6.37
-     - 7.81
-     - 7.18
-     - 6.98
-     - 6.53
+     - 6.32
+     - 7.76
+     - 7.14
+     - 6.95
+     - 6.47
    * - the same, worst of 4 mismatch samples
-     - 2.84
-     - 3.92
-     - 3.42
-     - 3.53
-     - 2.64
+     - 4.09
+     - 5.47
+     - 4.72
+     - 4.72
+     - 4.13
    * - comparator hysteresis (mV)
-     - 3.35
-     - 3.04
-     - 3.11
-     - 2.82
-     - 3.30
+     - 3.43
+     - 3.16
+     - 3.20
+     - 2.89
+     - 3.43
    * - trip offset over 0 to 0.55 V (mV)
-     - 12.4 to 19.8
-     - 13.5 to 22.6
-     - 13.9 to 23.0
-     - 12.2 to 21.2
-     - 14.3 to 21.3
-   * - COMP fall after RESET rises, ramp 8 to 17 mV above the rising threshold (ns)
-     - 13.4
-     - 10.4
+     - 12.7 to 20.0
+     - 13.6 to 22.8
+     - 14.1 to 23.3
+     - 12.3 to 21.3
+     - 14.5 to 21.6
+   * - COMP fall after RESET rises, ramp 11.2 to 15.1 mV above the rising threshold (ns)
+     - 14.5
+     - 11.1
+     - 16.2
      - 12.4
-     - 11.0
-     - 16.5
+     - 21.4
    * - the same, slowest of 4 mismatch samples
-     - 14.9
-     - 11.2
-     - 15.2
-     - 12.6
-     - 20.5
+     - 17.8
+     - 12.9
+     - 17.1
+     - 14.6
+     - 22.0
    * - pair drain margin (V)
      - 0.221
      - 0.080
@@ -161,15 +149,15 @@ from the first command with only ``bias pump`` and ``-j 8``, and the sleep figur
    * - core conversion error (LSB, at most 2)
      - 0.24
      - 0.41
-     - 0.41
-     - 0.32
-     - 0.28
+     - 0.42
+     - 0.33
+     - 0.30
    * - raw codes over 0 to 0.5 V (at least 256)
      - 507
      - 323
      - 313
-     - 290
-     - 551
+     - 289
+     - 550
    * - sleep current, VDDA, VREF and the analog blocks' VDDD (nA, at most 10)
      - 2.17
      - 2.23
@@ -184,18 +172,23 @@ from the first command with only ``bias pump`` and ``-j 8``, and the sleep figur
      - -0.2370
    * - gate-oxide stress of 1.8 V analog devices outside the rails (V, at most 1.98)
      - 1.638
-     - 1.639
-     - 1.995
+     - 1.640
+     - 1.975
      - 1.638
-     - 1.995
+     - 1.991
 
 What failed
 -----------
 
-* The stress figure misses 1.98 V at ff_cold and ff_passives_high (1.995 V), the two
-  crossings at 1.98 V, from the same cause as at ff_hot: the comparator's vcd rises about
-  16 mV over VDDA at sleep entry (Design failures, section Wake, stress and release). The
-  macro entered sleep and held VNEG at every crossing.
+* The stress figure missed 1.98 V at ff_cold and ff_passives_high (1.995 V), the two
+  crossings at 1.98 V, from the same cause as at ff_hot: the comparator's vcd rose about
+  15 mV over VDDA at sleep entry (Design failures, section Wake, stress and release).
+  With vcd's track moved beside VDDA, ff_cold reads 1.975 V. ff_passives_high still
+  misses at 1.991 V, set by the stack device xs2k: VSTK rises 10.6 mV over VDDA at the
+  second and third wakes (1.9906 V), which is the wake overshoot of VSTK and WAKE_NEG
+  that the review lists as R37 and which is not repaired yet. The same overshoot reads
+  1.988 V at ff_hot, under the scan's 10 mV margin. The macro entered sleep and held VNEG
+  at every crossing.
 
 * The comparator's falling threshold in one mismatch sample at ss_hot was 1.998 mV, under
   the 2 mV that releases the comparator after ramp reset. The hysteresis source was made
@@ -207,8 +200,9 @@ What failed
   node is pulled to its sink line while RESET is high, so COMP falls at every ramp reset
   whatever the falling threshold. With RESET raised while the ramp stood 8 to 17 mV above
   the rising threshold, COMP fell within 20.5 ns at every crossing and sample. The added
-  device changed the mismatch draws, and the worst sample's falling threshold is now
-  2.64 mV (ff_passives_high), which the release no longer rests on.
+  device changed the mismatch draws. At 174fa77 the worst sample's falling threshold is
+  4.09 mV (ss_hot), which the release no longer rests on, and COMP falls within 22.0 ns
+  of RESET at every crossing and sample.
 * At ff_passives_high the ramp_ref loop did not regulate: V(R_REF) was 21 mV low, so the
   ramp current was 4% under VREF/R_REF. The bias current is low there (high resistors), so
   the sinks on VG were weak against the driver, and the first stage's output reached its

@@ -5,15 +5,12 @@ CI holds the comparator's release and the conversion over four fixed-seed mismat
 at tt. ``make mismatch`` runs more samples outside CI: the comparator bench over 30 and the
 convert bench over 10, both at tt with the same fixed seeds, ramp, sample_hold and
 comparator simulated from their extraction and the other blocks from their schematics.
-The comparator figures below are from the first command of that target, run by hand on
-three cores at revision 146b9a1::
+The figures below are from ``make mismatch`` at revision 174fa77, which runs::
 
-   signoff sim -j 3 signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
+   signoff sim signoff/kahla.toml comparator --corner tt --samples 30 --out build/signoff/mismatch_comparator
+   signoff sim signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
 
-The conversion figures are from the second command of the target, run by hand on six cores
-at revision 1786526 (the circuits of the fresh-clone run at 62eef76)::
-
-   signoff sim -j 6 signoff/kahla.toml convert --corner tt --samples 10 --out build/signoff/mismatch_convert
+Sigma is the sample standard deviation.
 
 Comparator, 30 samples
 ----------------------
@@ -27,72 +24,73 @@ Comparator, 30 samples
      - Lowest
      - Highest
    * - trip offset at its lowest over 0 to 0.55 V (mV)
-     - 12.65
-     - 1.78
-     - 9.45
-     - 16.45
+     - 13.08
+     - 1.36
+     - 10.10
+     - 15.83
    * - trip offset at its highest over 0 to 0.55 V (mV)
-     - 20.75
-     - 1.79
-     - 17.42
-     - 24.59
+     - 21.19
+     - 1.37
+     - 18.22
+     - 24.04
    * - rising threshold at VIN = 0 V (mV)
-     - 9.45
-     - 1.81
-     - 6.11
-     - 13.27
+     - 9.76
+     - 1.40
+     - 7.20
+     - 12.63
    * - falling threshold at VIN = 0 V (mV)
-     - 6.21
-     - 1.84
-     - 2.79
-     - 10.07
+     - 6.44
+     - 1.45
+     - 4.05
+     - 9.36
    * - hysteresis (mV)
-     - 3.24
-     - 0.10
-     - 3.04
-     - 3.42
-   * - COMP fall after RESET rises (ns)
-     - 13.42
-     - 1.48
-     - 11.34
-     - 16.29
-   * - ramp above the rising threshold as RESET rises (mV)
-     - 13.22
-     - 1.84
-     - 9.35
-     - 16.61
-   * - trip level INL over 17 inputs (mV)
-     - 0.15
-     - 0.04
+     - 3.33
      - 0.09
-     - 0.24
+     - 3.15
+     - 3.49
+   * - COMP fall after RESET rises (ns)
+     - 14.99
+     - 1.78
+     - 12.05
+     - 18.34
+   * - ramp above the rising threshold as RESET rises (mV)
+     - 12.90
+     - 1.43
+     - 10.00
+     - 15.49
+   * - trip level INL over 17 inputs (mV)
+     - 0.14
+     - 0.03
+     - 0.07
+     - 0.19
    * - supply current (uA)
-     - 9.27
-     - 0.98
-     - 7.73
-     - 11.56
+     - 9.29
+     - 0.97
+     - 7.74
+     - 11.68
 
 The comparator's output node is pulled to its sink line while RESET is high, which turns
 the second stage and the hysteresis current off. COMP therefore falls at every ramp reset,
 whatever the sample's thresholds. The bench shows it by raising RESET while the ramp still
 stands above the rising threshold, where nothing else would pull COMP down. In every sample
-COMP fell within 16.3 ns.
+COMP fell within 18.3 ns.
 
 The release no longer rests on the falling threshold. When RESET falls, the next
 conversion needs COMP to stay low with the ramp at 0 V, that is a rising threshold above
-0 V. It is 9.45 mV on average and at least 6.11 mV, 5.2 sigma above 0 V, and it is part of
+0 V. It is 9.76 mV on average and at least 7.20 mV, 7.0 sigma above 0 V, and it is part of
 the effective offset that the offset budget keeps above 5 mV anyway.
 
 The falling threshold is still measured, and the rows comparator_release and
-comparator_release_mismatch still hold it to 2 mV. Over these samples it is 2.3 sigma above
-that line, lowest in sample 16 at 2.79 mV, so a set of 30 can still hold a sample under
-2 mV, which would now convert correctly. The added device changed every sample's draw, so
-these samples cannot be compared one by one with the earlier run at revision 32a718e (mean
-7.26 mV, sigma 1.89 mV, lowest 2.10 mV).
+comparator_release_mismatch still hold it to 2 mV. Over these samples it is 3.1 sigma above
+that line, lowest in sample 18 at 4.05 mV, so a set of 30 can still hold a sample under
+2 mV, which would now convert correctly. These samples cannot be compared one by one with
+the earlier runs at revisions 146b9a1 (mean 6.21 mV, sigma 1.84 mV, lowest 2.79 mV) and
+32a718e (mean 7.26 mV, sigma 1.89 mV, lowest 2.10 mV), because the comparator has changed
+since.
 
-The random offset is 1.78 mV (1 sigma), under the 2 mV of the offset budget. One sample's
-highest trip offset (24.59 mV) is close to the 25 mV budget that the designed offset is set
-against.
+The random offset is 1.36 mV (1 sigma), under the 2 mV of the offset budget. The highest
+trip offset of any sample (24.04 mV) is close to the 25 mV budget that the designed offset
+is set against.
 
 Conversion, 10 samples
 ----------------------
@@ -107,12 +105,12 @@ Conversion, 10 samples
      - Highest
    * - worst conversion error of the 10, 250 and 490 mV inputs, signed (LSB)
      - -0.01
-     - 0.61
+     - 0.62
      - -0.73
      - 0.66
    * - raw codes over 0 to 0.5 V
-     - 402.4
-     - 10.7
+     - 402.0
+     - 10.8
      - 386.7
      - 424.0
 
