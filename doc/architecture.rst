@@ -149,9 +149,9 @@ the comparator up to 37 mV over VDDA and VBP 25 mV under VSS. Four changes addre
 * Capacitors hold the bias nodes that were left isolated at sleep entry (nst, nstp,
   wake_negb) and the cascode node ndc at wake.
 
-Sleep entry raises o2 and x of the comparator by about 1.9 V in 20 ns, while the cascode
-bias node vcd is already at VDDA through the weak xvcp. In the drawn cell vcd's track ran
-between those two and rose 15 mV over VDDA, so it now runs on the channel's top track
+Sleep entry raises the comparator's o2 by about 1.8 V in 40 ns, while the cascode bias
+node vcd is already at VDDA through the weak xvcp. In the drawn cell vcd's track ran between
+the o2 and x tracks and rose 15 mV over VDDA, so it now runs on the channel's top track
 beside VDDA, which leaves about 4.5 mV at ff_hot.
 
 Supply of the analog blocks

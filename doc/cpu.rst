@@ -3,19 +3,19 @@ CPU cost
 
 CI must pass on a machine with two cores inside its 120 minutes, so ``bash .ci/run`` is held
 to 120 CPU-minutes on an 8-core machine. The run below is the fresh-clone run at revision
-62eef76, with an empty HOME and nothing else running. ``/usr/bin/time -v`` gave 4475 s of
-user and 71 s of system time, 75.8 CPU-minutes, in 12.7 minutes of wall time. The spec check
-of the macro configuration took 543 s of wall time and its fault check 119 s. Both
-configurations ended as expected (SIGNOFF OPEN, with only the rows of signoff/pending open).
+cd73367, with an empty HOME and nothing else running. ``/usr/bin/time -v`` gave 3044 s of
+user and 66 s of system time, 51.8 CPU-minutes, in 8.9 minutes of wall time. The spec check
+of the macro configuration took 363 s of wall time and its fault check 100 s. It ended
+SIGNOFF PASS kahla and SIGNOFF OPEN kahla_core, with only the row of signoff/pending open.
 
-The same command on the final revision ca27c5b, whose only code change after 62eef76 is a
-shared helper in the model bench, gave exactly the same figures in every row and took 5629 s
-of user and 89 s of system time, 95.3 CPU-minutes, in 16.6 minutes of wall time. Nothing
-else ran on the machine in either run, so the two show how far the cost of one run can
-move on this kind of machine. Both are under 120 CPU-minutes.
+Earlier fresh-clone runs at 62eef76 and ca27c5b, on the same circuits, took 75.8 and 95.3
+CPU-minutes with the same figures in every row, so the cost of one run moves by a quarter
+or more with the machine it lands on. All three are under 120 CPU-minutes.
 
-The split by bench, from the run at 62eef76, comes from process accounting (``accton``) over the same run. Each
-ngspice process was matched to its run folder by the time its log was last written.
+The split by bench comes from process accounting (``accton``) over the same run. Each
+ngspice process was matched to its run folder by the times its deck and its log were
+written. Accounting was switched on as the unit tests ended, so the installs, the logic
+build and the unit tests (about 29 s in all) are missing from it.
 
 .. list-table::
    :header-rows: 1
@@ -26,78 +26,78 @@ ngspice process was matched to its run folder by the time its log was last writt
      - CPU per run (s)
    * - convert (three corners and four samples at tt)
      - 7
-     - 728
-     - 104
+     - 534
+     - 76
    * - model (four decks at each of three corners)
      - 12
-     - 779
-     - 65
+     - 508
+     - 42
    * - ripple
      - 3
-     - 674
-     - 225
+     - 412
+     - 137
    * - comparator (three corners and four samples at tt)
      - 7
-     - 391
-     - 56
+     - 280
+     - 40
    * - sleep
      - 3
-     - 259
-     - 86
-   * - core, macro configuration
-     - 3
-     - 221
-     - 74
-   * - core, drawn-core configuration
-     - 3
-     - 219
-     - 73
+     - 189
+     - 63
    * - wake
      - 3
-     - 212
-     - 71
+     - 162
+     - 54
+   * - core, drawn-core configuration
+     - 3
+     - 158
+     - 53
+   * - core, macro configuration
+     - 3
+     - 148
+     - 49
    * - burst (tt)
      - 1
-     - 180
-     - 180
+     - 134
+     - 134
    * - leak (ff_hot)
      - 1
-     - 170
-     - 170
+     - 106
+     - 106
    * - bias
      - 3
-     - 73
-     - 24
+     - 37
+     - 12
    * - ramp_ref
      - 3
-     - 7
-     - 2
+     - 4
+     - 1
    * - fault comparator_pair_doubled (model bench at ff_hot)
      - 4
-     - 213
-     - 53
+     - 181
+     - 45
    * - fault ramp_ref_no_zero_resistor
      - 3
-     - 6
+     - 5
      - 2
    * - OpenROAD (flow bench)
      -
-     - 301
+     - 161
      -
-   * - Python (pytest, signoff, model fits, post scripts)
+   * - Python (signoff, model fits, post scripts)
      -
-     - 43
+     - 27
      -
    * - KLayout and Magic (DRC, LVS, extraction)
      -
-     - 38
+     - 27
      -
-   * - everything else (apt, Yosys, Icarus, make)
+   * - everything else (Yosys, Icarus, netgen, make)
      -
-     - 13
+     - 7
      -
 
-ngspice took 4132 s of the 4530 s that accounting recorded.
+ngspice took 2858 s of the 3081 s that accounting recorded.
 
 How the cost was cut
 --------------------
@@ -120,7 +120,7 @@ sample, fault or check was removed. Three changes brought it down:
   earlier run (0.39 LSB). The sleep and model decks keep their steps, because the stress
   peaks and the trip levels are read from them.
 * The planted fault comparator_pair_doubled is aimed at the row inl_fast_hot, the model's
-  INL at ff_hot, where the doubled pair was always caught (1.27 raw LSB in this run). It
+  INL at ff_hot, where the doubled pair was always caught (1.30 raw LSB in the run above). It
   reruns the model bench at one corner instead of three.
 
 Attempts that did not work are in Design failures, section CI cost.

@@ -185,8 +185,11 @@ What failed
   15 mV over VDDA at sleep entry (Design failures, section Wake, stress and release).
   With vcd's track moved beside VDDA, ff_cold reads 1.975 V. ff_passives_high still
   misses at 1.991 V, set by the stack device xs2k: VSTK rises 10.6 mV over VDDA at the
-  second and third wakes (1.9906 V), which is the wake overshoot of VSTK and WAKE_NEG
-  that the review lists as R37 and which is not repaired yet. The same overshoot reads
+  second and third wakes (1.9906 V). A copy of the sleep deck that saved the bias nodes
+  at this corner showed why: wake_negb, which turns VSTK's pull-up on, falls while
+  WAKE_NEG rises from about 0.9 to 1.9 V, and VSTK peaks as WAKE_NEG reaches 1.905 V, so
+  the last part of the line's rise still couples onto VSTK through the 0.1 pF capacitor
+  faster than the pull-up holds it. This is not repaired yet. The same overshoot reads
   1.988 V at ff_hot, under the scan's 10 mV margin. The macro entered sleep and held VNEG
   at every crossing.
 

@@ -253,7 +253,7 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``bash .ci/run`` in a fresh clone at revision 62eef76 with an empty HOME, which runs
+* A: ``bash .ci/run`` in a fresh clone at revision cd73367 with an empty HOME, which runs
   ``make test`` (``signoff run`` on both configurations). The model figures come from the
   model bench of the same run, whose parameters come from block runs at each corner and
   whose transistor codes come from the conversion deck that it runs on the extracted core
@@ -280,7 +280,7 @@ after the two-point correction below.
    * - conversion error, 10, 250 and 490 mV inputs (LSB)
      - ±2
      - 0.64
-     - 0.40
+     - 0.47
      - 0.39
      - extracted core
      - A
@@ -294,13 +294,13 @@ after the two-point correction below.
    * - raw codes over 0 to 0.5 V
      - ≥ 256
      - 403
-     - 488
+     - 487
      - 327
      - extracted core
      - A
    * - burst from sleep, eight-step staircase (LSB)
      - ±2
-     - 0.59
+     - 0.77
      -
      -
      - extracted core
@@ -322,7 +322,7 @@ after the two-point correction below.
    * - drawn core converting alone (LSB)
      - ±2
      - 0.29
-     - 0.20
+     - 0.22
      - 0.44
      - extracted core
      - A
@@ -365,7 +365,7 @@ after the two-point correction below.
      - ≤ 1.98
      - 1.82
      - 1.64
-     - 1.99, not met
+     - 1.97
      - extracted core
      - A
    * - bias start-up (us)
@@ -384,37 +384,37 @@ after the two-point correction below.
      - A
    * - comparator falling threshold at VIN = 0 V (mV)
      - ≥ 2
-     - 6.70
-     - 6.14
-     - 7.84
+     - 6.65
+     - 6.09
+     - 7.78
      - extracted comparator
      - A
    * - the same, 4 mismatch samples at tt (mV)
      - ≥ 2
-     - 4.36 to 7.52
+     - 4.31 to 7.47
      -
      -
      - extracted comparator
      - A
    * - COMP fall after RESET, ramp above the rising threshold (ns)
      - ≤ 100
-     - 12.8
-     - 16.3
-     - 11.1
+     - 15.1
+     - 16.6
+     - 13.0
      - extracted comparator
      - A
    * - the same, 4 mismatch samples at tt (ns)
      - ≤ 100
-     - 12.3 to 15.3
+     - 14.2 to 17.4
      -
      -
      - extracted comparator
      - A
    * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
      - ≤ 1, stretch ≤ 0.5
-     - 0.80
-     - 0.68
-     - 0.88
+     - 0.81
+     - 0.72
+     - 0.90
      - model
      - A
    * - DNL, from the model bench (LSB)
@@ -433,23 +433,23 @@ after the two-point correction below.
      - A
    * - model agreement, worst of the three DC inputs, from the model bench (LSB)
      - ≤ 1
-     - 0
-     - 0
+     - 0.64
+     - 0.53
      - 0
      - model against extracted core
      - A
    * - noise estimate, rms, from the model bench (LSB)
      - no row
-     - 0.050
+     - 0.051
      - 0.048
      - 0.054
      - model
      - A
    * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
      - no row
-     - 0.126
-     - -0.051
-     - -0.024
+     - 0.097
+     - -0.077
+     - 0.057
      - model
      - A
 
@@ -463,7 +463,10 @@ balance, the ramp-side gate stops following its source and takes charge from the
 part of it, so trips below about 250 mV arrive early by up to that much. The DNL of the raw
 code is at most 0.01. Rounding D to 8 bits leaves bins of one or two raw codes at ff_hot,
 where a raw code is 0.78 LSB, so the rounded DNL reaches 0.58 there. The model's codes equal
-the transistors' at all five conversions of every corner. The noise figures are estimates
+the transistors' at all five conversions at ff_hot. At tt and ss_cold the model reads the
+490 mV conversion one raw code low (406 against 407, 490 against 491): its trip there is
+0.09 and 0.06 raw codes early, and the transistor trip falls just past a clock edge. The
+noise figures are estimates
 from .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -555,7 +558,7 @@ VNEG
 ----
 
 We chose VNEG = -VREF/2, which the pump makes from VREF with no regulation. In sleep it
-settles within 16 mV of -0.25 V at every corner (VNEG in sleep, above).
+settles within 17 mV of -0.25 V at every corner (VNEG in sleep, above).
 
 The kit's nfet_01v8 model has agidl = 0 in every bin, so it has no gate-induced drain
 leakage. The drain-current sweep of a gated device (W = 1 um, L = 0.15 um, drain at 1.98 V,
@@ -630,8 +633,8 @@ Limits of use
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the
   ramp resets. RESET holds the comparator's output stage off while the ramp is reset, so
-  COMP falls within 16.3 ns at every corner of run A, within 16.3 ns over 30 samples at
-  tt (Mismatch, section Comparator, 30 samples) and within 20.5 ns over the samples of the
+  COMP falls within 16.6 ns at every corner of run A, within 18.3 ns over 30 samples at
+  tt (Mismatch, section Comparator, 30 samples) and within 22.0 ns over the samples of the
   crossed corners (Crossed corners, section Results), whatever the sample's thresholds.
 * **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
   the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).

@@ -280,7 +280,7 @@ Review of the finished specification
 ------------------------------------
 
 Runs at revision 68db856, where the macro configuration passed, found R30 to R36. Figures
-below are from ``bash .ci/run`` in a fresh clone at revision 62eef76 (run A of the
+below are from ``bash .ci/run`` in a fresh clone at revision cd73367 (run A of the
 datasheet), with ramp, sample_hold and comparator simulated from their extraction and every
 other block from its schematic, unless the row names another run. The 30 comparator samples
 and the crossed corners are from the runs that Mismatch and Crossed corners name.
@@ -309,11 +309,14 @@ and the crossed corners are from the runs that Mismatch and Crossed corners name
        lifts VBP at wake, a pull-up holds ramp_ref's nx at VDDA in sleep, and capacitors
        hold three bias nodes.
      - sleep bench at every corner.
-     - open: the stress row reads 1.817 / 1.637 / 1.995 V at tt / ss_cold / ff_hot in run
-       A, with every 1.8 V analog device scanned. VSTK peaks at 1.980 to 1.985 V at the
-       three wakes at ff_hot, so the stack devices are inside the limit. The figure is set
-       by the comparator's vcd at sleep entry (Design failures, section Wake, stress and
-       release); the row stands in signoff/pending.
+     - closed: the stress row reads 1.818 / 1.637 / 1.973 V at tt / ss_cold / ff_hot in
+       run A, with every 1.8 V analog device scanned. VSTK peaks at 1.980 to 1.988 V at the
+       three wakes at ff_hot, so the stack devices are inside the limit. The last cause was
+       the comparator's vcd, lifted 15 mV over VDDA at sleep entry by the o2 and x tracks
+       beside it in the drawn cell. Its track now runs beside VDDA (Design failures,
+       section Wake, stress and release). At the crossed corner ff_passives_high VSTK
+       still rises 10.6 mV over VDDA at the second and third wakes (1.991 V on xs2k,
+       Crossed corners, section What failed), which is not repaired yet.
    * - R31
      - The pump's kick inverters were driven outside the rails by the hold node through the
        9 fF kick capacitor (ph1b from -0.060 to 2.117 V in the pump bench at ff_hot), which
@@ -357,10 +360,10 @@ and the crossed corners are from the runs that Mismatch and Crossed corners name
        thresholds. New rows comparator_reset_release and comparator_reset_release_mismatch.
      - comparator bench at every corner and 4 samples; 30 samples and the crossed corners
        outside CI.
-     - closed: COMP falls 12.8 / 16.3 / 11.1 ns after RESET at tt / ss_cold / ff_hot and
-       12.3 to 15.3 ns over the four samples in run A. Over 30 samples at tt it falls within
-       16.3 ns, and within 20.5 ns at the crossed corners. The falling threshold at 0 V is
-       still judged (6.70 / 6.14 / 7.84 mV, samples 4.36 to 7.52 mV).
+     - closed: COMP falls 15.1 / 16.6 / 13.0 ns after RESET at tt / ss_cold / ff_hot and
+       14.2 to 17.4 ns over the four samples in run A. Over 30 samples at tt it falls within
+       18.3 ns, and within 22.0 ns at the crossed corners. The falling threshold at 0 V is
+       still judged (6.65 / 6.09 / 7.78 mV, samples 4.31 to 7.47 mV).
    * - R35
      - The p-well junctions at VNEG sat on an ideal follower of VNEG in the sleep and pump
        benches.

@@ -665,23 +665,25 @@ Bias nodes outside the rails at sleep entry
    VBP's pull-down at L = 2 so that VBP falls more slowly at sleep entry.
 
 Comparator vcd over VDDA at sleep entry
-   With every repair above the stress figure read 1.995 V at ff_hot, set by xvcg: the
-   comparator's vcd rose 14.7 mV over VDDA at sleep entry, 58 ns after AWAKE fell, while o2
-   rose at about 65 mV/ns. Three attempts failed. 50 fF from vcd to VDDA in a copy of the
-   extracted comparator gained only 1.5 mV. VBP's pull-down at L = 4 to 8 brought vcd to
-   1.992 V but took o1 over VDDA (1.997 to 2.002 V on xgng). An RC delay on the
-   comparator's AWAKE did not help. Cause: in the drawn cell vcd's met2 track in the PMOS
-   row's channel ran between the o2 and x tracks, all three out to their spines on the
-   right, and the extraction put 9.1 fF to o2 and 7.9 fF to x on a node of about 30 fF.
-   vcd has no capacitance of its own and its only pull-up, xvcp, is about 15 kohm while VBP
-   falls. The coupling is a current source, so a capacitor to VDDA does little unless it
-   slows the node far beyond o2's 10 ns edge. Fix: layout/comparator.py puts vcd on that
-   channel's top track with VDDA beside it. The extraction now gives 3.6 fF to o2, 3.2 fF
-   to x and 6.3 fF to VDDA, vcd peaks 4.5 mV over VDDA at sleep entry, and
-   ``signoff sim signoff/kahla.toml sleep --corner ff_hot`` at 174fa77 read 1.973 V, set
-   by the hysteresis source xhys as VBP starts to rise at wake. DRC and LVS pass. At the
-   first wake vcd still rises 9.7 mV over VDDA for under 1 ns as AWAKE rises on xvcg's
-   gate, which stays inside the scan's 10 mV margin for switching edges.
+   With every repair above the stress figure read 1.995 V at ff_hot, set by xvcg. A
+   copy of the sleep deck that saved the comparator's nodes showed vcd 14.7 mV over
+   VDDA at sleep entry, 58 ns after AWAKE fell, while o2 rose at about 65 mV/ns. Three
+   attempts failed. 50 fF from vcd to VDDA in a copy of the extracted comparator gained
+   only 1.5 mV. VBP's pull-down at L = 4 to 8 brought vcd to 1.992 V but took o1 over
+   VDDA (1.997 to 2.002 V on xgng). An RC delay on the comparator's AWAKE did not help.
+   Cause: in the drawn cell vcd's met2 track in the PMOS row's channel ran between the
+   o2 and x tracks, all three out to their spines on the right, and the extraction put
+   9.1 fF to o2 and 7.9 fF to x on a node of about 30 fF. vcd has no capacitance of its
+   own and its only pull-up, xvcp, is roughly 15 kohm (estimated from its size) while
+   VBP falls. The coupling is a current source, so a capacitor to VDDA does little
+   unless it slows the node far beyond o2's 10 ns edge. Fix: layout/comparator.py puts
+   vcd on that channel's top track with VDDA beside it. The extraction now gives 3.6 fF
+   to o2, 3.2 fF to x and 6.3 fF to VDDA, the same copy of the deck shows vcd 4.5 mV
+   over VDDA at sleep entry, and ``signoff sim signoff/kahla.toml sleep --corner
+   ff_hot`` at 174fa77 read 1.973 V, set by the hysteresis source xhys as VBP starts to
+   rise at wake. DRC and LVS pass. At the first wake vcd still rises 9.7 mV over VDDA
+   for under 1 ns as AWAKE rises on xvcg's gate, which stays inside the scan's 10 mV
+   margin for switching edges.
 
 CI cost
 -------

@@ -31,39 +31,38 @@ that ramp, sample_hold and comparator are simulated from their extraction (capac
 only) and the other blocks from their schematics, with junction areas and estimated wire
 loads. "Model" figures come from the model bench, whose parameters are fitted to block runs
 at the same corner. Every figure below is from `bash .ci/run` in a fresh clone at revision
-62eef76 with an empty HOME. It exited 0 after 12.7 minutes and 75.8 CPU-minutes
-(doc/cpu.rst), and ended SIGNOFF OPEN for both configurations, each with one open row, both
-listed in signoff/pending. The same command at ca27c5b gave the same figures in 16.6 minutes
-and 95.3 CPU-minutes.
+cd73367 with an empty HOME. It exited 0 after 8.9 minutes and 51.8 CPU-minutes
+(doc/cpu.rst), and ended SIGNOFF PASS kahla and SIGNOFF OPEN kahla_core, whose one open row
+is listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.40 | 0.39 | extracted core | met |
+| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.47 | 0.39 | extracted core | met |
 | conversion error, 4 mismatch samples at tt | ±2 LSB | 0.42 to 0.73 | | | extracted core | met |
-| raw codes over 0 to 0.5 V | ≥ 256 | 403 | 488 | 327 | extracted core | met |
-| burst from sleep, eight-step staircase | ±2 LSB | 0.59 | | | extracted core | met |
+| raw codes over 0 to 0.5 V | ≥ 256 | 403 | 487 | 327 | extracted core | met |
+| burst from sleep, eight-step staircase | ±2 LSB | 0.77 | | | extracted core | met |
 | analog active power | ≤ 150 uW | 32.9 | | | extracted core | met |
 | sleep current, VDDA, VREF and the analog blocks' VDDD | ≤ 10 nA | 2.09 | 2.07 | 2.75 | extracted core | met |
 | sleep current at typical (stretch) | ≤ 1 nA | 2.09 | | | extracted core | not met, three attempts in doc/failures.rst |
 | gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 29.2 | extracted core | met |
-| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.82 | 1.64 | 1.99 | extracted core | open at ff_hot, in signoff/pending |
+| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.82 | 1.64 | 1.97 | extracted core | met |
 | conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted core | met |
 | mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted core | met |
 | bias start-up | ≤ 10 us | 5.18 | 5.81 | 4.41 | extracted ramp, schematic bias | met |
 | VREF/R_REF loop phase margin | ≥ 45 deg | 74.0 | 75.2 | 73.1 | extracted ramp, schematic ramp_ref | met |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
-| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 6.70 | 6.14 | 7.84 | extracted comparator | met |
-| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.36 to 7.52 | | | extracted comparator | met |
-| COMP falls after RESET with the ramp above the threshold (own row) | ≤ 100 ns | 12.8 | 16.3 | 11.1 | extracted comparator | met |
-| the same, 4 mismatch samples at tt (own row) | ≤ 100 ns | 12.3 to 15.3 | | | extracted comparator | met |
-| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.29 | 0.20 | 0.44 | extracted core | met |
-| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.29 | 0.20 | 0.45 | schematic, as signoff judges it | open, row in signoff/pending |
+| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 6.65 | 6.09 | 7.78 | extracted comparator | met |
+| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.31 to 7.47 | | | extracted comparator | met |
+| COMP falls after RESET with the ramp above the threshold (own row) | ≤ 100 ns | 15.1 | 16.6 | 13.0 | extracted comparator | met |
+| the same, 4 mismatch samples at tt (own row) | ≤ 100 ns | 14.2 to 17.4 | | | extracted comparator | met |
+| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.29 | 0.22 | 0.44 | extracted core | met |
+| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.29 | 0.22 | 0.50 | schematic, as signoff judges it | open, row in signoff/pending |
 | DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
-| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.80 | 0.68 | 0.88 | model | met |
-| INL (stretch) | ±0.5 LSB | 0.80 | 0.68 | 0.88 | model | not met |
+| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.81 | 0.72 | 0.90 | model | met |
+| INL (stretch) | ±0.5 LSB | 0.81 | 0.72 | 0.90 | model | not met |
 | DNL, in raw LSB | ±0.5 LSB | 0.009 | 0.007 | 0.010 | model | met |
-| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0 | 0 | 0 | model, extracted core | met |
-| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.13 | 0.06 | 0.17 | model, extracted core | met |
+| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0.64 | 0.53 | 0 | model, extracted core | met |
+| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.11 | 0.06 | 0.16 | model, extracted core | met |
 | transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted core | met |
 | logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.78, 0.089 | | | routed logic | met |
 | logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
@@ -76,11 +75,13 @@ from their extraction in every macro bench.
 
 The stress row scans gate to drain and gate to source of every 1.8 V device of the analog
 blocks, wherever a node of the device is more than 10 mV outside the rails or its gate is
-on the gated line below VSS. At ff_hot it reads 1.995 V, set by the drawn comparator's node
-vcd, which rises about 16 mV over VDDA at sleep entry. The repairs that brought it down
-from 2.15 V, and the attempts on vcd, are in doc/failures.rst. The row stands in
-signoff/pending with the drawn-core row core_conversion_dc, which signoff holds to the
-schematic while bias, ramp_ref and core_wells have no layout. The macro configuration's
+on the gated line below VSS. At ff_hot it reads 1.973 V, set by the comparator's hysteresis
+source xhys as VBP starts to rise at wake. The repairs that brought the figure down from
+2.15 V, the last of them a track of the drawn comparator moved beside VDDA, are in
+doc/failures.rst.
+
+The drawn-core row core_conversion_dc stands in signoff/pending, because signoff holds it to
+the schematic while bias, ramp_ref and core_wells have no layout. The macro configuration's
 own row core_conversion_extracted runs the same bench on the extraction.
 
 ## Commands
@@ -96,7 +97,7 @@ own row core_conversion_extracted runs the same bench on the extraction.
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=convert CORNER=ff_hot` | one bench at one corner while designing |
 | `make mismatch` | the comparator over 30 and the conversion over 10 mismatch samples at tt |
-| `make crossed` | each block's shortest bench at the crossed corners of sweeps/ |
+| `make crossed` | each block's shortest bench and the sleep bench at the crossed corners of sweeps/ |
 
 CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 
