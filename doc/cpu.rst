@@ -3,8 +3,9 @@ CPU cost
 
 CI must pass on a machine with two cores inside its 120 minutes, so ``bash .ci/run`` is held
 to 120 CPU-minutes on an 8-core machine. The run below is the fresh-clone run at revision
-cd73367, with an empty HOME and nothing else running. ``/usr/bin/time -v`` gave 3044 s of
-user and 66 s of system time, 51.8 CPU-minutes, in 8.9 minutes of wall time. The spec check
+cd73367, with an empty HOME. Nothing else ran beside it but the install and start of
+process accounting in its first minute. ``/usr/bin/time -v`` gave 3044 s of user and 66 s
+of system time, 51.8 CPU-minutes, in 8.9 minutes of wall time. The spec check
 of the macro configuration took 363 s of wall time and its fault check 100 s. It ended
 SIGNOFF PASS kahla and SIGNOFF OPEN kahla_core, with only the row of signoff/pending open.
 

@@ -685,6 +685,16 @@ Comparator vcd over VDDA at sleep entry
    for under 1 ns as AWAKE rises on xvcg's gate, which stays inside the scan's 10 mV
    margin for switching edges.
 
+VSTK over VDDA at wake at ff_passives_high (open)
+   With vcd repaired, the sleep bench at the crossed corners (``signoff sim
+   sweeps/crossed.toml sleep`` on the tree of 174fa77) read 1.991 V at ff_passives_high,
+   on the stack device xs2k. VSTK rises 10.6 mV over VDDA at the second
+   and third wakes. Cause, seen in a copy of the sleep deck that saved the bias nodes:
+   wake_negb, which turns VSTK's pull-up on, falls while WAKE_NEG rises from about 0.9 to
+   1.9 V, so the last part of the line's rise couples onto VSTK through the 0.1 pF
+   capacitor faster than the pull-up holds it. The same overshoot reads 1.988 V at
+   ff_hot, inside the scan's 10 mV margin. Not repaired yet.
+
 CI cost
 -------
 
