@@ -8,7 +8,9 @@ vsla sla 0 0
 vawa awka_src 0 pwl(0 0 2u {vdd})
 rawa awka_src awka 100
 xba supa 0 sla awka wka vbpa vbna vcasa vstka bias
-xaa supa 0 vref sla awka wka vbpa vbna vstka vga irefa ramp_ref
+xwba supa 0 bias_wells
+xaa supa 0 vref sla awka wka vbpa vbna vstka vga irefa cs_aa ramp_ref
+xwaa supa 0 cs_aa ramp_ref_wells
 xra supa 0 vga sla wka vstka rampa vcasa irefa ramp
 xpla supa vbpa supa supa sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpma supa vbpa supa supa sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,7 +31,9 @@ rslb slb_src slb 100
 vawb awkb_src 0 pwl(0 0 20u 0 20.002u {vdd})
 rawb awkb_src awkb 100
 xbb supb 0 slb awkb wkb vbpb vbnb vcasb vstkb bias
-xab supb 0 vref slb awkb wkb vbpb vbnb vstkb vgb irefb ramp_ref
+xwbb supb 0 bias_wells
+xab supb 0 vref slb awkb wkb vbpb vbnb vstkb vgb irefb cs_ab ramp_ref
+xwab supb 0 cs_ab ramp_ref_wells
 xrb supb 0 vgb slb wkb vstkb rampb vcasb irefb ramp
 xplb supb vbpb supb supb sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpmb supb vbpb supb supb sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,7 +54,9 @@ rslc slc_src slc 100
 vawc awkc_src 0 pwl(0 0 20u 0 20.002u {vdd})
 rawc awkc_src awkc 100
 xbc supc 0 slc awkc wkc vbpc vbnc vcasc vstkc bias
-xac supc 0 vref slc awkc wkc vbpc vbnc vstkc vgc irefc ramp_ref
+xwbc supc 0 bias_wells
+xac supc 0 vref slc awkc wkc vbpc vbnc vstkc vgc irefc cs_ac ramp_ref
+xwac supc 0 cs_ac ramp_ref_wells
 xrc supc 0 vgc slc wkc vstkc rampc vcasc irefc ramp
 xplc supc vbpc supc supc sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpmc supc vbpc supc supc sky130_fd_pr__pfet_01v8 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

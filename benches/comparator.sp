@@ -9,6 +9,7 @@ vddb VDDB 0 {vdd}
 vaw AWAKE 0 {vdd}
 vrf VREF 0 {vref}
 xbias VDDB 0 SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK bias
+xwbias VDDB 0 bias_wells
 vwk WAKE_SRC 0 {vdd}
 rwk WAKE_SRC WAKE_NEG 10k
 

@@ -17,18 +17,32 @@ cw_ph1 ph1 0 5f
 cw_ph2 ph2 0 5f
 
 xpump vdda vddd_analog 0 vref vneg ph1 ph2 pump
+xwpump vdda vddd_analog 0 vneg pump_wells
 cw_vneg vneg 0 30f
 .ic v(vneg)=-0.24
 
-* WAKE_NEG SHIFTER, ASLEEP
-* its line carries about 45 fF of wire and the gates of the gated devices, about 1 pF in all
-vsleep sleep_source 0 {vdd}
-xbwake sleep_source 0 0 vddd vddd awake sky130_fd_sc_hd__inv_1
+* WAKE_NEG SHIFTER AND ITS LOAD, ASLEEP
+* The line's load is the drawn core itself, asleep as the logic leaves it (SLEEP and RESET
+* high, AWAKE and SAMPLE low), with the line's wire between the blocks. The core has its own
+* supply and reference, so that the figures below count the pump and the shifter alone.
+.include $ROOT/spice/kahla.sp
+vawake_l awake_l 0 0
+xbsleep awake_l 0 0 vddd vddd sleep sky130_fd_sc_hd__inv_1
+xbwake awake_l 0 0 vddd vddd awake sky130_fd_sc_hd__buf_1
+xbreset awake_l 0 0 vddd vddd reset sky130_fd_sc_hd__inv_1
+xbsample awake_l 0 0 vddd vddd sample sky130_fd_sc_hd__buf_1
 xshwake vdda vddd_analog 0 vneg awake wake_neg level_shifter
-cw_wake_neg wake_neg 0 1p
+xwshwake vdda vddd_analog 0 vneg level_shifter_wells
+cw_wake_neg wake_neg 0 45f
 
-* P-WELLS AT VNEG
-xwells 0 vneg vneg_wells
+vcore_a core_a 0 {vdd}
+vcore_d core_d 0 {vdd}
+vcore_r core_r_source 0 {vref}
+rcore_r core_r_source core_r 100
+vvin vin_source 0 0.25
+rvin vin_source vin 10k
+xcore core_a core_d 0 core_r vin comp sample reset sleep awake wake_neg kahla_core
+ccomp comp 0 10f
 
 * DRIVE STARTED IN ITS WRONG STATE
 * A second pump with PH1 held high starts with its line low and its hold node high, as a
@@ -38,6 +52,7 @@ vhigh high_source 0 {vdd}
 xbstuck1 high_source 0 0 vddd vddd ph1_stuck sky130_fd_sc_hd__buf_1
 xbstuck2 0 0 0 vddd vddd ph2_stuck sky130_fd_sc_hd__buf_1
 xstuck vdda_stuck vddd 0 vref vneg_stuck ph1_stuck ph2_stuck pump
+xwstuck vdda_stuck vddd 0 vneg_stuck pump_wells
 .ic v(vneg_stuck)=-0.24 v(xstuck.ph1_neg)=-0.2 v(xstuck.ph1_hold)={vdd}
 
 .control

@@ -13,7 +13,9 @@ rawq awq_src awq 100
 vrsq rsq_src 0 pwl(0 {vdd} 21u {vdd} 21.002u 0 140u 0 140.002u {vdd} 160u {vdd} 160.002u 0)
 rrsq rsq_src rsq 100
 xbq supq 0 slq awq wkq vbpq vbnq vcasq vstkq bias
-xaq supq 0 vref slq awq wkq vbpq vbnq vstkq vgq irefq ramp_ref
+xwbq supq 0 bias_wells
+xaq supq 0 vref slq awq wkq vbpq vbnq vstkq vgq irefq cs_aq ramp_ref
+xwaq supq 0 cs_aq ramp_ref_wells
 virq irefq_r irefq 0
 xrq supq 0 vgq rsq wkq vstkq rampq vcasq irefq_r ramp
 xlq 0 rampq cmq cmq sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,7 +30,9 @@ rslr slr_src slr 100
 vawr awr_src 0 pwl(0 0 1u 0 1.002u {vdd})
 rawr awr_src awr 100
 xbr supr 0 slr awr wkr vbpr vbnr vcasr vstkr bias
-xar supr 0 vref slr awr wkr vbpr vbnr vstkr vgr irefr ramp_ref
+xwbr supr 0 bias_wells
+xar supr 0 vref slr awr wkr vbpr vbnr vstkr vgr irefr cs_ar ramp_ref
+xwar supr 0 cs_ar ramp_ref_wells
 xrr supr 0 vgr rsq wkr vstkr rampr vcasr irefr ramp
 xlr 0 rampr cmr cmr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcmr cmr 0 1
@@ -36,7 +40,9 @@ vcmr cmr 0 1
 * DC COPY, ramp node held by a source
 vddd supd 0 {vdd}
 xbd supd 0 0 supd supd vbpd vbnd vcasd vstkd bias
-xad supd 0 vref 0 supd supd vbpd vbnd vstkd vgd irefd ramp_ref
+xwbd supd 0 bias_wells
+xad supd 0 vref 0 supd supd vbpd vbnd vstkd vgd irefd cs_ad ramp_ref
+xwad supd 0 cs_ad ramp_ref_wells
 xrd supd 0 vgd 0 supd vstkd rampd vcasd irefd ramp
 xld 0 rampd cmd cmd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcmd cmd 0 1

@@ -11,8 +11,10 @@ vrs reset 0 0
 
 * VOLTAGE INJECTION COPY
 xbv vdda 0 sleep awake wake_neg vbpv vbnv vcasv vstkv bias
+xwbv vdda 0 bias_wells
 vamp vampv 0 {vdd}
-xav vampv 0 vref sleep awake wake_neg vbpv vbnv vstkv vgxv irefv ramp_ref
+xav vampv 0 vref sleep awake wake_neg vbpv vbnv vstkv vgxv irefv cs_av ramp_ref
+xwav vampv 0 cs_av ramp_ref_wells
 vinj vgyv vgxv dc 0 ac 1
 virf irefr irefv 0
 xrv vdda 0 vgyv reset wake_neg vstkv rampv vcasv irefr ramp
@@ -21,7 +23,9 @@ clv rampv 0 30f
 
 * CURRENT INJECTION COPY
 xbi vdda 0 sleep awake wake_neg vbpi vbni vcasi vstki bias
-xai vdda 0 vref sleep awake wake_neg vbpi vbni vstki vgxi irefi ramp_ref
+xwbi vdda 0 bias_wells
+xai vdda 0 vref sleep awake wake_neg vbpi vbni vstki vgxi irefi cs_ai ramp_ref
+xwai vdda 0 cs_ai ramp_ref_wells
 vmeas vgxi vgyi dc 0
 iinj 0 vgyi dc 0 ac 1
 xri vdda 0 vgyi reset wake_neg vstki rampi vcasi irefi ramp

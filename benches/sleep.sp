@@ -40,7 +40,7 @@ set stress_list = ( $stress_list 1 bias.xpd1 v(xdut.sleep) v(xdut.xcore.vbp) vss
 set stress_list = ( $stress_list 1 bias.xstp v(xdut.sleep) v(xdut.xcore.xbias.nstp) v(vdda) 1 bias.xstw v(xdut.xcore.xbias.wake_negb) v(xdut.xcore.vstk) v(xdut.xcore.xbias.nstp) 1 bias.xstd v(vdda) v(vdda) v(xdut.xcore.vstk) )
 
 * ramp_ref
-set stress_list = ( $stress_list 1 ramp_ref.xtail v(xdut.xcore.vbp) v(xdut.xcore.xref.ntail) v(vdda) 1 ramp_ref.xpa v(vref) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.ntail) 1 ramp_ref.xpb v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.ntail) )
+set stress_list = ( $stress_list 1 ramp_ref.xtail v(xdut.xcore.vbp) v(xdut.xcore.ref_cs) v(vdda) 1 ramp_ref.xpa v(vref) v(xdut.xcore.xref.nda) v(xdut.xcore.ref_cs) 1 ramp_ref.xpb v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.n1) v(xdut.xcore.ref_cs) )
 set stress_list = ( $stress_list 1 ramp_ref.xna v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1) 1 ramp_ref.xnb v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nf1) 1 ramp_ref.xdd v(xdut.awake) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nmg) )
 set stress_list = ( $stress_list 1 ramp_ref.xf1a v(xdut.xcore.vstk) v(xdut.xcore.xref.nf1) v(xdut.xcore.xref.nf1b) 1 ramp_ref.xf1b v(xdut.wake_neg) v(xdut.xcore.xref.nf1b) vss )
 set stress_list = ( $stress_list 1 ramp_ref.xdrv v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nx) v(vdda) 1 ramp_ref.xos1 v(xdut.xcore.vstk) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nos) 1 ramp_ref.xos2 v(xdut.wake_neg) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) )
@@ -77,7 +77,7 @@ save v(xdut.xcore.xbias.nrs) v(xdut.xcore.xbias.nst) v(xdut.xcore.xbias.nstp) v(
 save v(xdut.xcore.xcomp.d2) v(xdut.xcore.xcomp.gn) v(xdut.xcore.xcomp.hs) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.o2) v(xdut.xcore.xcomp.s2) v(xdut.xcore.xcomp.s2m)
 save v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.sn) v(xdut.xcore.xcomp.vcd) v(xdut.xcore.xcomp.vcn) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.vs) v(xdut.xcore.xcomp.x)
 save v(xdut.xcore.xramp.nrm) v(xdut.xcore.xramp.nrs) v(xdut.xcore.xramp.nso) v(xdut.xcore.xramp.nsr) v(xdut.xcore.xref.n1) v(xdut.xcore.xref.nda) v(xdut.xcore.xref.nf1)
-save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nrt) v(xdut.xcore.xref.ntail) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nc) v(xdut.xcore.xref.npu)
+save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nmg) v(xdut.xcore.xref.nos) v(xdut.xcore.xref.nrt) v(xdut.xcore.ref_cs) v(xdut.xcore.xref.nx) v(xdut.xcore.xref.nc) v(xdut.xcore.xref.npu)
 tran 50n 480u
 
 * SLEEP CURRENT

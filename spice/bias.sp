@@ -90,14 +90,4 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * WAKE_NEG falls.
 xcwk VBP WAKE_NEG sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 0.17 pF
 
-* WELL DIODES
-* Smallest island for the gated devices and a p-well tap: n+ diffusion 0.34 um and tap 0.13 um
-* from the n-well ring (diff/tap.9, .11), deep n-well 1.03 um past the ring's inner edge (nwell.6).
-* The ring is tied to VSS, so both junctions are unbiased.
-xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=21.15 perim=18.4 ; p-well 4.52 x 4.68 um, xft2a xft2b xdp2 xdc2 xwin and tap
-xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=44.35 perim=26.64 ; deep n-well 6.58 x 6.74 um round that p-well
-
-* n-well of every PMOS here, about 12 x 30 um
-xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=360 perim=84
-
 .ends bias

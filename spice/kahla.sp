@@ -51,8 +51,9 @@ xbph2 ph2_l VSS VSS VDDD VDDD ph2 sky130_fd_sc_hd__buf_1
 
 * NEGATIVE RAIL AND GATE DRIVE
 xshwake VDDA VDDD_ANALOG VSS vneg AWAKE WAKE_NEG level_shifter
+xwshwake VDDA VDDD_ANALOG VSS vneg level_shifter_wells
 xpump VDDA VDDD_ANALOG VSS VREF vneg ph1 ph2 pump
-xwells VSS vneg vneg_wells
+xwpump VDDA VDDD_ANALOG VSS vneg pump_wells
 
 * ESTIMATED WIRE LOADS
 cw_ph1 ph1 VSS 5f
@@ -64,7 +65,9 @@ cw_vneg vneg VSS 30f
 
 * BIAS AND RAMP
 xbias VDDA VSS SLEEP AWAKE WAKE_NEG vbp vbn vcas vstk bias
-xref VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vstk vg iref ramp_ref
+xwbias VDDA VSS bias_wells
+xref VDDA VSS VREF SLEEP AWAKE WAKE_NEG vbp vbn vstk vg iref ref_cs ramp_ref
+xwref VDDA VSS ref_cs ramp_ref_wells
 xramp VDDA VSS vg RESET WAKE_NEG vstk ramp vcas iref ramp
 
 * SAMPLING AND COMPARISON

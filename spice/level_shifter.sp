@@ -21,12 +21,4 @@ xnb xb x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 * at VDDA once it is up.
 xop OUT xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon OUT xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* DEEP N-WELL
-* about 7 x 8 um around a 5 x 6 um p-well at VNEG; the p-well junction is in vneg_wells
-xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30 ; tied to VSS, unbiased
-* N-WELLS
-xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=80 perim=36 ; thick-oxide PMOS, about 8 x 10 um
-xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=16 perim=16 ; input inverter, about 4 x 4 um
-
 .ends

@@ -58,10 +58,4 @@ cw_ph2_neg ph2_neg VSS 5f
 * sized by charge: sleep entry dumps the gated gate lines onto VNEG
 xres VSS VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* WELLS
-* deep n-well about 12 x 16 um around a 10 x 14 um p-well at VNEG (switches and drive
-* pull-downs); the p-well junction is in vneg_wells
-xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56 ; tied to VSS, unbiased
-xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=22 ; drive pull-ups, about 5 x 6 um
-xnwd VSS VDDD sky130_fd_pr__model__parasitic__diode_ps2nw area=20 perim=18 ; kick inverters, about 4 x 5 um
 .ends

@@ -1,9 +1,11 @@
-.subckt ramp_ref VDDA VSS VREF SLEEP AWAKE WAKE_NEG VBP VBN VSTK VG IREF
+.subckt ramp_ref VDDA VSS VREF SLEEP AWAKE WAKE_NEG VBP VBN VSTK VG IREF CS
+* CS is a port only so that the pair's n-well junction, which Magic does not extract, can
+* sit with the other well junctions beside the cell.
 
 * INPUT STAGE
-xtail ntail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA keeps gm1 low
-xpa nda VREF ntail ntail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.27 V tail margin at ss_cold
-xpb n1 nrt ntail ntail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA keeps gm1 low
+xpa nda VREF CS CS sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.27 V tail margin at ss_cold
+xpb n1 nrt CS CS sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna nda nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long L for gain
 xnb n1 nmg nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -69,13 +71,5 @@ xrr8 nr7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 * switch hands the gate charge of xna and xnb to the decoupled VBN.
 xsw1 VBN SLEEP nmg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd2 VG SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WELL DIODES
-xpw VSS VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=19.66 perim=17.76 ; p-well 4.2 x 4.68 um, xos2a-b xf1ba-bb xfr2a-b and tap
-xdnw VSS VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=42.19 perim=26 ; deep n-well 6.26 x 6.74 um round that p-well
-
-* N-WELLS
-xnw VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50 ; tail, driver, keeper and pull-up, about 10 x 15 um
-xnwp VSS ntail sky130_fd_pr__model__parasitic__diode_ps2nw area=96 perim=40 ; input pair on its common source, about 8 x 12 um
 
 .ends ramp_ref

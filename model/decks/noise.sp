@@ -16,13 +16,16 @@ rrf vref_src VREF 100
 * RAMP SOURCE INTO A HELD NODE
 * hsense turns the ramp current into a voltage, 1 V per A
 xbr VDDA 0 SLEEP AWAKE WAKE_NEG vbpr vbnr vcasr vstkr bias
-xar VDDA 0 VREF SLEEP AWAKE WAKE_NEG vbpr vbnr vstkr vgr irefr ramp_ref
+xwbr VDDA 0 bias_wells
+xar VDDA 0 VREF SLEEP AWAKE WAKE_NEG vbpr vbnr vstkr vgr irefr cs_ar ramp_ref
+xwar VDDA 0 cs_ar ramp_ref_wells
 xrr VDDA 0 vgr 0 WAKE_NEG vstkr rampr vcasr irefr ramp
 vheld rampr 0 0.25
 hsense isense 0 vheld 1
 
 * COMPARATOR AT ITS TRIP POINT
 xbc VDDA 0 SLEEP AWAKE WAKE_NEG vbpc vbnc vcasc vstkc bias
+xwbc VDDA 0 bias_wells
 vhold HOLD 0 0.25
 vramp RAMP 0 0.25 ac 1
 xdut VDDA VDDD 0 RAMP HOLD COMP 0 SLEEP AWAKE WAKE_NEG vstkc vbpc vbnc CS comparator

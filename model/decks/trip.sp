@@ -10,6 +10,7 @@ vslp SLEEP 0 0
 vaw AWAKE 0 {vdd}
 vrf VREF 0 {vref}
 xbias VDDA 0 SLEEP AWAKE WAKE_NEG VBP VBN VCAS VSTK bias
+xwbias VDDA 0 bias_wells
 vwk WAKE_SRC 0 {vdd}
 rwk WAKE_SRC WAKE_NEG 10k
 

@@ -7,8 +7,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import core  # noqa: E402
 
-WELLS = ROOT / "spice" / "core_wells.sp"
+SPICE = ROOT / "spice"
+WELLS = SPICE / "core_wells.sp"
 TOLERANCE = 0.01
+
+# the core's drawn cells share one deck, every other drawn cell has its own beside it
+CORE_CELLS = ("ramp", "comparator", "sample_hold")
+
+
+def deck(cell):
+    return WELLS if cell in CORE_CELLS else SPICE / f"{cell}_wells.sp"
 
 
 def parse(text):
@@ -73,7 +81,17 @@ def table(drawn):
 
 
 def test_deck_matches_drawn_wells(table):
-    assert mismatches(WELLS.read_text(), table) == []
+    for path in sorted({deck(cell) for cell, _ in table}):
+        rows = [(cell, junction) for cell, junction in table if deck(cell) == path]
+        assert mismatches(path.read_text(), rows) == [], path.name
+
+
+def test_every_drawn_cell_has_its_deck(table):
+    drawn = {name for name, _ in core.modules()}
+    assert {"ramp", "comparator"} <= drawn
+    for cell in drawn - set(CORE_CELLS):
+        assert deck(cell).exists(), cell
+        assert any(row_cell == cell for row_cell, _ in table), f"{cell} reports no well"
 
 
 def test_ramp_wells_are_all_there(table):
@@ -95,13 +113,14 @@ def test_pair_well_is_drawn_on_cs(drawn):
 
 
 def test_island_rings_on_vss(table):
-    rings = [junction for _, junction in table if "ring" in junction["about"]]
+    rings = [junction for cell, junction in table if cell in CORE_CELLS and "ring" in junction["about"]]
     assert len(rings) == 2
     assert all(junction["cathode"] == "VSS" for junction in rings)
 
 
 def test_changed_area_is_caught(table):
     _, junction = next(row for row in table if row[0] == "ramp")
+    table = [row for row in table if deck(row[0]) == WELLS]
     text = WELLS.read_text()
     lines = []
     for line in text.splitlines():
@@ -118,5 +137,6 @@ def test_garbled_deck_fails(table):
 
 
 def test_stale_line_is_caught(table):
+    table = [row for row in table if deck(row[0]) == WELLS]
     text = WELLS.read_text().replace(".ends", "xramp_nw9 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2nw area=1 perim=4\n.ends")
     assert any("xramp_nw9" in problem for problem in mismatches(text, table))
