@@ -34,14 +34,14 @@ flow:
 flow-bench:
 	SIGNOFF_DIR=$(FLOW_BUILD)/bench $(PYTHON) scripts/flow_bench.py
 
-# DRAWN CORE
+# DRAWN CELLS
 # one GDS per cell, top cell named as its subcircuit
 layout:
 	$(PYTHON) layout/core.py --gds build/gds
 
 # the picture is committed, so it is not rebuilt by the tests
 layout-png:
-	$(PYTHON) layout/core.py --png doc/core_layout.png
+	$(PYTHON) layout/core.py --png doc/layout.png
 
 # DATASHEET FIGURES
 # reads the run of make test and runs the GIDL sweep itself
@@ -78,7 +78,8 @@ mismatch: rtl layout
 CROSSED := ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 crossed: rtl layout
 	status=0; \
-	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump sleep --corner $(CROSSED) --out build/signoff/crossed || status=1; \
+	$(SIGNOFF) sim sweeps/crossed.toml bias ramp_ref comparator ramp_check sleep --corner $(CROSSED) --out build/signoff/crossed || status=1; \
+	$(SIGNOFF) sim sweeps/crossed_sleep.toml pump --corner $(CROSSED) --out build/signoff/crossed_sleep || status=1; \
 	$(SIGNOFF) sim sweeps/crossed_core.toml core --corner $(CROSSED) --out build/signoff/crossed_core || status=1; \
 	exit $$status
 

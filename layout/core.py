@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-CELLS = ["sample_hold", "ramp", "comparator"]
+CELLS = ["bias", "ramp_ref", "ramp", "sample_hold", "comparator", "pump", "level_shifter"]
 
 # PICTURE
 VIEW_LAYERS = [("dnwell", (64, 18)), ("nwell", (64, 20)), ("diff", (65, 20)), ("tap", (65, 44)),
@@ -95,7 +95,7 @@ def write_png(filename):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the KAHLA core cells.")
+    parser = argparse.ArgumentParser(description="Draw the KAHLA analog cells.")
     parser.add_argument("--gds", help="folder for one GDS per cell")
     parser.add_argument("--png", help="picture of the drawn cells")
     parser.add_argument("--wells", action="store_true", help="print the well junctions of the drawn cells")

@@ -14,6 +14,8 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
     "li": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
@@ -26,6 +28,8 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
 }
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
@@ -227,6 +231,8 @@ MOS_KINDS = {
     "nfet_01v8": ("nsdm", None),
     "pfet_01v8": ("psdm", None),
     "pfet_01v8_lvt": ("psdm", "lvtn"),
+    "nfet_g5v0d10v5": ("nsdm", None),
+    "pfet_g5v0d10v5": ("psdm", None),
 }
 
 
@@ -312,6 +318,58 @@ def pfet_01v8(canvas, x, y, w, l, fingers=1, gate_side="top"):
 def pfet_01v8_lvt(canvas, x, y, w, l, fingers=1, gate_side="top"):
     """A pfet_01v8_lvt (LVTN over the device); the caller draws the n-well."""
     return mos(canvas, x, y, "pfet_01v8_lvt", w, l, fingers, gate_side)
+
+
+# THICK-OXIDE TRANSISTORS
+# The hvi marker stands 0.185 um round thick-oxide diffusion, and HVNTM as far round the
+# diffusion of an nfet, as in the GDS that Magic writes.
+THICK_MARGIN = 0.185
+
+
+def thick_oxide(canvas, device, tip=False):
+    """Put a drawn transistor under the hvi marker, with HVNTM over it when `tip` is set."""
+    marker = canvas.rect("hvi", device.diff.grown(THICK_MARGIN))
+    if tip:
+        canvas.rect("hvntm", marker)
+    device.outline = device.outline.joined(marker)
+    return device
+
+
+def nfet_g5v0d10v5(canvas, x, y, w, l, fingers=1, gate_side="top"):
+    """An nfet_g5v0d10v5 (thick oxide, L at least 0.5 um) in the p-well or substrate.
+
+    Other thick-oxide diffusion keeps 0.3 um from its diffusion, a p-tap 0.37 um and an n-well
+    0.34 um. Call finish_thick_oxide once the cell is drawn."""
+    return thick_oxide(canvas, mos(canvas, x, y, "nfet_g5v0d10v5", w, l, fingers, gate_side), tip=True)
+
+
+def pfet_g5v0d10v5(canvas, x, y, w, l, fingers=1, gate_side="top"):
+    """A pfet_g5v0d10v5 (thick oxide, L at least 0.5 um); the caller draws its n-well with
+    thick_oxide_well, at least 0.33 um past its diffusion. Any p-tap keeps 0.76 um from it."""
+    return thick_oxide(canvas, mos(canvas, x, y, "pfet_g5v0d10v5", w, l, fingers, gate_side))
+
+
+def thick_oxide_tap(canvas, box, kind):
+    """A tap as tap() draws it, under the hvi marker. An n-well encloses such an n-tap by 0.33 um."""
+    canvas.rect("hvi", box.grown(THICK_MARGIN))
+    return tap(canvas, box, kind)
+
+
+def thick_oxide_well(canvas, box):
+    """An n-well for thick-oxide devices, wholly under the hvi marker as the deck requires.
+
+    It keeps 2 um from every other n-well."""
+    canvas.rect("hvi", box)
+    return canvas.rect("nwell", box)
+
+
+def finish_thick_oxide(canvas):
+    """Merge hvi and HVNTM shapes closer than their 0.7 um spacing, and keep HVNTM 0.185 um off p-taps."""
+    canvas.close_gaps("hvi", 0.7)
+    canvas.close_gaps("hvntm", 0.7)
+    margin = int(round(THICK_MARGIN / canvas.layout.dbu))
+    ptaps = (canvas.region("tap") & canvas.region("psdm")).sized(margin)
+    canvas.replace("hvntm", (canvas.region("hvntm") - ptaps).merged())
 
 
 def tie_dummy(canvas, device, side="top"):
@@ -449,3 +507,45 @@ def island_junctions(prefix, nwell, dnwell, dbu, about):
          "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * dbu ** 2,
          "perim": dnwell.perimeter() * dbu, "about": "deep n-well round that p-well"},
     ]
+
+
+# RESISTORS
+RES_HEAD = 2.08
+RES_CONTACT = 2.16
+RPM_WIDTH = 1.27
+
+
+def res_high_po(canvas, x, y, l, w=0.35, vertical=True):
+    """Draw a straight sky130_fd_pr__res_high_po of w by l um with its poly's lower left corner
+    at (x, y), running up (vertical) or to the right.
+
+    The POLYRES marker is exactly l long and each end holds a 0.19 by 2.0 um licon that starts
+    at the marker's edge, which is the length that Magic extracts. The poly is 2 * 2.08 um
+    longer than l. RPM is drawn at least 1.27 um wide round the poly, so neighbours at a pitch
+    under 1.27 um share it and others keep their RPM 0.84 um apart. Other poly and diffusion
+    must stay 0.48 um from the resistor's poly. The body terminal is the well or substrate
+    below. Returns the met1 boxes of the two ends, lower or left end first."""
+
+    def place(along1, across1, along2, across2):
+        if vertical:
+            return Box(x + across1, y + along1, x + across2, y + along2)
+        return Box(x + along1, y + across1, x + along2, y + across2)
+
+    total = l + 2 * RES_HEAD
+    poly = canvas.rect("poly", place(0.0, 0.0, total, w))
+    canvas.rect("polyres", place(RES_HEAD, 0.0, RES_HEAD + l, w))
+    canvas.rect("psdm", poly.grown(0.11))
+    canvas.rect("npc", poly.grown(0.095))
+    rpm = max(RPM_WIDTH, w + 0.4)
+    canvas.rect("rpm", place(-0.2, (w - rpm) / 2, total + 0.2, (w + rpm) / 2))
+
+    # end contacts
+    ends = []
+    for start in (0.0, total - RES_CONTACT):
+        head = place(start, 0.0, start + RES_CONTACT, w)
+        for across in cut_positions(0.08, w - 0.08, 0.19, 0.52):
+            canvas.rect("licon", place(start + 0.08, across, start + RES_CONTACT - 0.08, across + 0.19))
+        canvas.rect("li", head)
+        cut_array(canvas, "mcon", head.grown(-0.06), 0.17, 0.19)
+        ends.append(canvas.rect("met1", head))
+    return ends[0], ends[1]

@@ -9,7 +9,10 @@ xmn2a nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmn2b nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2c nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2d nd2 VBN nrs VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb nrs foot VSS sky130_fd_pr__res_high_po w=0.35 l=71 ; sets 1.0 uA at tt
+* xrb as two equal segments in series, 71 um in all. Each segment adds the resistance of its
+* heads, about 0.96 kohm, so the count is kept at two.
+xrb1 nrs nrb VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 ; sets 1.0 uA at tt
+xrb2 nrb foot VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
 
 * diode connections, opened in sleep
 * VBN is pulled up in sleep, so its switch blocks no path to VSS and takes the logic-level

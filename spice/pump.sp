@@ -4,10 +4,6 @@
 * 5 pF each, 50 x 50 um; bottom plates on the nodes that swing least
 xc1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc2 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-cb1 bot1 VSS 60f
-cb2 bot2 VSS 60f
-ct1 top1 VSS 8f
-ct2 top2 VSS 8f
 
 * PHASE 1, CAPACITORS IN SERIES FROM VREF
 * all switches are thick-oxide devices in the VNEG p-well, gates driven VNEG to VDDA
@@ -33,7 +29,7 @@ xs7 bot2 ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 * against about 2 nA for the minimum 1.8 V inverters.
 xi1p ph1b PH1 VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, four times the hold node
+xk1 ph1_hold ph1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, twice the hold node with its wiring
 xp1 ph1_neg ph1b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over xn1 in DC, so a missed kick cannot leave the line low
 xp1h ph1_hold PH1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wins over xn1h in DC even without the kick
 xn1 ph1_neg ph1_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; short, pulls the line down within the kick
@@ -48,11 +44,6 @@ xp2 ph2_neg ph2b VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 xp2h ph2_hold PH2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn2 ph2_neg ph2_hold VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2h ph2_hold ph2_neg VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ESTIMATED WIRE LOADS
-* the drive sits beside the switches, about 30 um of line each
-cw_ph1_neg ph1_neg VSS 5f
-cw_ph2_neg ph2_neg VSS 5f
 
 * RESERVOIR
 * sized by charge: sleep entry dumps the gated gate lines onto VNEG
