@@ -36,11 +36,9 @@ cli rampi 0 30f
 set num_threads=1
 op
 let vg_v = v(vgxv)
-let vrt_v = v(xav.nrt)
 let iref_ua = 1e6*i(virf)
 let amp_ua = -1e6*i(vamp)
 echo "vg_v = $&vg_v"
-echo "vrt_v = $&vrt_v"
 echo "iref_ua = $&iref_ua"
 echo "amp_supply_ua = $&amp_ua"
 ac dec 40 10 100meg
