@@ -71,16 +71,50 @@ operating point, then leave the macro asleep with its ramp held in reset.
 Well junctions
 --------------
 
-Magic's extraction makes no well junctions, so the p-well to deep n-well and deep n-well to
-substrate junctions of the drawn cells (ramp, comparator) move from the cells to
-spice/core_wells.sp, beside them in the core, with the areas of the drawn wells. The n-well
-to substrate junctions of every PMOS well are added as the kit's ps2nw diode, in
-core_wells for the drawn cells and in each block's own file elsewhere.
+Magic's extraction makes no well junctions, so every drawn cell holds none. Its p-well to
+deep n-well, deep n-well to substrate and n-well to substrate junctions sit in a subcircuit
+beside it, with the areas and perimeters of the drawn wells, which each layout script
+reports and a unit test compares with the subcircuit. The ramp and the comparator share
+spice/core_wells.sp, and bias, ramp_ref, the pump and the level shifter each have their own
+file (for example spice/pump_wells.sp). The p-wells at VNEG use the kit's junction without
+its series resistance, which loses charge on a pumped node in the transient.
 
-The comparator's input pair has its n-well on its common source, cs. That node is a port of
-the comparator for this reason alone, so that core_wells can carry the pair's well junction
-(652.6 um2 of n-well and 103.6 um of perimeter, from the drawing), and its 0.6 pF, beside
-the cell.
+The comparator's input pair has its n-well on its common source, cs, and so has ramp_ref's.
+That node is a port of each cell for this reason alone, so that the pair's well junction
+(652.6 um2 of n-well in the comparator, from the drawing) and its capacitance sit beside the
+cell.
+
+The drawn-core configuration loads these subcircuits through ``[spice] include``, because a
+listed cell without a layout would hold every row to the schematic. The negative rail has a
+configuration of its own, signoff/kahla_sleep.toml, whose pump bench loads the WAKE_NEG line
+with the drawn core asleep, so that it lists the core's cells as well.
+
+Drawn cells
+-----------
+
+Every analog cell is drawn by its own script in layout/, on the helpers of
+layout/devices.py, with the matching that the block needs:
+
+* bias: the 1:4 NMOS mirror of the beta multiplier is one row, dummy, two units, xmn1, two
+  units, dummy, so the unit sits at the centroid of the four. The PMOS pair xmp1 and xmp2 is
+  drawn as two W = 2 fingers about a shared VDDA source between W = 2 dummies, which is
+  symmetric but not common-centroid. A quad of W = 1 units would have been, but W = 1 falls
+  in another bin of the pfet_01v8 model than the W = 2 loads that VBP drives, and the copied
+  current fell by a third. xrb is two 35.5 um segments of res_high_po.
+* ramp_ref: the lvt input pair is two units a side in the order A B B A between dummies, in
+  its own n-well on CS. R_REF and the 0.36 Mohm resistor from VG to VSS are eleven 120 um
+  segments of one array, with the VG segments at positions 2, 5 and 8 and a dummy at each
+  end. The compensation capacitor sits under the array.
+* pump and level shifter: every switch and pull-down with a terminal at VNEG is a
+  thick-oxide nfet_g5v0d10v5 in a p-well at VNEG, inside a deep n-well whose n-well ring is
+  tied to VSS. Each kick capacitor sits over its hold node's pull-up, so that the hold node,
+  whose charge is most of the sleep current, stays one short column.
+* The gated devices of bias and ramp_ref sit in deep n-well islands tied to VSS, as in the
+  ramp and comparator.
+
+The estimated wire loads inside each drawn cell were removed, because the extraction gives
+them. The loads on the nets between cells stay in spice/kahla.sp until the macro is
+assembled.
 
 Macro hierarchy
 ---------------

@@ -3,20 +3,48 @@ CPU cost
 
 CI must pass on a machine with two cores inside its 120 minutes, so ``bash .ci/run`` is held
 to 120 CPU-minutes on an 8-core machine. The run below is the fresh-clone run at revision
-cd73367, with an empty HOME. Nothing else ran beside it but the install and start of
-process accounting in its first minute. ``/usr/bin/time -v`` gave 3044 s of user and 66 s
-of system time, 51.8 CPU-minutes, in 8.9 minutes of wall time. The spec check
-of the macro configuration took 363 s of wall time and its fault check 100 s. It ended
-SIGNOFF PASS kahla and SIGNOFF OPEN kahla_core, with only the row of signoff/pending open.
+72ed345, with an empty HOME, with every analog cell drawn and simulated from its extraction.
+Nothing else ran beside it. ``/usr/bin/time -v`` gave 3039 s of user and 60 s of system
+time, 51.7 CPU-minutes, in 9.4 minutes of wall time. The spec check of the macro
+configuration took 345 s of wall time and its fault check 101 s, the drawn-core
+configuration's spec check 52 s and the negative-rail configuration's 48 s. It ended
+SIGNOFF PASS on all three configurations.
 
-Earlier fresh-clone runs at 62eef76 and ca27c5b, on the same circuits, took 75.8 and 95.3
-CPU-minutes with the same figures in every row, so the cost of one run moves by a quarter
-or more with the machine it lands on. All three are under 120 CPU-minutes.
+The fresh-clone run at cd73367, with only ramp, sample_hold and comparator drawn, took 51.8
+CPU-minutes. Earlier runs at 62eef76 and ca27c5b, on the same circuits as cd73367, took 75.8
+and 95.3 CPU-minutes with the same figures in every row, so the cost of one run moves by a
+quarter or more with the machine it lands on. All are under 120 CPU-minutes.
 
-The split by bench comes from process accounting (``accton``) over the same run. Each
-ngspice process was matched to its run folder by the times its deck and its log were
-written. Accounting was switched on as the unit tests ended, so the installs, the logic
-build and the unit tests (about 29 s in all) are missing from it.
+Process accounting (``accton``) over the run at 72ed345 recorded 3086 s of CPU time. By
+program:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Program
+     - CPU time (s)
+   * - ngspice, every bench and fault
+     - 2869
+   * - OpenROAD (flow bench)
+     - 119
+   * - Python (signoff, model fits, post scripts, layout scripts)
+     - 36
+   * - Magic (DRC, LVS, extraction)
+     - 30
+   * - KLayout (DRC)
+     - 22
+   * - everything else (apt, netgen, Yosys, Icarus, make)
+     - 10
+
+The split of the ngspice time by bench was not redone at 72ed345, because several benches'
+run folders overlap in time and matching processes to them by time alone was ambiguous. The
+split below is from the same accounting over the run at cd73367, when bias, ramp_ref and the
+pump were schematics and the pump bench was part of the macro configuration. Each ngspice
+process was matched to its run folder by the times its deck and its log were written.
+Accounting was switched on as the unit tests ended, so the installs, the logic build and
+the unit tests (about 29 s in all) are missing from it. At 72ed345 the pump bench runs in
+the negative-rail configuration with the sleeping core as its load (131 CPU-s over three
+corners), and the drawn-core configuration checks two more cells.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +126,7 @@ build and the unit tests (about 29 s in all) are missing from it.
      - 7
      -
 
-ngspice took 2858 s of the 3081 s that accounting recorded.
+At cd73367 ngspice took 2858 s of the 3081 s that accounting recorded.
 
 How the cost was cut
 --------------------

@@ -2,9 +2,9 @@ Crossed corners
 ===============
 
 Beside the three locked corners, we ran each block's shortest bench once at the crossings
-that the specification's ranges allow. The corners are defined in sweeps/crossed.toml and
-sweeps/crossed_core.toml, which include the two sign-off configurations and add nothing
-else, and ``make crossed`` runs them. They are not part of CI.
+that the specification's ranges allow. The corners are defined in sweeps/crossed.toml,
+sweeps/crossed_core.toml and sweeps/crossed_sleep.toml, which include the three sign-off
+configurations and add nothing else, and ``make crossed`` runs them. They are not part of CI.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -43,15 +43,16 @@ else, and ``make crossed`` runs them. They are not part of CI.
 Results
 -------
 
-Every figure comes from ``make crossed`` at revision 174fa77, with ramp, sample_hold and
-comparator simulated from their extraction and the other blocks from their schematics. The
-target runs::
+Every figure comes from the three commands of ``make crossed`` at revision 2a93942, run
+by hand on that tree, with every analog cell simulated from its extraction::
 
-   signoff sim sweeps/crossed.toml bias ramp_ref comparator ramp_check pump sleep --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+   signoff sim sweeps/crossed.toml bias ramp_ref comparator ramp_check sleep --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
+   signoff sim sweeps/crossed_sleep.toml pump --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
    signoff sim sweeps/crossed_core.toml core --corner ss_hot,ff_low_supply,ff_cold,ss_passives_low,ff_passives_high
 
-The sleep bench joined the first command at that revision. Its figures come from the same
-command with ``sleep`` alone, run by hand on the same tree just before the commit.
+The ramp_ref bench no longer prints V(R_REF), because its node is inside the drawn cell and
+a planted layout fault runs the same bench, where only labelled nets can be probed. The ramp
+check's slope carries the same information.
 
 .. list-table::
    :header-rows: 1
@@ -63,68 +64,62 @@ command with ``sleep`` alone, run by hand on the same tree just before the commi
      - ss_passives_low
      - ff_passives_high
    * - bias start-up (us, at most 10)
-     - 6.04
-     - 4.76
-     - 4.33
-     - 4.44
-     - 5.69
+     - 6.26
+     - 4.97
+     - 4.53
+     - 4.74
+     - 5.89
    * - ramp_ref phase margin (deg, at least 45)
-     - 77.8
-     - 68.9
-     - 70.0
-     - 63.4
-     - 84.7
-   * - V(R_REF) (V, VREF is 0.5)
-     - 0.504
-     - 0.505
-     - 0.501
-     - 0.507
-     - 0.497
+     - 72.2
+     - 63.6
+     - 63.7
+     - 57.1
+     - 79.2
    * - comparator falling threshold (mV, at least 2)
-     - 6.32
-     - 7.76
-     - 7.14
-     - 6.95
-     - 6.47
+     - 6.27
+     - 7.70
+     - 7.09
+     - 6.91
+     - 6.42
    * - the same, worst of 4 mismatch samples
-     - 4.09
-     - 5.47
-     - 4.72
-     - 4.72
-     - 4.13
+     - 6.10
+     - 7.12
+     - 6.85
+     - 6.76
+     - 6.04
    * - comparator hysteresis (mV)
-     - 3.43
+     - 3.45
      - 3.16
-     - 3.20
-     - 2.89
-     - 3.43
+     - 3.22
+     - 2.90
+     - 3.44
    * - trip offset over 0 to 0.55 V (mV)
-     - 12.7 to 20.0
+     - 12.6 to 20.0
      - 13.6 to 22.8
      - 14.1 to 23.3
-     - 12.3 to 21.3
+     - 12.3 to 21.4
      - 14.5 to 21.6
-   * - COMP fall after RESET rises, ramp 11.2 to 15.1 mV above the rising threshold (ns)
-     - 14.5
-     - 11.1
-     - 16.2
-     - 12.4
-     - 21.4
+   * - COMP fall after RESET rises, ramp 11.8 to 13.0 mV above the rising threshold (ns)
+     - 15.0
+     - 11.5
+     - 15.3
+     - 12.8
+     - 19.9
    * - the same, slowest of 4 mismatch samples
-     - 17.8
-     - 12.9
-     - 17.1
-     - 14.6
-     - 22.0
+     - 17.7
+     - 13.4
+     - 15.3
+     - 14.0
+     - 21.8
    * - pair drain margin (V)
      - 0.221
-     - 0.080
-     - 0.220
-     - 0.371
+     - 0.079
+     - 0.219
+     - 0.370
      - 0.069
    * - ramp slope (mV/us)
      - 5.15
-     - 8.14
+     - 8.13
      - 8.37
      - 9.06
      - 4.74
@@ -135,22 +130,22 @@ command with ``sleep`` alone, run by hand on the same tree just before the commi
      - 0.004
      - 0.003
    * - VNEG in the pump bench (V)
-     - -0.2389
-     - -0.2354
-     - -0.2355
-     - -0.2355
-     - -0.2367
+     - -0.2371
+     - -0.2321
+     - -0.2300
+     - -0.2336
+     - -0.2337
    * - pump current, VDDA, VREF and VDDD (nA)
-     - 1.59
-     - 1.76
-     - 1.72
-     - 1.67
-     - 2.05
+     - 2.10
+     - 2.40
+     - 2.63
+     - 2.12
+     - 2.82
    * - core conversion error (LSB, at most 2)
-     - 0.24
+     - 0.26
      - 0.41
-     - 0.42
-     - 0.33
+     - 0.37
+     - 0.35
      - 0.30
    * - raw codes over 0 to 0.5 V (at least 256)
      - 507
@@ -159,21 +154,21 @@ command with ``sleep`` alone, run by hand on the same tree just before the commi
      - 289
      - 550
    * - sleep current, VDDA, VREF and the analog blocks' VDDD (nA, at most 10)
-     - 2.17
-     - 2.23
-     - 2.32
-     - 1.78
-     - 2.29
+     - 2.59
+     - 2.70
+     - 2.96
+     - 2.38
+     - 3.41
    * - VNEG in the sleep bench (V)
-     - -0.2390
-     - -0.2357
-     - -0.2347
-     - -0.2363
-     - -0.2370
+     - -0.2373
+     - -0.2326
+     - -0.2307
+     - -0.2336
+     - -0.2344
    * - gate-oxide stress of 1.8 V analog devices outside the rails (V, at most 1.98)
-     - 1.638
-     - 1.640
-     - 1.975
+     - 1.637
+     - 1.639
+     - 1.977
      - 1.638
      - 1.991
 
@@ -183,9 +178,10 @@ What failed
 * The stress figure missed 1.98 V at ff_cold and ff_passives_high (1.995 V), the two
   crossings at 1.98 V, from the same cause as at ff_hot: the comparator's vcd rose about
   15 mV over VDDA at sleep entry (Design failures, section Wake, stress and release).
-  With vcd's track moved beside VDDA, ff_cold reads 1.975 V. ff_passives_high still
-  misses at 1.991 V, set by the stack device xs2k: VSTK rises 10.6 mV over VDDA at the
-  second and third wakes (1.9906 V). A copy of the sleep deck that saved the bias nodes
+  With vcd's track moved beside VDDA, ff_cold reads 1.975 V, and 1.977 V with every cell
+  extracted at 2a93942. ff_passives_high still misses at 1.991 V, set by the stack device
+  xs2k: VSTK rises 10.6 mV over VDDA at the second and third wakes (1.9906 V, and 1.9911 V
+  at 2a93942). A copy of the sleep deck that saved the bias nodes
   at this corner showed why: wake_negb, which turns VSTK's pull-up on, falls while
   WAKE_NEG rises from about 0.9 to 1.9 V, and VSTK peaks as WAKE_NEG reaches 1.905 V, so
   the last part of the line's rise still couples onto VSTK through the 0.1 pF capacitor
@@ -205,7 +201,8 @@ What failed
   the rising threshold, COMP fell within 20.5 ns at every crossing and sample. The added
   device changed the mismatch draws. At 174fa77 the worst sample's falling threshold is
   4.09 mV (ss_hot), which the release no longer rests on, and COMP falls within 22.0 ns
-  of RESET at every crossing and sample.
+  of RESET at every crossing and sample. With every cell extracted at 2a93942 the worst is 6.04 mV and
+  COMP falls within 21.8 ns.
 * At ff_passives_high the ramp_ref loop did not regulate: V(R_REF) was 21 mV low, so the
   ramp current was 4% under VREF/R_REF. The bias current is low there (high resistors), so
   the sinks on VG were weak against the driver, and the first stage's output reached its
@@ -215,7 +212,8 @@ What failed
   ff_hot, and a wider output pair changed nothing. The fix is a 0.36 Mohm resistor from VG
   to VSS, whose current follows VG and so is largest at ff and 1.98 V. V(R_REF) is now
   0.497 V there, the ramp reaches 0.525 V in 111 us (inside the 119.9 us window), and the
-  phase margin is at least 63.4 degrees over the crossings. The other attempts are listed
+  phase margin was at least 63.4 degrees over the crossings. With ramp_ref drawn and
+  extracted at 2a93942 it is at least 57.1 degrees (ss_passives_low). The other attempts are listed
   in the design failures note, under Ramp_ref regulation at ff transistors with high
   passives.
 * The ramp check read its second ramp as the second crossing of each level. At

@@ -17,16 +17,56 @@ and stops the count at the first two consecutive high samples.
    Blocks and the lines between them. In sleep every path from VDDA to VSS passes through a
    gated nfet_01v8 whose gate is at VNEG (WAKE_NEG), under a stack device on VSTK.
 
-The core (ramp, sample_hold, comparator) is drawn. Bias, ramp_ref, the pump and the level
-shifter are not drawn yet. The control logic is placed and routed on its own by the kit's
+Every analog cell is drawn by a klayout.db script, passes DRC (KLayout and Magic) and LVS
+(Magic and netgen), and is simulated from its extraction (capacitance only) in every bench.
+The cells are not yet placed together as one macro.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - bias
+     - 93.7
+     - 71.5
+     - 6703
+   * - ramp_ref
+     - 137.2
+     - 79.1
+     - 10860
+   * - ramp
+     - 110.2
+     - 102.3
+     - 11269
+   * - sample_hold
+     - 94.1
+     - 88.0
+     - 8285
+   * - comparator
+     - 101.9
+     - 109.0
+     - 11102
+   * - pump
+     - 104.0
+     - 176.3
+     - 18339
+   * - level_shifter
+     - 20.5
+     - 12.5
+     - 257
+
+The control logic is placed and routed on its own by the kit's
 OpenROAD flow on sky130hd (79.5 x 79.5 um) with no violation, and with 116.78 ns of setup
 slack and 0.089 ns of hold slack over slow and fast cells with a 5% derate (run A). Its
 netlist passes the logic bench and the reset test in Icarus. The routed logic is not yet
 placed beside the drawn cells.
 
-.. figure:: core_layout.png
+.. figure:: layout.png
 
-   The drawn core cells, from ``make layout-png``.
+   The seven drawn cells, from left to right bias, ramp_ref, ramp, sample_hold, comparator,
+   pump and level_shifter, from ``make layout-png``.
 
 Pins
 ----
@@ -253,17 +293,18 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``bash .ci/run`` in a fresh clone at revision cd73367 with an empty HOME, which runs
-  ``make test`` (``signoff run`` on both configurations). The model figures come from the
-  model bench of the same run, whose parameters come from block runs at each corner and
-  whose transistor codes come from the conversion deck that it runs on the extracted core
+* A: ``bash .ci/run`` in a fresh clone at revision 72ed345 with an empty HOME, which runs
+  ``make test`` (``signoff run`` on the three configurations). The model figures come from
+  the model bench of the same run, whose parameters come from block runs at each corner and
+  whose transistor codes come from the conversion deck that it runs on the extracted cells
   at the same corner.
 * G: ``signoff sim signoff/kahla.toml gidl --corner ff_hot``, as ``make figures`` ran it.
 
-"Extracted core" means that ramp, sample_hold and comparator are simulated from their
-extraction (capacitance only) and every other block from its schematic. signoff labels
-these figures "on the schematic", because bias, ramp_ref, the pump and the level shifter are
-not drawn. LSB is 0.5/256 V and, unless a row says otherwise, errors are judged on the code
+"Extracted" means that every analog cell is simulated from its extraction (capacitance
+only), with its well junctions beside it and estimated wire loads only on the nets between
+cells. signoff labels the macro configuration's figures "on the schematic", because that
+configuration is of kind models, although each run's netlist holds the extracted cells. LSB
+is 0.5/256 V and, unless a row says otherwise, errors are judged on the code
 after the two-point correction below.
 
 .. list-table::
@@ -282,145 +323,166 @@ after the two-point correction below.
      - 0.64
      - 0.47
      - 0.39
-     - extracted core
+     - extracted
      - A
    * - the same, 4 mismatch samples at tt (LSB)
      - ±2
-     - 0.42 to 0.73
+     - 0.31 to 0.64
      -
      -
-     - extracted core
+     - extracted
      - A
    * - raw codes over 0 to 0.5 V
      - ≥ 256
      - 403
      - 487
      - 327
-     - extracted core
+     - extracted
      - A
    * - burst from sleep, eight-step staircase (LSB)
      - ±2
      - 0.77
      -
      -
-     - extracted core
+     - extracted
      - A
    * - conversion 20.0 us after wake against the settled code (LSB)
      - ±2
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted
      - A
    * - mid-scale shift under a 50 mV, 1 MHz square on the shared supply (LSB)
      - ≤ 1
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted
      - A
    * - drawn core converting alone (LSB)
      - ±2
-     - 0.29
+     - 0.27
      - 0.22
      - 0.44
-     - extracted core
+     - extracted
+     - A
+   * - the same in the drawn-core configuration (LSB)
+     - ±2
+     - 0.27
+     - 0.22
+     - 0.47
+     - extracted
      - A
    * - analog active power at 8 kS/s (uW)
      - ≤ 150
-     - 32.9
+     - 32.4
      -
      -
-     - extracted core
+     - extracted
      - A
    * - sleep current, VDDA, VREF and the analog blocks' VDDD (nA)
      - ≤ 10
-     - 2.09
-     - 2.07
-     - 2.75
-     - extracted core
+     - 2.66
+     - 2.49
+     - 3.02
+     - extracted
      - A
    * - the same at typical, stretch row (nA)
      - ≤ 1
-     - 2.09, not met
+     - 2.66, not met
      -
      -
-     - extracted core
+     - extracted
      - A
    * - VNEG in sleep (V)
      - no row
+     - -0.235
      - -0.237
-     - -0.239
+     - -0.230
+     - extracted
+     - A
+   * - VNEG that the drawn pump holds in sleep, pump bench of the negative-rail configuration (V)
+     - ≤ -0.225
      - -0.234
-     - extracted core
+     - -0.237
+     - -0.229
+     - extracted
+     - A
+   * - pump drive started with its line low, time to pull the line up (us)
+     - ≤ 1
+     - 0.007
+     - 0.166
+     - 0.003
+     - extracted
      - A
    * - gated-core leakage ratio
      - ≥ 20
      -
      -
      - 29.2
-     - extracted core
+     - extracted
      - A
    * - gate-oxide stress of 1.8 V analog devices outside the rails (V)
      - ≤ 1.98
      - 1.82
      - 1.64
-     - 1.97
-     - extracted core
+     - 1.975
+     - extracted
      - A
    * - bias start-up (us)
      - ≤ 10
-     - 5.18
-     - 5.81
-     - 4.41
-     - extracted ramp, schematic bias
+     - 5.38
+     - 6.13
+     - 4.61
+     - extracted
      - A
    * - VREF/R_REF loop phase margin (deg)
      - ≥ 45
-     - 74.0
-     - 75.2
-     - 73.1
-     - extracted ramp, schematic ramp_ref
+     - 67.7
+     - 68.6
+     - 67.6
+     - extracted
      - A
    * - comparator falling threshold at VIN = 0 V (mV)
      - ≥ 2
-     - 6.65
-     - 6.09
-     - 7.78
-     - extracted comparator
+     - 6.61
+     - 6.06
+     - 7.71
+     - extracted
      - A
    * - the same, 4 mismatch samples at tt (mV)
      - ≥ 2
-     - 4.31 to 7.47
+     - 6.43 to 7.69
      -
      -
-     - extracted comparator
+     - extracted
      - A
    * - COMP fall after RESET, ramp above the rising threshold (ns)
      - ≤ 100
-     - 15.1
-     - 16.6
-     - 13.0
-     - extracted comparator
+     - 15.7
+     - 16.4
+     - 13.5
+     - extracted
      - A
    * - the same, 4 mismatch samples at tt (ns)
      - ≤ 100
-     - 14.2 to 17.4
+     - 13.1 to 16.5
      -
      -
-     - extracted comparator
+     - extracted
      - A
    * - INL, terminal-based over 0 to 0.5 V, from the model bench (LSB)
      - ≤ 1, stretch ≤ 0.5
-     - 0.81
-     - 0.72
-     - 0.90
+     - 0.86
+     - 0.70
+     - 0.89
      - model
      - A
    * - DNL, from the model bench (LSB)
      - ≤ 0.5
-     - 0.009
-     - 0.007
+     - 0.008
+     - 0.008
      - 0.010
      - model
      - A
@@ -434,22 +496,22 @@ after the two-point correction below.
    * - model agreement, worst of the three DC inputs, from the model bench (LSB)
      - ≤ 1
      - 0.64
-     - 0.53
      - 0
-     - model against extracted core
+     - 0
+     - model against extracted
      - A
    * - noise estimate, rms, from the model bench (LSB)
      - no row
      - 0.051
      - 0.048
-     - 0.054
+     - 0.055
      - model
      - A
    * - supply ripple estimate, mid-scale shift, from the model bench (LSB)
      - no row
-     - 0.097
-     - -0.077
-     - 0.057
+     - 0.070
+     - -0.082
+     - 0.068
      - model
      - A
 
@@ -505,50 +567,52 @@ whose gated line is at 0 V.
      - Bench
      - Run
    * - analog blocks, row figure (nA)
-     - 2.09
-     - 2.07
-     - 2.75
+     - 2.66
+     - 2.49
+     - 3.02
      - sleep
      - A
    * - VDDA (nA)
-     - 1.196
-     - 1.201
-     - 1.464
+     - 1.526
+     - 1.454
+     - 1.685
      - sleep
      - A
    * - VREF (nA)
-     - 0.780
-     - 0.771
-     - 0.874
+     - 0.817
+     - 0.799
+     - 0.944
      - sleep
      - A
    * - VDDD of the analog blocks (nA)
-     - 0.109
-     - 0.093
-     - 0.413
+     - 0.318
+     - 0.235
+     - 0.389
      - sleep
      - A
    * - VDDD of the logic's kit buffers and inverters (nA)
-     - 0.293
-     - 0.418
-     - 0.792
+     - 0.552
+     - 0.509
+     - 0.921
      - sleep
      - A
    * - gated core alone, bias to comparator (pA)
      -
      -
-     - 28.7
+     - 28.6
      - leak
      - A
    * - the same core with its gated line at 0 V (pA)
      -
      -
-     - 837.4
+     - 836.7
      - leak
      - A
 
 The gated core is about 1% of the figure at ff_hot. Most of the rest is the pump's refresh
-charge. The stretch row (1 nA at tt) is missed after three attempts on the pump's gate
+charge. With the pump drawn and extracted the figure at tt rose from 2.09 to 2.66 nA, because
+the kicked nodes of its gate drive carry about 5 fF of wiring each, which weakens the kick
+and lets the drive's devices overlap briefly on every edge. The stretch row (1 nA at tt) is missed after three attempts on the pump's gate
 drive (Design failures, section Sleep current at typical).
 
 The control logic runs in Icarus in every bench and draws no current there, so its own
@@ -558,7 +622,7 @@ VNEG
 ----
 
 We chose VNEG = -VREF/2, which the pump makes from VREF with no regulation. In sleep it
-settles within 17 mV of -0.25 V at every corner (VNEG in sleep, above).
+settles within 21 mV of -0.25 V at every corner (VNEG in sleep, above).
 
 The kit's nfet_01v8 model has agidl = 0 in every bin, so it has no gate-induced drain
 leakage. The drain-current sweep of a gated device (W = 1 um, L = 0.15 um, drain at 1.98 V,
@@ -633,9 +697,10 @@ Limits of use
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the
   ramp resets. RESET holds the comparator's output stage off while the ramp is reset, so
-  COMP falls within 16.6 ns at every corner of run A, within 18.3 ns over 30 samples at
-  tt (Mismatch, section Comparator, 30 samples) and within 22.0 ns over the samples of the
-  crossed corners (Crossed corners, section Results), whatever the sample's thresholds.
+  COMP falls within 16.4 ns at every corner of run A, within 18.3 ns over 30 samples at
+  tt (Mismatch, section Comparator, 30 samples) and within 21.8 ns over
+  the samples of the crossed corners with every cell extracted (Crossed corners, section
+  Results), whatever the sample's thresholds.
 * **VREF.** VREF sets VNEG as well as full scale. Only 0.5 V has been converted. At 0.575 V
   the gate-to-drain stress at ff_hot was 1.867 V (Design review, R21).
 
@@ -656,3 +721,5 @@ parameters taken from transistor benches. It leaves out the following:
 * The wake transient, which the wake row covers on transistors.
 * Supply ripple other than a mid-scale shift of the ramp and the trip level.
 * Metastability of the COMP samplers near a trip.
+
+

@@ -224,11 +224,13 @@ other block from its schematic, unless the row names another run.
      - Well diodes inside cells to be drawn: Magic extracts none, so LVS would fail and the
        extraction would lose their leakage.
      - moderate
-     - The drawn cells' well junctions move to spice/core_wells.sp, sized from the drawn
-       wells; the pair's n-well on cs through a port of the comparator.
-     - tests/test_core_wells.py; kind-analog LVS.
-     - closed: LVS matches for ramp, sample_hold and comparator; the test compares every
-       junction with the drawing within 1%.
+     - The drawn cells' well junctions move to subcircuits beside the cells
+       (spice/core_wells.sp for ramp and comparator, spice/CELL_wells.sp for the others),
+       sized from the drawn wells; each input pair's n-well on its common source through a
+       port of the cell.
+     - tests/test_wells.py; kind-analog LVS.
+     - closed: LVS matches for all seven analog cells in the fresh-clone CI run at 72ed345;
+       the test compares every junction with the drawing within 1%.
    * - R24
      - Benches said to start asleep took their operating point awake.
      - moderate
@@ -274,14 +276,15 @@ other block from its schematic, unless the row names another run.
      - The line's pull-up at W=2, which wins in DC; the pump bench starts a second drive in
        that state.
      - pump bench at every corner.
-     - closed: the line recovers within 0.11 us at tt, ss_cold and ff_hot.
+     - closed: the line recovers within 0.11 us at tt, ss_cold and ff_hot. On the drawn
+       pump at 72ed345 it recovers within 0.17 us, held by the row pump_latch_recovery of
+       the negative-rail configuration.
 
 Review of the finished specification
 ------------------------------------
 
 Runs at revision 68db856, where the macro configuration passed, found R30 to R36. Figures
-below are from ``bash .ci/run`` in a fresh clone at revision cd73367 (run A of the
-datasheet), with ramp, sample_hold and comparator simulated from their extraction and every
+below are from ``bash .ci/run`` in a fresh clone at revision cd73367 (run A), with ramp, sample_hold and comparator simulated from their extraction and every
 other block from its schematic, unless the row names another run. The 30 comparator samples
 and the crossed corners are from the runs that Mismatch and Crossed corners name.
 
@@ -372,11 +375,13 @@ and the crossed corners are from the runs that Mismatch and Crossed corners name
        card without its series resistance, and the followers are gone.
      - sleep, pump and leak benches.
      - closed: VNEG -0.237 / -0.239 / -0.234 V with the junctions on the pumped node in
-       run A; the leakage ratio at ff_hot is 29.2.
+       run A; the leakage ratio at ff_hot is 29.2. With every cell extracted at 72ed345,
+       -0.235 / -0.237 / -0.230 V and 29.2.
    * - R36
      - The pending row of the drawn core called a documented behaviour of signoff a tool
        fault.
      - moderate
      - The row's reason names bias, ramp_ref and core_wells as the cells with no layout.
      - signoff/pending.
-     - closed: reworded. The row stays until bias and ramp_ref are drawn.
+     - closed: reworded. The row left signoff/pending at 72ed345, where bias and ramp_ref
+       are drawn and core_conversion_dc reads 0.27 / 0.22 / 0.47 LSB on the extraction.

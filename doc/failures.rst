@@ -494,6 +494,13 @@ Analysis
    20 fC a refresh for the gate drive of two lines whose swing alone exceeds it. A slower
    refresh would cut the pump's share, but VNEG then droops past its 25 mV budget.
 
+Drawn pump
+   With every cell drawn and extracted the figure is 2.66 nA at tt (fresh-clone CI run at
+   72ed345). The drawn pump's kicked nodes carry about 5 fF of wiring each, where the
+   schematic's estimates had none on them, so the kick is weaker and the drive devices
+   overlap on each edge. In the pump bench at tt the charge per refresh from VDDA rose from
+   82 to 113 fC and from the analog VDDD from 11 to 29 fC.
+
 Layout of the core
 ------------------
 
@@ -522,6 +529,74 @@ Well table behind the drawing
 Monochrome core picture
    The first picture showed only outlines, because the image was saved with the monochrome
    flag. Fix: colours come from the script's own layer list.
+
+Layout of bias, ramp_ref, pump and level shifter
+------------------------------------------------
+
+Figures in this section are from ``signoff sim`` runs with the named cell extracted, at the
+revision that first drew it.
+
+Mirror units in another model bin
+   Splitting the bias block's xmp1 and xmp2 (W = 2) into W = 1 units for a common-centroid
+   quad moved them into another bin of the pfet_01v8 model than the W = 2 loads on VBP, and
+   the mirrored current fell from 0.82 to 0.54 uA at tt. Fix: each device keeps one W = 2
+   finger, drawn as a symmetric pair round a shared VDDA source between W = 2 dummies.
+
+Contact heads in a segmented resistor
+   Ten segments of xrb added ten pairs of contact heads, about 0.96 kohm each, which gave
+   80.2 kohm against 71.5 and 14% less bias current. Fix: two segments of 35.5 um, which
+   cost about 2% of the current.
+
+Island stubs on met3
+   In bias the island's VSS stub sat 0.5 um from xwin's drain stub, and in ramp_ref the VSS
+   riser 0.4 um from the WAKE_NEG riser, so met3 joined them (met3 spacing and an LVS short
+   each time). Fix: the island box grown by one stub pitch in bias, and the riser moved to
+   the ring's left end in ramp_ref.
+
+Resistor marker gaps
+   The short xrpu rows left 0.73 um gaps in the RPM marker between the dummies (rpm.2).
+   Fix: one RPM rectangle over the whole array.
+
+Wake coupling into the ramp_ref loop
+   With ramp_ref drawn, the stress figure reached 2.002 V on xf1a and 1.98 to 2.00 V on
+   xtail and xpb at ff_hot. AWAKE's edge reached nmg, nrt, npu and n1 through neighbouring
+   tracks and spines (1.8 fF to nrt, 3 fF to npu across the two halves of xrpu) and lifted
+   n1, nrt and CS up to 16 mV over VDDA at wake. Fix: the spines were reordered so that
+   AWAKE runs last beside VSS, a dummy segment separates the halves of xrpu, and VBP runs
+   between n1 and npu as a shield.
+
+Phase margin lost on nrt
+   1.8 fF between VREF and nrt on neighbouring gate tracks cost 4 degrees of the loop's
+   phase margin. Fix: two empty tracks between them. The extracted loop reads 67.6 to 68.6
+   degrees against 73.2 to 75.3 on the schematic, most of the loss being about 12 fF on nrt.
+
+VSS shorted to VNEG in the pump
+   The VSS sources of xs3 to xs5 ran as rails into the VNEG p-tap ring. Fix: each row of the
+   pump has its own tied nets, VNEG inside the island and VSS outside it.
+
+Weak kick on a wired hold node
+   The first extracted pump drew 2.9 nA and held VNEG at -0.2252 V at ff_hot, just inside
+   the -0.225 V limit. The hold node carried 6.4 fF of wiring on a long track to its kick
+   capacitor, so the kick was too weak and the latch devices fought on every edge. Fix: each
+   kick capacitor placed over its hold pull-up, each hold node one straight column, and the
+   drive tracks ordered so that neighbours move the same way on an edge. The pump then drew
+   2.95 nA and held -0.2287 V. The extracted pump still draws more than its schematic did,
+   because its kicked nodes carry about 5 fF of wiring each.
+
+Thick-oxide spacing
+   Same-net met2 columns 0.125 um apart gave overlapping via2 cuts (via2.1a), and a VDDD
+   strap crossed PMOS pads where the tap rows sat at different heights (met2.2). Fix: one
+   via for each cluster of columns, and every tap at one height.
+
+A planted fault on a drawn cell
+   Once ramp_ref was simulated from its extraction, the fault that leaves out its nulling
+   resistor still patched only the schematic, so the macro's fault check at 071d486 saw
+   no change. Patched in the layout and the schematic together, it first failed to run,
+   because the ramp_ref bench printed V(R_REF) from the inner node nrt, and a layout fault
+   can probe only labelled nets. The bench now prints no inner node, and the fault had no
+   build step, so the check ran the clean layout (67.6 degrees at tt). Fix: the fault
+   rebuilds the layout (``make layout``). A copy of the tree with the patch read 19.7
+   degrees at tt on the extraction.
 
 Simulator and kit, second cut
 -----------------------------

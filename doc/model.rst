@@ -101,8 +101,7 @@ Results
 -------
 
 The figures below are from the model bench in ``bash .ci/run`` in a fresh clone at revision
-cd73367, where it ran at each corner with ramp, sample_hold and comparator extracted and
-every other block from its schematic.
+72ed345, where it ran at each corner with every analog cell simulated from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +111,17 @@ every other block from its schematic.
      - ss_cold
      - ff_hot
    * - ramp current I0 (nA)
-     - 65.33
-     - 60.29
-     - 71.90
+     - 65.31
+     - 60.31
+     - 71.89
    * - ramp output resistance Rout (Gohm)
-     - 120
-     - 91
-     - 146
+     - 118
+     - 88
+     - 143
    * - ramp slope S0 (mV/us)
-     - 6.469
-     - 5.332
-     - 8.029
+     - 6.468
+     - 5.334
+     - 8.028
    * - ramp node capacitance C (pF)
      - 10.10
      - 11.31
@@ -134,26 +133,26 @@ every other block from its schematic.
    * - largest residual of the ramp fit (mV)
      - 0.015
      - 0.007
-     - 0.036
+     - 0.035
    * - comparator delay at S0 (ns)
-     - 584
-     - 847
-     - 544
+     - 694
+     - 813
+     - 547
    * - spread of the static trip offset over 0 to 0.55 V (mV)
      - 10.2
      - 8.7
      - 12.2
    * - raw codes over 0 to 0.5 V
-     - 403.2
-     - 487.8
+     - 403.3
+     - 487.7
      - 326.1
    * - INL (raw LSB), rows inl and inl_fast_hot at most 1
-     - 0.81
-     - 0.72
-     - 0.90
+     - 0.86
+     - 0.70
+     - 0.89
    * - DNL (raw LSB), row dnl at most 0.5
-     - 0.009
-     - 0.007
+     - 0.008
+     - 0.008
      - 0.010
    * - DNL of D rounded to 8 bits (LSB)
      - 0.37
@@ -162,24 +161,24 @@ every other block from its schematic.
    * - noise, rms estimate from .noise (LSB)
      - 0.051
      - 0.048
-     - 0.054
+     - 0.055
    * - mid-scale shift under the supply square, one phase (LSB)
-     - 0.097
-     - -0.077
-     - 0.057
+     - 0.070
+     - -0.082
+     - 0.068
    * - worst trip-time error against the transistors (raw codes), own row at most 0.5
-     - 0.11
-     - 0.06
+     - 0.12
+     - 0.05
      - 0.16
    * - model agreement at 10, 250 and 490 mV (LSB), row model_agreement at most 1
      - 0.64
-     - 0.53
+     - 0
      - 0
 
-At ff_hot the model's codes equal the transistor codes at all five conversions. At tt and
-ss_cold the model reads the 490 mV conversion one raw code low (406 against 407, 490 against
-491), because its trip is 0.09 and 0.06 raw codes early and the transistor trip falls just
-past a clock edge. That is 0.64 and 0.53 LSB after the correction. Placing each transistor trip on the clock edges gives the code that the logic latched in
+At ss_cold and ff_hot the model's codes equal the transistor codes at all five
+conversions. At tt the model reads the 490 mV conversion one raw code low (406 against
+407), because its trip is 0.12 raw codes early and the transistor trip falls just past a
+clock edge. That is 0.64 LSB after the correction. Placing each transistor trip on the clock edges gives the code that the logic latched in
 every conversion (own row model_counter_grid). The logic's input bridges act at the analog
 time points, so a trip that shares a time step with a clock edge reaches the logic with it,
 and either code is possible. The bench counts such trips (trips_at_an_edge, one at tt in
@@ -189,7 +188,7 @@ counted as a miss in ``make test`` at 4adb2d9, before that rule.
 The bow from the cascode's output resistance is under 0.01 mV, so the INL comes almost
 entirely from the trip level. The static offset rises by 8.7 to 12.2 mV over the input range,
 mostly as a gain error that the correction removes, and the bend near balance leaves the bow
-of up to 0.90 raw LSB. The stretch row inl_stretch (0.5) is not met at any corner.
+of up to 0.89 raw LSB. The stretch row inl_stretch (0.5) is not met at any corner.
 
 The bench takes each clock edge at the first time point past the logic's threshold, which
 the bench clock's time marks place 0.3 ns after the crossing, because that is where the
@@ -205,4 +204,4 @@ It raised the INL at tt from 0.85 to 1.13 raw LSB in ``signoff sim signoff/kahla
 three corners in the fault check of ``make test`` at 4adb2d9, where the row inl caught it
 at ff_hot. The fault is now aimed at the row inl_fast_hot, the same figure at ff_hot alone,
 so that the fault check reruns the model bench at one corner. In the fresh-clone run at
-cd73367 it read 1.30 raw LSB there.
+72ed345 it read 1.29 raw LSB there.

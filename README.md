@@ -7,8 +7,19 @@ pump makes from the 0.5 V reference. There is no header switch in the supply.
 
 A sample-and-hold captures VIN, a cascoded PMOS mirror charges 10 pF with about 65 nA set
 by VREF/R_REF, and a continuous-time comparator stops a counter that runs on both clock
-edges. The host corrects the raw code with two calibration conversions. The core (ramp,
-sample_hold, comparator) is drawn by layout/core.py and simulated from its extraction.
+edges. The host corrects the raw code with two calibration conversions. Every analog cell
+is drawn by a klayout.db script (layout/core.py draws them all) and simulated from its
+extraction in every bench.
+
+| cell | size (um) | contents |
+|---|---|---|
+| bias | 93.7 x 71.5 | beta multiplier on res_high_po, start-up, sleep levels, VSTK, decoupling |
+| ramp_ref | 137.2 x 79.1 | VREF/R_REF loop, matched resistor array, 6.5 pF compensation |
+| ramp | 110.2 x 102.3 | common-centroid PMOS mirror, cascodes, 10 pF ramp capacitor, reset |
+| sample_hold | 94.1 x 88.0 | sampling switch and hold capacitor |
+| comparator | 101.9 x 109.0 | two-stage comparator, common-centroid input pair |
+| pump | 104.0 x 176.3 | two 5 pF flying capacitors, 20 pF reservoir, thick-oxide switches and drive |
+| level_shifter | 20.5 x 12.5 | thick-oxide WAKE_NEG latch and driver |
 
 ```
  VIN ──► sample_hold ──HOLD──►┐
@@ -26,63 +37,68 @@ plan since the first cut.
 
 ## Results
 
-Each figure names whether it comes from the schematic or the extraction. "Extracted" means
-that ramp, sample_hold and comparator are simulated from their extraction (capacitance
-only) and the other blocks from their schematics, with junction areas and estimated wire
-loads. "Model" figures come from the model bench, whose parameters are fitted to block runs
-at the same corner. Every figure below is from `bash .ci/run` in a fresh clone at revision
-cd73367 with an empty HOME. It exited 0 after 8.9 minutes and 51.8 CPU-minutes
-(doc/cpu.rst), and ended SIGNOFF PASS kahla and SIGNOFF OPEN kahla_core, whose one open row
-is listed in signoff/pending.
+Each figure names whether it comes from the model, the schematic or the extraction.
+"Extracted" means that every analog cell (bias, ramp_ref, ramp, sample_hold, comparator,
+pump, level_shifter) is simulated from its extraction (capacitance only), with its well
+junctions beside it and estimated wire loads only on the nets between cells. "Model"
+figures come from the model bench, whose parameters are fitted to block runs at the same
+corner. Every figure below is from `bash .ci/run` in a fresh clone at revision 72ed345 with
+an empty HOME. It exited 0 after 9.4 minutes and 51.7 CPU-minutes (doc/cpu.rst), and ended
+SIGNOFF PASS kahla, SIGNOFF PASS kahla_core and SIGNOFF PASS kahla_sleep, with
+signoff/pending empty.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.47 | 0.39 | extracted core | met |
-| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.42 to 0.73 | | | extracted core | met |
-| raw codes over 0 to 0.5 V | ≥ 256 | 403 | 487 | 327 | extracted core | met |
-| burst from sleep, eight-step staircase | ±2 LSB | 0.77 | | | extracted core | met |
-| analog active power | ≤ 150 uW | 32.9 | | | extracted core | met |
-| sleep current, VDDA, VREF and the analog blocks' VDDD | ≤ 10 nA | 2.09 | 2.07 | 2.75 | extracted core | met |
-| sleep current at typical (stretch) | ≤ 1 nA | 2.09 | | | extracted core | not met, three attempts in doc/failures.rst |
-| gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 29.2 | extracted core | met |
-| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.82 | 1.64 | 1.97 | extracted core | met |
-| conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted core | met |
-| mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted core | met |
-| bias start-up | ≤ 10 us | 5.18 | 5.81 | 4.41 | extracted ramp, schematic bias | met |
-| VREF/R_REF loop phase margin | ≥ 45 deg | 74.0 | 75.2 | 73.1 | extracted ramp, schematic ramp_ref | met |
+| conversion error, three DC inputs | ±2 LSB | 0.64 | 0.47 | 0.39 | extracted | met |
+| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.31 to 0.64 | | | extracted | met |
+| raw codes over 0 to 0.5 V | ≥ 256 | 403 | 487 | 327 | extracted | met |
+| burst from sleep, eight-step staircase | ±2 LSB | 0.77 | | | extracted | met |
+| analog active power | ≤ 150 uW | 32.4 | | | extracted | met |
+| sleep current, VDDA, VREF and the analog blocks' VDDD | ≤ 10 nA | 2.66 | 2.49 | 3.02 | extracted | met |
+| sleep current at typical (stretch) | ≤ 1 nA | 2.66 | | | extracted | not met, three attempts in doc/failures.rst |
+| gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 29.2 | extracted | met |
+| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.818 | 1.638 | 1.975 | extracted | met |
+| conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted | met |
+| mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted | met |
+| bias start-up | ≤ 10 us | 5.38 | 6.13 | 4.61 | extracted | met |
+| VREF/R_REF loop phase margin | ≥ 45 deg | 67.7 | 68.6 | 67.6 | extracted | met |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
-| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 6.65 | 6.09 | 7.78 | extracted comparator | met |
-| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 4.31 to 7.47 | | | extracted comparator | met |
-| COMP falls after RESET with the ramp above the threshold (own row) | ≤ 100 ns | 15.1 | 16.6 | 13.0 | extracted comparator | met |
-| the same, 4 mismatch samples at tt (own row) | ≤ 100 ns | 14.2 to 17.4 | | | extracted comparator | met |
-| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.29 | 0.22 | 0.44 | extracted core | met |
-| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.29 | 0.22 | 0.50 | schematic, as signoff judges it | open, row in signoff/pending |
-| DRC (KLayout and Magic) and LVS of ramp, sample_hold, comparator | 0 errors, match | 0, match | | | layout | met |
-| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.81 | 0.72 | 0.90 | model | met |
-| INL (stretch) | ±0.5 LSB | 0.81 | 0.72 | 0.90 | model | not met |
-| DNL, in raw LSB | ±0.5 LSB | 0.009 | 0.007 | 0.010 | model | met |
-| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0.64 | 0.53 | 0 | model, extracted core | met |
-| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.11 | 0.06 | 0.16 | model, extracted core | met |
-| transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted core | met |
+| comparator falling threshold at VIN = 0 V (own row) | ≥ 2 mV | 6.61 | 6.06 | 7.71 | extracted | met |
+| the same, 4 mismatch samples at tt (own row) | ≥ 2 mV | 6.43 to 7.69 | | | extracted | met |
+| COMP falls after RESET with the ramp above the threshold (own row) | ≤ 100 ns | 15.7 | 16.4 | 13.5 | extracted | met |
+| the same, 4 mismatch samples at tt (own row) | ≤ 100 ns | 13.1 to 16.5 | | | extracted | met |
+| drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.27 | 0.22 | 0.44 | extracted | met |
+| core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.27 | 0.22 | 0.47 | extracted, as signoff judges it | met |
+| VNEG that the drawn pump holds in sleep (negative-rail configuration) | ≤ -0.225 V | -0.234 | -0.237 | -0.229 | extracted | met |
+| pump drive started in its wrong state recovers (own row) | ≤ 1 us | 0.007 | 0.166 | 0.003 | extracted | met |
+| DRC (KLayout and Magic) and LVS of the seven analog cells | 0 errors, match | 0, match | | | layout | met |
+| INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.86 | 0.70 | 0.89 | model | met |
+| INL (stretch) | ±0.5 LSB | 0.86 | 0.70 | 0.89 | model | not met |
+| DNL, in raw LSB | ±0.5 LSB | 0.008 | 0.008 | 0.010 | model | met |
+| model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0.64 | 0 | 0 | model, extracted | met |
+| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.12 | 0.05 | 0.16 | model, extracted | met |
+| transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted | met |
 | logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.78, 0.089 | | | routed logic | met |
 | logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
 
-In sleep VNEG settles at -0.237, -0.239 and -0.234 V (tt, ss_cold, ff_hot), within 25 mV
-of -VREF/2. The p-well junctions at VNEG sit on the pumped node. signoff labels every
-figure of the macro configuration "on the schematic", because bias, ramp_ref, the pump and
-the level shifter are not drawn, although ramp, sample_hold and comparator are simulated
-from their extraction in every macro bench.
+In sleep VNEG settles at -0.235, -0.237 and -0.230 V (tt, ss_cold, ff_hot) in the macro,
+within 25 mV of -VREF/2. The p-well junctions at VNEG sit on the pumped node. signoff labels
+every figure of the macro configuration "on the schematic", because that configuration is of
+kind models, although every analog cell is simulated from its extraction in every macro
+bench (each run's cells.spice says so). The drawn-core and negative-rail configurations
+label theirs "layout".
 
 The stress row scans gate to drain and gate to source of every 1.8 V device of the analog
 blocks, wherever a node of the device is more than 10 mV outside the rails or its gate is
-on the gated line below VSS. At ff_hot it reads 1.973 V, set by the comparator's hysteresis
+on the gated line below VSS. At ff_hot it reads 1.975 V, set by the comparator's hysteresis
 source xhys as VBP starts to rise at wake. The repairs that brought the figure down from
-2.15 V, the last of them a track of the drawn comparator moved beside VDDA, are in
-doc/failures.rst.
+2.15 V are in doc/failures.rst. At the crossed corner ff_passives_high, outside CI, it reads
+1.991 V on the comparator's stack device xs2k, because VSTK overshoots VDDA at wake
+(doc/crossed_corners.rst). That is not repaired yet.
 
-The drawn-core row core_conversion_dc stands in signoff/pending, because signoff holds it to
-the schematic while bias, ramp_ref and core_wells have no layout. The macro configuration's
-own row core_conversion_extracted runs the same bench on the extraction.
+With every cell extracted the sleep current at tt rose from 2.09 to 2.66 nA, almost all of
+it in the drawn pump, whose kicked nodes carry about 5 fF of wiring each. The pump's VNEG at
+ff_hot is -0.229 V, 3.8 mV inside its limit.
 
 ## Commands
 
@@ -91,8 +107,8 @@ own row core_conversion_extracted runs the same bench on the extraction.
 | `make` | builds the logic image for the co-simulation and checks that Yosys synthesises it |
 | `make flow` | runs the control logic through the kit's OpenROAD flow into build/flow |
 | `make flow-bench` | the flow bench of signoff: the flow, its figures and the logic benches on its netlist |
-| `make layout` | draws ramp, sample_hold and comparator into build/gds |
-| `make layout-png` | redraws the committed picture of the core, doc/core_layout.png |
+| `make layout` | draws the seven analog cells into build/gds |
+| `make layout-png` | redraws the committed picture of the drawn cells, doc/layout.png |
 | `make figures` | redraws the datasheet figures in doc/figures from the last `make test` |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=convert CORNER=ff_hot` | one bench at one corner while designing |
@@ -119,14 +135,14 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit for each block; kahla.sp, the macro with its logic in co-simulation; core_wells.sp, the well junctions of the drawn cells; models/, the wrapper of the kit's n-well diode |
-| layout/ | core.py and the klayout.db scripts that draw ramp, sample_hold and comparator |
+| spice/ | one hand-written subcircuit for each block; kahla.sp, the macro with its logic in co-simulation; the well junctions of the drawn cells beside them (core_wells.sp for ramp and comparator, CELL_wells.sp for the others); models/, the wrappers of the kit's well diodes |
+| layout/ | core.py, devices.py (devices, taps, wells, capacitors and resistors) and one klayout.db script for each analog cell |
 | rtl/ | kahla_ctrl.sv, the control logic |
 | benches/ | ngspice decks, one for each bench; include/ holds the macro's bench fixture, post/ the code correction |
 | model/ | kahla_model.py, the behavioural model; bench.py, the model bench; decks/, its block decks |
 | flow/ | the flow's configuration, SDC, per-corner report and run script for the control logic |
 | scripts/ | the logic bench and flow bench commands |
 | tests/ | unit tests with their inputs (cases/), the logic testbenches (rtl/) and planted faults (faults/) |
-| signoff/ | the macro and drawn-core configurations, the locked limits and the pending list |
+| signoff/ | the macro, drawn-core and negative-rail configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed corners, run outside CI |
-| doc/ | datasheet, model, logic flow, architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the core picture; figures/, the datasheet's plot script and its pictures |
+| doc/ | datasheet, model, logic flow, architecture changes, design review, design failures, crossed corners, mismatch, CPU cost and the layout picture; figures/, the datasheet's plot script and its pictures |
