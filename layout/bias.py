@@ -1,6 +1,7 @@
 import klayout.db as db
 
 import devices as dev
+from channels import SPINE, TAP_H, TRACK, Channel, draw_row, draw_tracks, plan_row, stub, via_bar
 from devices import Box
 
 # ROWS
@@ -9,9 +10,6 @@ from devices import Box
 # that reach more than one channel climb met3 spines on the right. The island, the resistor
 # and the small capacitors hang below the first channel, the large capacitors sit over the
 # last one, and each of them reaches its tracks through met3 stubs.
-GAP = 1.0
-TAP_W = 0.41
-TAP_H = 1.0
 WELL_SPACE = 2.5
 
 # Mirror units with a dummy at each end. The NMOS unit xmn1 sits at the centre of its four
@@ -61,10 +59,6 @@ PMOS_TAIL = [
 ]
 
 # CHANNELS
-TRACK = 0.37
-PITCH = 0.55
-EDGE = 0.45
-SPINE = 0.4
 SPINE_PITCH = 0.9
 SPINE_MARGIN = 1.5
 STUB_PITCH = 0.9
@@ -134,7 +128,7 @@ def pmos_row():
     return [("tap", "n", "VDDA")] + PMOS_PAIR + PMOS_TAIL
 
 
-def transistor(canvas, kind, x, y, w, l, fingers=1):
+def transistor(canvas, x, y, kind, w, l, fingers=1):
     return getattr(dev, kind)(canvas, x, y, w, l, fingers)
 
 
@@ -144,106 +138,6 @@ def device_height(item):
     if item[0] == "space":
         return 0.0
     return item[2] + 0.53
-
-
-class Channel:
-    """Horizontal met2 tracks between two rows: gate tracks of the row below come first, source
-    and drain tracks of the row above last, so rising and dropping met1 never meet."""
-
-    def __init__(self):
-        self.keys = []
-        self.points = {}
-        self.ys = {}
-        self.base = self.top = 0.0
-
-    def need(self, kind, net):
-        if (kind, net) not in self.keys:
-            self.keys.append((kind, net))
-
-    def place(self, base):
-        self.keys.sort(key=lambda key: 0 if key[0] == "gate" else 1)
-        self.base = base
-        for index, key in enumerate(self.keys):
-            self.ys[key] = base + EDGE + index * PITCH
-        self.top = base + 2 * EDGE + (len(self.keys) - 1) * PITCH
-
-    def y(self, kind, net):
-        return self.ys[(kind, net)]
-
-    def touch(self, kind, net, x):
-        self.points.setdefault((kind, net), []).append(x)
-
-
-def via_bar(canvas, x1, x2, y, bottom, top):
-    """Vias on a pad as tall as a track, from x1 to x2."""
-    return dev.vias(canvas, Box(dev.snap(x1), y - TRACK / 2, dev.snap(x2), y + TRACK / 2), bottom, top)
-
-
-def drop(canvas, channel, strip, net):
-    y = channel.y("sd", net)
-    canvas.rect("met1", Box(strip.x1, y, strip.x2, strip.y1 + 0.1))
-    via_bar(canvas, strip.x1, strip.x2, y, "met1", "met2")
-    channel.touch("sd", net, dev.snap(strip.cx))
-
-
-def rise(canvas, channel, head, net):
-    y = channel.y("gate", net)
-    x = dev.snap(head.cx)
-    canvas.rect("met1", Box(x - 0.145, head.y1, x + 0.145, y))
-    via_bar(canvas, x - 0.145, x + 0.145, y, "met1", "met2")
-    channel.touch("gate", net, x)
-
-
-def stub(canvas, channel, x, y, net):
-    """A met3 riser from (x, y) to the net's track; met3 crosses the other tracks freely."""
-    track = channel.y("sd", net)
-    dev.wire(canvas, "met3", x, y, x, track, SPINE)
-    via_bar(canvas, x - 0.3, x + 0.3, track, "met2", "met3")
-    channel.touch("sd", net, x)
-
-
-def plan_row(items, below, above):
-    for item in items:
-        if item[0] == "space":
-            continue
-        if item[0] == "tap":
-            below.need("sd", item[2])
-            continue
-        for net in item[5]:
-            below.need("sd", net)
-        if item[0] != "dummy":
-            above.need("gate", item[6])
-
-
-def draw_row(canvas, items, y, below, above):
-    """Place one row left to right from x = 0; returns the outlines, in groups split at spaces."""
-    x = 0.0
-    groups = [[]]
-    for item in items:
-        if item[0] == "space":
-            x += item[1]
-            groups.append([])
-            continue
-        if item[0] == "tap":
-            draw_tap = dev.thick_oxide_tap if item[-1] == "thick" else dev.tap
-            box = draw_tap(canvas, Box(x, y, x + TAP_W, y + TAP_H), item[1])
-            x = dev.snap(x + TAP_W + GAP)
-            strip = Box(dev.snap(box.cx) - 0.145, box.y1, dev.snap(box.cx) + 0.145, box.y2)
-            drop(canvas, below, strip, item[2])
-            groups[-1].append(box)
-            continue
-        name, kind, w, l, fingers, nets, gate = item
-        device = transistor(canvas, kind, x, y, w, l, fingers)
-        x = dev.snap(device.diff.x2 + GAP)
-        if name == "dummy":
-            dev.tie_dummy(canvas, device)
-            drop(canvas, below, device.sd[0], nets[0])
-        else:
-            for strip, net in zip(device.sd, nets):
-                drop(canvas, below, strip, net)
-            rise(canvas, above, device.gate, gate)
-        groups[-1].append(device.outline)
-    return groups
 
 
 def row_top(items, y):
@@ -264,7 +158,7 @@ def draw_island(canvas, top, x):
     head_top = top - dev.ISLAND_RING - 0.3 - dev.ISLAND_TAP - 0.34 - 1.0
     devices = []
     for name, kind, w, l, fingers, nets in GATED:
-        device = transistor(canvas, kind, x, head_top - 0.53 - w, w, l, fingers)
+        device = transistor(canvas, x, head_top - 0.53 - w, kind, w, l, fingers)
         devices.append((device, nets))
         x = dev.snap(device.outline.x2 + GATED_GAP)
 
@@ -401,7 +295,7 @@ def draw_all(layout):
 
     groups = []
     for index, items in enumerate(rows):
-        groups.append(draw_row(canvas, items, row_ys[index], channels[index], channels[index + 1]))
+        groups.append(draw_row(canvas, items, row_ys[index], channels[index], channels[index + 1], transistor))
     right = max(box.x2 for row in groups for group in row for box in group)
 
     # lower block: the resistor across its top, the island and the small capacitors below
@@ -432,21 +326,7 @@ def draw_all(layout):
     spine_x = {net: dev.snap(first + index * SPINE_PITCH) for index, net in enumerate(spine_nets)}
 
     # tracks
-    spans = {}
-    for channel in channels:
-        for key in channel.keys:
-            kind, net = key
-            y = channel.y(kind, net)
-            xs = list(channel.points.get(key, []))
-            if net in spine_x:
-                xs.append(spine_x[net])
-            if not xs:
-                continue
-            x1, x2 = min(xs), max(xs)
-            if x2 - x1 < 1.0:
-                x2 = x1 + 1.0
-            dev.wire(canvas, "met2", x1, y, x2, y, TRACK)
-            spans.setdefault(net, []).append((x1, y))
+    spans = draw_tracks(canvas, channels, spine_x)
 
     # spines
     for net, x in spine_x.items():
@@ -494,31 +374,8 @@ def wells():
     layout = db.Layout()
     layout.dbu = 0.001
     canvas, boxes = draw_all(layout)
-    cell = canvas.cell
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["nwell"]))).merged()
-    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["dnwell"]))).merged()
-    area = layout.dbu ** 2
-    length = layout.dbu
-    names = {"thin": "xbias_nw", "thick": "xbias_nw_thick"}
-    about = {"thin": "n-well of the PMOS on VDDA", "thick": "n-well of the thick-oxide PMOS on VDDA"}
-
-    junctions = []
-    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
-        piece = db.Region(polygon)
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        if not piece.interacting(dnwell).is_empty():
-            # Only the ring's part outside the deep n-well faces the substrate.
-            junctions.append({
-                "name": "xbias_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
-                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
-            continue
-        purpose = next(purpose for purpose, box in boxes.items()
-                       if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
-        junctions.append({
-            "name": names[purpose], "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-            "anode": "VSS", "cathode": "VDDA", "area": piece.area() * area,
-            "perim": hull.perimeter() * length, "about": about[purpose]})
-
-    junctions += dev.island_junctions("xbias", nwell, dnwell, layout.dbu, "the gated footers and switches")
-    return junctions
+    names = {"thin": ("xbias_nw", "n-well of the PMOS on VDDA"),
+             "thick": ("xbias_nw_thick", "n-well of the thick-oxide PMOS on VDDA")}
+    junctions, nwell, dnwell = dev.nwell_junctions(
+        layout, canvas.cell, "xbias", list(boxes.items()), lambda purpose: (names[purpose][0], "VDDA", names[purpose][1]))
+    return junctions + dev.island_junctions("xbias", nwell, dnwell, layout.dbu, "the gated footers and switches")

@@ -494,6 +494,38 @@ def bounding_box(canvas):
 
 
 # WELL JUNCTIONS
+def nwell_junctions(layout, cell, prefix, boxes, name_of):
+    """Junctions of a cell's drawn n-wells to the substrate, largest well first, with areas in
+    um^2 and perimeters in um; returns them with the merged n-well and deep n-well regions.
+
+    `boxes` lists (key, box) with a box inside each n-well that is not a deep n-well's ring,
+    and name_of(key) gives that well's instance name, cathode and description. Only the part
+    of a ring outside its deep n-well faces the substrate, and the ring is tied to VSS."""
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
+    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["dnwell"]))).merged()
+    area = layout.dbu ** 2
+    length = layout.dbu
+
+    junctions = []
+    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
+        piece = db.Region(polygon)
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if not piece.interacting(dnwell).is_empty():
+            junctions.append({
+                "name": f"{prefix}_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
+                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
+                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
+            continue
+        key = next(key for key, box in boxes
+                   if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
+        name, cathode, about = name_of(key)
+        junctions.append({
+            "name": name, "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
+            "anode": "VSS", "cathode": cathode, "area": piece.area() * area,
+            "perim": hull.perimeter() * length, "about": about})
+    return junctions, nwell, dnwell
+
+
 def island_junctions(prefix, nwell, dnwell, dbu, about):
     """Junctions of a deep n-well island tied to VSS: its p-well to the deep n-well and the deep
     n-well to the substrate, with areas in um^2 and perimeters in um. `about` describes the

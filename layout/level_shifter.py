@@ -231,32 +231,9 @@ def wells():
     layout = db.Layout()
     layout.dbu = 0.001
     canvas, boxes = draw_all(layout)
-    cell = canvas.cell
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["nwell"]))).merged()
-    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["dnwell"]))).merged()
-    area = layout.dbu ** 2
-    length = layout.dbu
     names = {"VDDA": ("xshift_nw", "latch and driver pull-ups"), "VDDD": ("xshift_nw_vddd", "input inverter")}
-
-    junctions = []
-    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
-        piece = db.Region(polygon)
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        if not piece.interacting(dnwell).is_empty():
-            # Only the ring's part outside the deep n-well faces the substrate.
-            junctions.append({
-                "name": "xshift_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
-                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
-            continue
-        net = next(net for net, box in boxes.items()
-                   if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
-        name, about = names[net]
-        junctions.append({
-            "name": name, "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-            "anode": "VSS", "cathode": net, "area": piece.area() * area,
-            "perim": hull.perimeter() * length, "about": about})
-
+    junctions, nwell, dnwell = dev.nwell_junctions(
+        layout, canvas.cell, "xshift", list(boxes.items()), lambda net: (names[net][0], net, names[net][1]))
     island = dev.island_junctions("xshift", nwell, dnwell, layout.dbu, "the latch and driver pull-downs")
     island[0].update(model="sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor", anode="VNEG")
     return junctions + island

@@ -320,30 +320,9 @@ def wells():
     layout = db.Layout()
     layout.dbu = 0.001
     canvas, boxes = draw_all(layout)
-    cell = canvas.cell
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["nwell"]))).merged()
-    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["dnwell"]))).merged()
-    area = layout.dbu ** 2
-    length = layout.dbu
-    junctions = []
-    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
-        piece = db.Region(polygon)
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        if not piece.interacting(dnwell).is_empty():
-            # Only the ring's part outside the deep n-well faces the substrate.
-            junctions.append({
-                "name": "xpump_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
-                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
-            continue
-        index = next(index for index, (_, box) in enumerate(boxes)
-                     if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
-        name, about = WELL_NAMES[index]
-        junctions.append({
-            "name": name, "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-            "anode": "VSS", "cathode": boxes[index][0], "area": piece.area() * area,
-            "perim": hull.perimeter() * length, "about": about})
-
+    indexed = [(index, box) for index, (_, box) in enumerate(boxes)]
+    junctions, nwell, dnwell = dev.nwell_junctions(
+        layout, canvas.cell, "xpump", indexed, lambda index: (WELL_NAMES[index][0], boxes[index][0], WELL_NAMES[index][1]))
     island = dev.island_junctions("xpump", nwell, dnwell, layout.dbu, "the switches and drive pull-downs")
     island[0].update(model="sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor", anode="VNEG")
     return junctions + island

@@ -1,19 +1,13 @@
 import klayout.db as db
 
 import devices as dev
+from channels import SPINE, TAP_H, Channel, draw_row, draw_tracks, plan_row, stub, via_bar
 from devices import Box
 
 # ROWS
 # Gate heads on top. Source and drain strips drop to met2 tracks in the channel below their
 # row, gate heads rise to tracks in the channel above, and nets that leave a channel climb
 # met3 spines on the right, which also reach the resistor ends above the rows.
-GAP = 1.0
-TAP_W = 0.41
-TAP_H = 1.0
-TRACK = 0.37
-PITCH = 0.55
-EDGE = 0.45
-SPINE = 0.4
 SPINE_PITCH = 0.9
 SPINE_MARGIN = 1.5
 
@@ -95,64 +89,6 @@ NX_TAB = 1.0
 PORTS = ["VDDA", "VSS", "VREF", "SLEEP", "AWAKE", "WAKE_NEG", "VBP", "VBN", "VSTK", "VG", "IREF", "CS"]
 
 
-class Channel:
-    """Horizontal met2 tracks between two rows: gate tracks of the row below come first, source
-    and drain tracks of the row above last, so rising and dropping met1 never meet."""
-
-    def __init__(self):
-        self.keys = []
-        self.points = {}
-        self.ys = {}
-        self.base = self.top = 0.0
-
-    def need(self, kind, net):
-        if (kind, net) not in self.keys:
-            self.keys.append((kind, net))
-
-    def place(self, base):
-        self.keys.sort(key=lambda key: 1 if key[0] == "sd" else 0)
-        self.base = base
-        for index, key in enumerate(self.keys):
-            self.ys[key] = dev.snap(base + EDGE + index * PITCH)
-        self.top = base + 2 * EDGE + (len(self.keys) - 1) * PITCH
-
-    def y(self, kind, net):
-        return self.ys[(kind, net)]
-
-    def touch(self, kind, net, x):
-        self.points.setdefault((kind, net), []).append(x)
-
-
-def via_bar(canvas, x1, x2, y, bottom, top):
-    """Vias on a pad as tall as a track, from x1 to x2."""
-    return dev.vias(canvas, Box(dev.snap(x1), y - TRACK / 2, dev.snap(x2), y + TRACK / 2), bottom, top)
-
-
-def drop(canvas, channel, strip, net):
-    """A source or drain strip down to its track in the channel below."""
-    y = channel.y("sd", net)
-    canvas.rect("met1", Box(strip.x1, y, strip.x2, strip.y1 + 0.1))
-    via_bar(canvas, strip.x1, strip.x2, y, "met1", "met2")
-    channel.touch("sd", net, dev.snap(strip.cx))
-
-
-def rise(canvas, channel, head, net):
-    """A gate head up to its track in the channel above."""
-    y = channel.y("gate", net)
-    x = dev.snap(head.cx)
-    canvas.rect("met1", Box(x - 0.145, head.y1, x + 0.145, y))
-    via_bar(canvas, x - 0.145, x + 0.145, y, "met1", "met2")
-    channel.touch("gate", net, x)
-
-
-def stub(canvas, channel, x, y, net):
-    """A met3 riser from (x, y) up to the net's track; met3 crosses the tracks below it freely."""
-    track = channel.y("sd", net)
-    dev.wire(canvas, "met3", x, y, x, track, SPINE)
-    via_bar(canvas, x - 0.3, x + 0.3, track, "met2", "met3")
-    channel.touch("sd", net, x)
-
-
 def pair_items():
     kind, w, l = PAIR_UNIT
     middle = len(PAIR_ROW) // 2
@@ -177,17 +113,6 @@ def item_height(item):
     return item[2] + 0.53
 
 
-def plan_row(items, below, above):
-    for item in items:
-        if item[0] == "tap":
-            below.need("sd", item[2])
-            continue
-        for net in item[5]:
-            below.need("sd", net)
-        if item[0] != "dummy":
-            above.need("gate", item[6])
-
-
 def transistor(canvas, x, y, kind, w, l, fingers):
     """dev.mos, with the nfet_01v8_lvt drawn as an nfet_01v8 under LVTN."""
     if kind != "nfet_01v8_lvt":
@@ -196,32 +121,6 @@ def transistor(canvas, x, y, kind, w, l, fingers):
     canvas.rect("lvtn", Box(device.diff.x1, device.diff.y1 - 0.13, device.diff.x2, device.diff.y2 + 0.22).grown(0.18))
     device.outline = device.outline.joined(device.diff.grown(0.18))
     return device
-
-
-def draw_row(canvas, items, y, below, above):
-    """Place one row left to right from x = 0; returns the outlines."""
-    x = 0.0
-    outlines = []
-    for item in items:
-        if item[0] == "tap":
-            box = dev.tap(canvas, Box(x, y, x + TAP_W, y + TAP_H), item[1])
-            x = dev.snap(x + TAP_W + GAP)
-            strip = Box(dev.snap(box.cx) - 0.145, box.y1, dev.snap(box.cx) + 0.145, box.y2)
-            drop(canvas, below, strip, item[2])
-            outlines.append(box)
-            continue
-        name, kind, w, l, fingers, nets, gate = item
-        device = transistor(canvas, x, y, kind, w, l, fingers)
-        x = dev.snap(device.diff.x2 + GAP)
-        if name == "dummy":
-            dev.tie_dummy(canvas, device)
-            drop(canvas, below, device.sd[0], nets[0])
-        else:
-            for strip, net in zip(device.sd, nets):
-                drop(canvas, below, strip, net)
-            rise(canvas, above, device.gate, gate)
-        outlines.append(device.outline)
-    return outlines
 
 
 def draw_island(canvas, channel, left, top):
@@ -389,7 +288,7 @@ def draw_all(layout):
 
     outlines = []
     for index, items in enumerate(rows):
-        outlines.append(draw_row(canvas, items, row_ys[index], channels[index], channels[index + 1]))
+        outlines.append(draw_row(canvas, items, row_ys[index], channels[index], channels[index + 1], transistor)[0])
     right = max(box.x2 for row in outlines for box in row)
 
     # spines: nets in more than one channel and the nets of the resistor ends
@@ -441,21 +340,7 @@ def draw_all(layout):
     array_ends.setdefault("npu", []).append(lane)
 
     # tracks
-    spans = {}
-    for channel in channels:
-        for key in channel.keys:
-            kind, net = key
-            y = channel.y(kind, net)
-            xs = list(channel.points.get(key, []))
-            if net in spine_x:
-                xs.append(spine_x[net])
-            if not xs:
-                continue
-            x1, x2 = min(xs), max(xs)
-            if x2 - x1 < 1.0:
-                x2 = x1 + 1.0
-            dev.wire(canvas, "met2", x1, y, x2, y, TRACK)
-            spans.setdefault(net, []).append((x1, y))
+    spans = draw_tracks(canvas, channels, spine_x)
 
     # spines
     for net, x in spine_x.items():
@@ -502,31 +387,8 @@ def wells():
     layout = db.Layout()
     layout.dbu = 0.001
     canvas, boxes = draw_all(layout)
-    cell = canvas.cell
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["nwell"]))).merged()
-    dnwell = db.Region(cell.begin_shapes_rec(layout.layer(*dev.LAYERS["dnwell"]))).merged()
-    area = layout.dbu ** 2
-    length = layout.dbu
     about = {"VDDA": "n-well round the tail, driver, keeper and pull-up",
              "CS": "n-well of the input pair on its common source"}
-
-    junctions = []
-    for polygon in sorted(nwell.each(), key=lambda polygon: -polygon.area()):
-        piece = db.Region(polygon)
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        if not piece.interacting(dnwell).is_empty():
-            # Only the ring's part outside the deep n-well faces the substrate.
-            junctions.append({
-                "name": "xref_nw_ring", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-                "anode": "VSS", "cathode": "VSS", "area": (piece - dnwell).area() * area,
-                "perim": hull.perimeter() * length, "about": "n-well ring of the deep n-well, outside it"})
-            continue
-        net = next(net for net, box in boxes.items()
-                   if not piece.interacting(db.Region(db.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(layout.dbu))).is_empty())
-        junctions.append({
-            "name": f"xref_nw_{net.lower()}", "model": "sky130_fd_pr__model__parasitic__diode_ps2nw",
-            "anode": "VSS", "cathode": net, "area": piece.area() * area,
-            "perim": hull.perimeter() * length, "about": about[net]})
-
-    junctions += dev.island_junctions("xref", nwell, dnwell, layout.dbu, "the gated footers")
-    return junctions
+    junctions, nwell, dnwell = dev.nwell_junctions(
+        layout, canvas.cell, "xref", list(boxes.items()), lambda net: (f"xref_nw_{net.lower()}", net, about[net]))
+    return junctions + dev.island_junctions("xref", nwell, dnwell, layout.dbu, "the gated footers")
