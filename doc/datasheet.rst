@@ -697,7 +697,7 @@ Limits of use
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the
   ramp resets. RESET holds the comparator's output stage off while the ramp is reset, so
-  COMP falls within 16.4 ns at every corner of run A, within 18.3 ns over 30 samples at
+  COMP falls within 16.4 ns at every corner of run A, within 18.6 ns over 30 samples at
   tt (Mismatch, section Comparator, 30 samples) and within 21.8 ns over
   the samples of the crossed corners with every cell extracted (Crossed corners, section
   Results), whatever the sample's thresholds.

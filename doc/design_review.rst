@@ -284,9 +284,11 @@ Review of the finished specification
 ------------------------------------
 
 Runs at revision 68db856, where the macro configuration passed, found R30 to R36. Figures
-below are from ``bash .ci/run`` in a fresh clone at revision cd73367 (run A), with ramp, sample_hold and comparator simulated from their extraction and every
-other block from its schematic, unless the row names another run. The 30 comparator samples
-and the crossed corners are from the runs that Mismatch and Crossed corners name.
+below are from ``bash .ci/run`` in a fresh clone at revision cd73367 (run A), with ramp,
+sample_hold and comparator simulated from their extraction and every other block from its
+schematic, unless the row names another run. The 30 comparator samples
+and the crossed corners are from ``make mismatch`` at 174fa77 and ``make crossed`` at
+174fa77 unless a row names a later run.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +367,8 @@ and the crossed corners are from the runs that Mismatch and Crossed corners name
        outside CI.
      - closed: COMP falls 15.1 / 16.6 / 13.0 ns after RESET at tt / ss_cold / ff_hot and
        14.2 to 17.4 ns over the four samples in run A. Over 30 samples at tt it falls within
-       18.3 ns, and within 22.0 ns at the crossed corners. The falling threshold at 0 V is
+       18.3 ns at 174fa77 and 18.6 ns at 72ed345, and within 22.0 ns at the crossed corners
+       (21.8 ns at 2a93942). The falling threshold at 0 V is
        still judged (6.65 / 6.09 / 7.78 mV, samples 4.31 to 7.47 mV).
    * - R35
      - The p-well junctions at VNEG sat on an ideal follower of VNEG in the sleep and pump
