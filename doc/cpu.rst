@@ -10,6 +10,11 @@ configuration took 345 s of wall time and its fault check 101 s, the drawn-core
 configuration's spec check 52 s and the negative-rail configuration's 48 s. It ended
 SIGNOFF PASS on all three configurations.
 
+A second fresh-clone run at 4ba5389, after the layout scripts' shared code moved to
+layout/channels.py with the same geometry, gave the same value in every row of the three
+configurations' values.csv. It took 2898 s of user and 56 s of system time, 49.2
+CPU-minutes, in 9.3 minutes of wall time, with nothing else running.
+
 The fresh-clone run at cd73367, with only ramp, sample_hold and comparator drawn, took 51.8
 CPU-minutes. Earlier runs at 62eef76 and ca27c5b, on the same circuits as cd73367, took 75.8
 and 95.3 CPU-minutes with the same figures in every row, so the cost of one run moves by a
