@@ -324,6 +324,9 @@ def pfet_01v8_lvt(canvas, x, y, w, l, fingers=1, gate_side="top"):
 # The hvi marker stands 0.185 um round thick-oxide diffusion, and HVNTM as far round the
 # diffusion of an nfet, as in the GDS that Magic writes.
 THICK_MARGIN = 0.185
+THICK_WELL_ENCLOSURE = 0.33
+THICK_TAP_SPACE = 0.35
+DEEP_NWELL_SPACE = 4.5
 
 
 def thick_oxide(canvas, device, tip=False):
@@ -487,6 +490,14 @@ def cap_mim_m3_1(canvas, x, y, w, l, margin=0.5, rows=3):
 
 
 # OUTLINE
+def joined(boxes):
+    """The smallest box round a list of boxes."""
+    box = boxes[0]
+    for other in boxes[1:]:
+        box = box.joined(other)
+    return box
+
+
 def bounding_box(canvas):
     """The cell's bounding box in um."""
     box = canvas.cell.dbbox()
@@ -526,14 +537,18 @@ def nwell_junctions(layout, cell, prefix, boxes, name_of):
     return junctions, nwell, dnwell
 
 
-def island_junctions(prefix, nwell, dnwell, dbu, about):
+def island_junctions(prefix, nwell, dnwell, dbu, about, pwell_net="VSS"):
     """Junctions of a deep n-well island tied to VSS: its p-well to the deep n-well and the deep
     n-well to the substrate, with areas in um^2 and perimeters in um. `about` describes the
-    devices that the p-well holds."""
+    devices that the p-well holds.
+
+    A p-well on a net other than VSS (VNEG) takes the kit's junction without its series
+    resistance, through which the transient loses charge on a node other than ground."""
     pwell = dnwell - nwell
+    model = "pw2dn" if pwell_net == "VSS" else "pw2dn_noresistor"
     return [
-        {"name": f"{prefix}_pw", "model": "sky130_fd_pr__model__parasitic__diode_pw2dn",
-         "anode": "VSS", "cathode": "VSS", "area": pwell.area() * dbu ** 2,
+        {"name": f"{prefix}_pw", "model": f"sky130_fd_pr__model__parasitic__diode_{model}",
+         "anode": pwell_net, "cathode": "VSS", "area": pwell.area() * dbu ** 2,
          "perim": pwell.perimeter() * dbu, "about": f"p-well round {about}"},
         {"name": f"{prefix}_dnw", "model": "sky130_fd_pr__model__parasitic__diode_ps2dn",
          "anode": "VSS", "cathode": "VSS", "area": dnwell.area() * dbu ** 2,

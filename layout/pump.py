@@ -1,8 +1,8 @@
 import klayout.db as db
 
 import devices as dev
+from columns import Columns
 from devices import Box
-from level_shifter import DEEP_NWELL_SPACE, TAP, TAP_SPACE, WELL_ENCLOSURE, Channel, joined
 
 # DEVICES
 # name, w, l, source/drain nets, gate
@@ -129,7 +129,7 @@ def tab(canvas, plate, x, y):
 def draw_all(layout):
     """Draw the pump; returns the canvas and the n-wells as (net, box) in WELL_NAMES order."""
     canvas = dev.Canvas(layout, "pump")
-    channel = Channel()
+    channel = Columns()
     rails = []
 
     # NMOS ROW
@@ -138,7 +138,7 @@ def draw_all(layout):
     island_devices, _ = place(canvas, channel, ISLAND, ISLAND_X, 0.0, dev.nfet_g5v0d10v5, "top", rails,
                               ["VNEG"], columns)
     nmos.update(island_devices)
-    box = joined([device.outline for device in island_devices.values()])
+    box = dev.joined([device.outline for device in island_devices.values()])
     island = dev.deep_nwell_island(canvas, box)
     canvas.rect("hvi", island.ring_outer)
     x = dev.snap(nmos["xn2h"].diff.x2 + ISLAND_X - nmos["xi1n"].diff.width)
@@ -151,8 +151,8 @@ def draw_all(layout):
     left = island.ring_taps[2]
     right = island.ring_taps[3]
     first, last = nmos["xi1n"].diff, nmos["xi2n"].diff
-    substrate["xi1n"] = dev.thick_oxide_tap(canvas, Box(first.x1 - 0.2, -0.45 - TAP, island.ring_outer.x1 - 0.3, -0.45), "p")
-    substrate["xi2n"] = dev.thick_oxide_tap(canvas, Box(island.ring_outer.x2 + 0.3, -0.45 - TAP, last.x2 + 0.2, -0.45), "p")
+    substrate["xi1n"] = dev.thick_oxide_tap(canvas, Box(first.x1 - 0.2, -0.45 - dev.ISLAND_TAP, island.ring_outer.x1 - 0.3, -0.45), "p")
+    substrate["xi2n"] = dev.thick_oxide_tap(canvas, Box(island.ring_outer.x2 + 0.3, -0.45 - dev.ISLAND_TAP, last.x2 + 0.2, -0.45), "p")
     canvas.rect("met1", Box(substrate["xi1n"].x2 - 0.4, substrate["xi1n"].y1, left.x2, substrate["xi1n"].y2))
     canvas.rect("met1", Box(right.x1, substrate["xi2n"].y1, substrate["xi2n"].x1 + 0.4, substrate["xi2n"].y2))
 
@@ -173,7 +173,7 @@ def draw_all(layout):
     channel.pad(canvas, vss_x, island.ring_taps[0].cy, "VSS")
 
     # PMOS ROW
-    y = dev.snap(island.dnwell.y2 + DEEP_NWELL_SPACE + WELL_ENCLOSURE)
+    y = dev.snap(island.dnwell.y2 + dev.DEEP_NWELL_SPACE + dev.THICK_WELL_ENCLOSURE)
     rails = []
     pmos = {}
     wells = []
@@ -190,10 +190,10 @@ def draw_all(layout):
         pmos.update(devices)
 
         # n-well and tap row, every tap at one height so that VDDD can cross the VDDA tap on met2
-        diff = joined([device.diff for device in devices.values()])
-        top = dev.snap(y + tallest + TAP_SPACE)
-        taps.append((net, dev.thick_oxide_tap(canvas, Box(diff.x1, top, diff.x2, top + TAP), "n")))
-        well = Box(diff.x1, diff.y1, diff.x2, top + TAP).grown(WELL_ENCLOSURE)
+        diff = dev.joined([device.diff for device in devices.values()])
+        top = dev.snap(y + tallest + dev.THICK_TAP_SPACE)
+        taps.append((net, dev.thick_oxide_tap(canvas, Box(diff.x1, top, diff.x2, top + dev.ISLAND_TAP), "n")))
+        well = Box(diff.x1, diff.y1, diff.x2, top + dev.ISLAND_TAP).grown(dev.THICK_WELL_ENCLOSURE)
         if wells and well.x1 - wells[-1][1].x2 < WELL_SPACE:
             raise ValueError(f"the n-wells on {wells[-1][0]} and {net} are closer than {WELL_SPACE} um")
         wells.append((net, dev.thick_oxide_well(canvas, well)))
@@ -323,6 +323,4 @@ def wells():
     indexed = [(index, box) for index, (_, box) in enumerate(boxes)]
     junctions, nwell, dnwell = dev.nwell_junctions(
         layout, canvas.cell, "xpump", indexed, lambda index: (WELL_NAMES[index][0], boxes[index][0], WELL_NAMES[index][1]))
-    island = dev.island_junctions("xpump", nwell, dnwell, layout.dbu, "the switches and drive pull-downs")
-    island[0].update(model="sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor", anode="VNEG")
-    return junctions + island
+    return junctions + dev.island_junctions("xpump", nwell, dnwell, layout.dbu, "the switches and drive pull-downs", "VNEG")
