@@ -610,10 +610,12 @@ whose gated line is at 0 V.
      - A
 
 The gated core is about 1% of the figure at ff_hot. Most of the rest is the pump's refresh
-charge. With the pump drawn and extracted the figure at tt rose from 2.09 to 2.66 nA, because
+charge. With the pump drawn and extracted the figure at tt rose from 2.09 nA (fresh-clone
+run at cd73367, with bias, ramp_ref and the pump as schematics) to 2.66 nA (run A), because
 the kicked nodes of its gate drive carry about 5 fF of wiring each, which weakens the kick
-and lets the drive's devices overlap briefly on every edge. The stretch row (1 nA at tt) is missed after three attempts on the pump's gate
-drive (Design failures, section Sleep current at typical).
+and lets the drive's devices overlap briefly on every edge. The stretch row (1 nA at tt) is
+missed after three attempts on the pump's gate drive (Design failures, section Sleep current
+at typical).
 
 The control logic runs in Icarus in every bench and draws no current there, so its own
 leakage and the clock that it still receives in sleep are in no figure.

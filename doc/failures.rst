@@ -533,8 +533,9 @@ Monochrome core picture
 Layout of bias, ramp_ref, pump and level shifter
 ------------------------------------------------
 
-Figures in this section are from ``signoff sim`` runs with the named cell extracted, at the
-revision that first drew it.
+Figures in this section are from ``signoff sim`` runs made while each cell was drawn, with
+that cell extracted and the others as they then stood, on the working trees that led to
+revision 071d486.
 
 Mirror units in another model bin
    Splitting the bias block's xmp1 and xmp2 (W = 2) into W = 1 units for a common-centroid
@@ -582,6 +583,23 @@ Weak kick on a wired hold node
    drive tracks ordered so that neighbours move the same way on an edge. The pump then drew
    2.95 nA and held -0.2287 V. The extracted pump still draws more than its schematic did,
    because its kicked nodes carry about 5 fF of wiring each.
+
+Taps of ramp_ref
+   The left and top substrate taps of the resistor array abutted, which left an li.3 gap at
+   the corner, and the middle units of the input pair were more than 15 um from an n-tap
+   (LU.3). Fix: a 0.3 um gap between the two taps, joined on met1, and a CS tap in the
+   middle of the pair row.
+
+Pump drive placed apart
+   The first automatic placement of the pump's PMOS slid the hold pull-up about 10 um from
+   its NMOS, because the columns of other nets were dense over the switches. Fix: each PMOS
+   stands on its NMOS anchor's column of the same net.
+
+Met1 beside the pump's gate heads
+   A pull-down with its gate head below the row had its VNEG rail 0.105 um from that head
+   (met1.2), and the VNEG riser's pad at the p-tap ring's corner left a 5 nm met1 notch.
+   Fix: that rail goes up to the ring's top side, and the riser leaves from the middle of
+   the ring's side.
 
 Thick-oxide spacing
    Same-net met2 columns 0.125 um apart gave overlapping via2 cuts (via2.1a), and a VDDD

@@ -97,9 +97,10 @@ source xhys as VBP starts to rise at wake. The repairs that brought the figure d
 1.991 V on the comparator's stack device xs2k, because VSTK overshoots VDDA at wake
 (doc/crossed_corners.rst). That is not repaired yet.
 
-With every cell extracted the sleep current at tt rose from 2.09 to 2.66 nA, almost all of
-it in the drawn pump, whose kicked nodes carry about 5 fF of wiring each. The pump's VNEG at
-ff_hot is -0.229 V, 3.8 mV inside its limit.
+With every cell extracted the sleep current at tt rose from 2.09 nA (fresh-clone run at
+cd73367, ramp, sample_hold and comparator extracted) to 2.66 nA (run above), almost all of it
+in the drawn pump, whose kicked nodes carry about 5 fF of wiring each. The pump's VNEG at
+ff_hot is -0.229 V in the run above (extracted), 3.8 mV inside its limit.
 
 ## Commands
 
@@ -137,7 +138,7 @@ CI runs `bash .ci/run`, which installs what it needs and runs `make test`.
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block; kahla.sp, the macro with its logic in co-simulation; the well junctions of the drawn cells beside them (core_wells.sp for ramp and comparator, CELL_wells.sp for the others); models/, the wrappers of the kit's well diodes |
-| layout/ | core.py, devices.py (devices, taps, wells, capacitors and resistors) and one klayout.db script for each analog cell |
+| layout/ | core.py, devices.py (devices, taps, wells, capacitors and resistors), channels.py and columns.py (the tracks that the cells share) and one klayout.db script for each analog cell |
 | rtl/ | kahla_ctrl.sv, the control logic |
 | benches/ | ngspice decks, one for each bench; include/ holds the macro's bench fixture, post/ the code correction |
 | model/ | kahla_model.py, the behavioural model; bench.py, the model bench; decks/, its block decks |
