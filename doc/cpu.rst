@@ -13,7 +13,10 @@ SIGNOFF PASS on all three configurations.
 A second fresh-clone run at 4ba5389, after the layout scripts' shared code moved to
 layout/channels.py with the same geometry, gave the same value in every row of the three
 configurations' values.csv. It took 2898 s of user and 56 s of system time, 49.2
-CPU-minutes, in 9.3 minutes of wall time, with nothing else running.
+CPU-minutes, in 9.3 minutes of wall time, with nothing else running. A third at 701b908,
+after the thick-oxide cells' column router moved to layout/columns.py with the same
+geometry, again gave the same value in every row, in 3049 s of user and 59 s of system
+time, 51.8 CPU-minutes, and 9.2 minutes of wall time.
 
 The fresh-clone run at cd73367, with only ramp, sample_hold and comparator drawn, took 51.8
 CPU-minutes. Earlier runs at 62eef76 and ca27c5b, on the same circuits as cd73367, took 75.8

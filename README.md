@@ -45,8 +45,8 @@ figures come from the model bench, whose parameters are fitted to block runs at 
 corner. Every figure below is from `bash .ci/run` in a fresh clone at revision 72ed345 with
 an empty HOME. It exited 0 after 9.4 minutes and 51.7 CPU-minutes (doc/cpu.rst), and ended
 SIGNOFF PASS kahla, SIGNOFF PASS kahla_core and SIGNOFF PASS kahla_sleep, with
-signoff/pending empty. A fresh-clone run at 4ba5389, whose layout scripts share code but
-draw the same geometry, gave the same value in every row.
+signoff/pending empty. Fresh-clone runs at 4ba5389 and 701b908, whose layout scripts share
+more code but draw the same geometry, gave the same value in every row.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
