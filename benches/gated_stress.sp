@@ -1,0 +1,154 @@
+KAHLA gate-oxide stress of the gated devices through a wake, two conversions and a sleep entry
+
+.include $ROOT/spice/kahla.sp
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* REFERENCE AND INPUT
+* VIN near full scale, so each ramp runs almost to the top before its comparator trips
+vref vref_source 0 {vref}
+rref vref_source vref 100
+vvin vin_source 0 0.49
+rvin vin_source vin 10k
+
+.include $ROOT/benches/include/clock.inc
+
+* HOST PINS THROUGH 50 OHM WITH 2 NS EDGES
+* The operating point is a settled sleep. WAKE rises at 10 us and START 20 us later, and
+* START stays high, so conversions run back to back: the first ramp is released near
+* 34 us and the second near 159 us. WAKE falls at 170 us, in the middle of the second ramp.
+vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vwake wake_source 0 pwl(0 0 10u 0 10.002u {vdd} 170u {vdd} 170.002u 0)
+vstart start_source 0 pwl(0 0 30u 0 30.002u {vdd})
+rrst rst_source rst_n 50
+rwake wake_source wake 50
+rstart start_source start 50
+crst rst_n 0 20f
+cwake wake 0 20f
+cstart start 0 20f
+.ic v(xdut.xcontrol.vneg)=-0.23
+
+xdut vdda vddd 0 vref vin clk rst_n wake start
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ovr ready kahla
+
+* HOST LOADS
+cdone done 0 20f
+covr ovr 0 20f
+cready ready 0 20f
+ccode9 code9 0 20f
+ccode8 code8 0 20f
+ccode7 code7 0 20f
+ccode6 code6 0 20f
+ccode5 code5 0 20f
+ccode4 code4 0 20f
+ccode3 code3 0 20f
+ccode2 code2 0 20f
+ccode1 code1 0 20f
+ccode0 code0 0 20f
+
+.control
+set num_threads=1
+
+* GATED DEVICES
+* Every 1.8 V device whose gate is on WAKE_NEG, as a name and its drain and source nodes.
+* Fingers on the same three nodes are one entry. The thick-oxide inverter and hold pull-up
+* of the bias block also have their gates on WAKE_NEG; they are 5 V devices and are not
+* gated devices, so they are not scanned.
+set gated_list = ( bias.xdp2 v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) bias.xdc2 v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) bias.xft2 v(xdut.xcore.xbias.nft) vss )
+set gated_list = ( $gated_list ramp_ref.xf1b v(xdut.xcore.xref.nf1b) vss ramp_ref.xos2 v(xdut.xcore.xref.nos) v(xdut.xcore.vg) ramp_ref.xfr2 v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt) )
+set gated_list = ( $gated_list ramp.xrs2 v(xdut.xcore.xramp.nrs) vss )
+set gated_list = ( $gated_list comparator.xsfg v(xdut.xcore.xcomp.sfm) vss comparator.xvfg v(xdut.xcore.xcomp.vfm) vss comparator.xs2g v(xdut.xcore.xcomp.s2m) vss )
+
+save v(vdda) v(xdut.wake_neg) v(xdut.awake) v(xdut.reset) v(xdut.xcontrol.vneg) v(xdut.xcore.vstk)
+save v(xdut.xcore.xbias.sw2) v(xdut.xcore.vbp) v(xdut.xcore.xbias.sw3) v(xdut.xcore.vcas) v(xdut.xcore.xbias.nft)
+save v(xdut.xcore.xref.nf1b) v(xdut.xcore.xref.nos) v(xdut.xcore.vg) v(xdut.xcore.xref.nfr) v(xdut.xcore.xref.nrt)
+save v(xdut.xcore.xramp.nrs) v(xdut.xcore.xramp.nrm) v(xdut.xcore.xcomp.sfm) v(xdut.xcore.xcomp.vfm) v(xdut.xcore.xcomp.s2m)
+* steps of up to 100 ns, since the clock marks give a time point at every edge
+tran 50n 180u 0 100n
+
+* THE RUN HOLDS WHAT IT CLAIMS
+* a wake, two ramp releases (RESET falling) and a sleep entry; a missing event voids the run
+meas tran t_wake when v(xdut.awake)=0.9 rise=1
+meas tran t_release_first when v(xdut.reset)=0.9 fall=1 td=20u
+meas tran t_release_second when v(xdut.reset)=0.9 fall=2 td=20u
+meas tran t_sleep when v(xdut.awake)=0.9 fall=1 td=100u
+let wake_us = t_wake*1e6
+let release_first_us = t_release_first*1e6
+let release_second_us = t_release_second*1e6
+let sleep_entry_us = t_sleep*1e6
+echo "wake_us = $&wake_us"
+echo "release_first_us = $&release_first_us"
+echo "release_second_us = $&release_second_us"
+echo "sleep_entry_us = $&sleep_entry_us"
+
+* GATE-OXIDE STRESS
+* Gate to drain and gate to source of every gated device at every time point of the whole
+* run, with no margin and no window. The largest is printed with its device and time, and
+* apart for the wake, the conversions and the sleep entry, which split at 2 us after the
+* wake and at the sleep entry's AWAKE edge less 1 us.
+* A node missing from the run leaves 1 kV in its place, so that the figure fails.
+let vss = 0*v(vdda)
+let gate = v(xdut.wake_neg)
+let phase_wake = time lt (t_wake + 2e-6)
+let phase_sleep = time gt (t_sleep - 1e-6)
+let phase_convert = (1 - phase_wake)*(1 - phase_sleep)
+let gated_max = 0
+let wake_max = 0
+let convert_max = 0
+let sleep_max = 0
+let worst_time = 0
+set worst_device = none
+let entries = $#gated_list/3
+let count = 0
+while count < entries
+  let index = 3*count + 1
+  set device = $gated_list[$&index]
+  let index = index + 1
+  set drain_node = $gated_list[$&index]
+  let index = index + 1
+  set source_node = $gated_list[$&index]
+  let drain = 1e3 + 0*gate
+  let source = 1e3 + 0*gate
+  let drain = $drain_node
+  let source = $source_node
+  let across = abs(gate - drain)
+  let across_source = abs(gate - source)
+  let across = across*(across ge across_source) + across_source*(across_source gt across)
+  if vecmax(across) > gated_max
+    let gated_max = vecmax(across)
+    let at = across eq gated_max
+    let worst_time = vecmax(time*at)
+    set worst_device = $device
+  end
+  if vecmax(across*phase_wake) > wake_max
+    let wake_max = vecmax(across*phase_wake)
+  end
+  if vecmax(across*phase_convert) > convert_max
+    let convert_max = vecmax(across*phase_convert)
+  end
+  if vecmax(across*phase_sleep) > sleep_max
+    let sleep_max = vecmax(across*phase_sleep)
+  end
+  let count = count + 1
+end
+let worst_us = worst_time*1e6
+echo "gated_max_v = $&gated_max"
+echo "worst gated device: $worst_device at $&worst_us us"
+echo "gated_wake_max_v = $&wake_max"
+echo "gated_convert_max_v = $&convert_max"
+echo "gated_sleep_entry_max_v = $&sleep_max"
+
+* THE LINES THAT SET IT
+meas tran wake_neg_max max v(xdut.wake_neg)
+meas tran vdda_min min v(vdda)
+meas tran nrs_min min v(xdut.xcore.xramp.nrs) from=20u to=169u
+meas tran nrm_min min v(xdut.xcore.xramp.nrm) from=20u to=169u
+let wake_neg_over_mv = (wake_neg_max - vdda_min)*1e3
+let nrs_under_mv = -nrs_min*1e3
+let nrm_under_mv = -nrm_min*1e3
+echo "wake_neg_over_mv = $&wake_neg_over_mv"
+echo "nrs_under_mv = $&nrs_under_mv"
+echo "nrm_under_mv = $&nrm_under_mv"
+.endc
+.end
