@@ -14,6 +14,7 @@ NMOS = [
     ("xna", 4.5, 0.42, 4.0, ["VNEG", "x"], "xb"),
     ("xnb", 10.08, 0.42, 4.0, ["xb", "VNEG"], "x"),
     ("xon", 15.66, 0.42, 1.0, ["VNEG", "OUT"], "xb"),
+    ("xbl", 18.24, 0.42, 8.0, ["OUT", "VSS"], "OUT"),
 ]
 PMOS = [
     ("xinp", 0.0, 0.84, 0.5, ["VDDD", "inb"], "IN"),
@@ -52,12 +53,20 @@ def draw_all(layout):
 
     # NMOS ROW
     nmos = place_row(canvas, channel, NMOS, 0.0, "n", "top", rails)
-    inner = [nmos[name] for name in ("xna", "xnb", "xon")]
+    inner = [nmos[name] for name in ("xna", "xnb", "xon", "xbl")]
     island = dev.deep_nwell_island(canvas, dev.joined([device.outline for device in inner]))
     canvas.rect("hvi", island.ring_outer)
     pwell_bottom = island.pwell_taps[0]
     substrate = dev.thick_oxide_tap(canvas, Box(-0.2, -0.45 - dev.ISLAND_TAP, island.ring_outer.x1 - 0.3, -0.45), "p")
+    ring_right = island.ring_taps[3]
     for net, strip in rails:
+        if net == "VSS" and strip.x1 > island.pwell.x1:
+            # the bleeder's source crosses the p-tap ring on met2 to the n-well ring, at VSS
+            y = dev.snap(strip.cy)
+            dev.via_point(canvas, strip.cx, y, "met1", "met2")
+            dev.via_point(canvas, ring_right.cx, y, "met1", "met2")
+            dev.wire(canvas, "met2", strip.cx, y, ring_right.cx, y, 0.37)
+            continue
         low = pwell_bottom.y1 if net == "VNEG" else substrate.y1
         canvas.rect("met1", Box(strip.x1, low + 0.1, strip.x2, strip.y1 + 0.1))
 
@@ -118,4 +127,4 @@ def wells():
     names = {"VDDA": ("xshift_nw", "latch and driver pull-ups"), "VDDD": ("xshift_nw_vddd", "input inverter")}
     junctions, nwell, dnwell = dev.nwell_junctions(
         layout, canvas.cell, "xshift", list(boxes.items()), lambda net: (names[net][0], net, names[net][1]))
-    return junctions + dev.island_junctions("xshift", nwell, dnwell, layout.dbu, "the latch and driver pull-downs", "VNEG")
+    return junctions + dev.island_junctions("xshift", nwell, dnwell, layout.dbu, "the latch, driver pull-downs and bleeder", "VNEG")

@@ -21,4 +21,12 @@ xnb xb x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 * at VDDA once it is up.
 xop OUT xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon OUT xb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BLEEDER
+* A gated gate held at VDDA meets its 1.98 V limit with nothing to spare, and every edge that
+* couples into the line or takes a gated drain under VSS puts it over. This diode draws about
+* 1.7 uA from the pull-ups while the line is high, which holds the line 34 to 57 mV under
+* VDDA (ss_cold to ff_hot), more than those edges move it. In sleep its gate and source both
+* sit at VNEG, so it is off and adds no load on the pump. Long, for a small current.
+xbl OUT OUT VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
