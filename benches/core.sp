@@ -18,7 +18,9 @@ xbsample sample_source 0 0 vddd vddd sample sky130_fd_sc_hd__buf_1
 xbreset reset_source 0 0 vddd vddd reset sky130_fd_sc_hd__buf_1
 xbsleep sleep_source 0 0 vddd vddd sleep sky130_fd_sc_hd__buf_1
 xbawake sleep_source 0 0 vddd vddd awake sky130_fd_sc_hd__inv_1
-* the gated line is held high through the run by a kit buffer on VDDA, as the awake shifter holds it
+* the gated line is held high through the run by a kit buffer on VDDA. In the macro the level
+* shifter's bleeder holds it 34 to 57 mV under VDDA, and the macro's conversions gave the same
+* raw codes with the line at VDDA and under it.
 vwake_high wake_high 0 {vdd}
 xbwake wake_high 0 0 vdda vdda wake_neg sky130_fd_sc_hd__buf_1
 

@@ -175,13 +175,23 @@ the comparator up to 37 mV over VDDA and VBP 25 mV under VSS. Four changes addre
 
 * WAKE_NEG rises in about 113 ns (10 to 90%), through an output pull-up at L = 2 in the
   level shifter, so that the footers turn on gradually. A thick-oxide device in the bias
-  block holds the line at VDDA once it is up.
+  block holds the line up once it is up.
 * About 0.17 pF from VBP to WAKE_NEG lifts VBP while the PMOS drains fall at wake.
 * A pull-up holds ramp_ref's output node nx at VDDA in sleep, with the zero resistor on the
   first stage's side. Before, the compensation capacitor carried the first stage's rise at
   sleep entry onto nx and took it to 2.16 V at ff_hot.
 * Capacitors hold the bias nodes that were left isolated at sleep entry (nst, nstp,
   wake_negb) and the cascode node ndc at wake.
+
+The gated devices must stay within 1.98 V with no margin, awake as well as asleep. A gated
+gate held at VDDA meets that limit exactly, and every edge puts it over: the reset switch's
+charge takes the ramp's nrs about 7.5 mV under VSS at each ramp release, and WAKE_NEG is
+coupled 4.6 mV over VDDA at wake and 6.1 mV at sleep entry (as the level shifter's xb rises
+and SLEEP lifts VSTK through nstp). No holder brings these to zero, so a diode-connected
+thick-oxide NMOS in the level shifter's VNEG p-well draws about 1.7 uA (tt) from the line's
+pull-ups while it is high and holds it 34 / 46 / 57 mV under VDDA at ss_cold / tt / ff_hot.
+In sleep its gate and source are both at VNEG and it is off. The row
+gated_stress_converting holds this at ff_hot over a wake, two conversions and a sleep entry.
 
 Sleep entry raises the comparator's o2 by about 1.8 V in 40 ns, while the cascode bias
 node vcd is already at VDDA through the weak xvcp. In the drawn cell vcd's track ran between

@@ -53,9 +53,9 @@ The cells are not yet placed together as one macro.
      - 176.3
      - 18339
    * - level_shifter
-     - 20.5
+     - 30.1
      - 12.5
-     - 257
+     - 376
 
 The control logic is placed and routed on its own by the kit's
 OpenROAD flow on sky130hd (79.5 x 79.5 um) with no violation, and with 116.78 ns of setup
@@ -293,7 +293,7 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``bash .ci/run`` in a fresh clone at revision 72ed345 with an empty HOME, which runs
+* A: ``bash .ci/run`` in a fresh clone at revision REVA with an empty HOME, which runs
   ``make test`` (``signoff run`` on the three configurations). The model figures come from
   the model bench of the same run, whose parameters come from block runs at each corner and
   whose transistor codes come from the conversion deck that it runs on the extracted cells
@@ -327,7 +327,7 @@ after the two-point correction below.
      - A
    * - the same, 4 mismatch samples at tt (LSB)
      - ±2
-     - 0.31 to 0.64
+     - 0.38 to 0.67
      -
      -
      - extracted
@@ -376,7 +376,7 @@ after the two-point correction below.
      - A
    * - analog active power at 8 kS/s (uW)
      - ≤ 150
-     - 32.4
+     - 35.4
      -
      -
      - extracted
@@ -412,7 +412,7 @@ after the two-point correction below.
    * - pump drive started with its line low, time to pull the line up (us)
      - ≤ 1
      - 0.007
-     - 0.166
+     - 0.174
      - 0.003
      - extracted
      - A
@@ -428,6 +428,14 @@ after the two-point correction below.
      - 1.82
      - 1.64
      - 1.975
+     - extracted
+     - A
+   * - gate-to-drain and gate-to-source voltage of every gated device through a wake, two
+       conversions and a sleep entry, with no margin (V)
+     - ≤ 1.98
+     -
+     -
+     - 1.931
      - extracted
      - A
    * - bias start-up (us)
@@ -605,7 +613,7 @@ whose gated line is at 0 V.
    * - the same core with its gated line at 0 V (pA)
      -
      -
-     - 836.7
+     - 837.0
      - leak
      - A
 

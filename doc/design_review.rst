@@ -388,3 +388,23 @@ and the crossed corners are from ``make mismatch`` at 174fa77 and ``make crossed
      - signoff/pending.
      - closed: reworded. The row left signoff/pending at 72ed345, where bias and ramp_ref
        are drawn and core_conversion_dc reads 0.27 / 0.22 / 0.47 LSB on the extraction.
+
+Gated devices while converting
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R38
+     - Gated gates at VDDA saw 1.987 V at ff_hot at ramp releases, wake and sleep entry.
+     - moderate
+     - A bleeder holds WAKE_NEG 57 mV under VDDA.
+     - gated_stress_converting, ff_hot.
+     - closed: 1.931 V, fresh-clone run at REVA.

@@ -788,6 +788,26 @@ VSTK over VDDA at wake at ff_passives_high (open)
    capacitor faster than the pull-up holds it. The same overshoot reads 1.988 V at
    ff_hot, inside the scan's 10 mV margin. Not repaired yet.
 
+Gated devices over 1.98 V while converting
+   The sleep bench holds START low and counts a device only while a node is more than
+   10 mV outside the rails, so no ramp release was ever scanned. A bench of the gated
+   devices alone, with no margin, through a wake, two conversions and a sleep entry
+   (``signoff sim signoff/kahla.toml gated_stress --corner ff_hot`` at a795602, every cell
+   extracted) read 1.987 V on the ramp's xrs2 at each ramp release: the reset switch's
+   channel charge takes nrm 51 mV and, through the stack device, nrs 7.5 mV under VSS while
+   the gate sits at VDDA. WAKE_NEG itself rose 4.6 mV over VDDA at wake, as VBP and VSTK
+   rise through their capacitors to the line, and 6.1 mV at sleep entry. A copy of the deck
+   that saved the level shifter's nodes placed the last one: the line rises while xb
+   rises from VNEG, before xon pulls the line down, and while SLEEP lifts nstp and with it
+   VSTK, which couples onto the line through its 0.1 pF capacitor. The two were not
+   separated. Each excursion is a few mV and none can be brought to zero with the gate at
+   VDDA. Fix: a diode-connected thick-oxide NMOS (w 0.42 um, l 8 um) in the level
+   shifter's VNEG p-well holds the line 34 / 46 / 57 mV under VDDA at ss_cold / tt /
+   ff_hot. On copies of the ff_hot deck the bleeder at l = 4, 8 and 16 um held the line
+   110, 57 and 29 mV down and gave 1.878, 1.930 and 1.958 V. With the drawn bleeder
+   (17af0ec) the row reads 1.931 V. Active power at tt rose from 32.4 to 35.4 uW; the sleep
+   current and the INL did not move.
+
 CI cost
 -------
 

@@ -168,7 +168,7 @@ The figures below are from the model bench in ``bash .ci/run`` in a fresh clone 
      - 0.068
    * - worst trip-time error against the transistors (raw codes), own row at most 0.5
      - 0.12
-     - 0.05
+     - 0.04
      - 0.16
    * - model agreement at 10, 250 and 490 mV (LSB), row model_agreement at most 1
      - 0.64

@@ -19,7 +19,7 @@ extraction in every bench.
 | sample_hold | 94.1 x 88.0 | sampling switch and hold capacitor |
 | comparator | 101.9 x 109.0 | two-stage comparator, common-centroid input pair |
 | pump | 104.0 x 176.3 | two 5 pF flying capacitors, 20 pF reservoir, thick-oxide switches and drive |
-| level_shifter | 20.5 x 12.5 | thick-oxide WAKE_NEG latch and driver |
+| level_shifter | 30.1 x 12.5 | thick-oxide WAKE_NEG latch, driver and bleeder |
 
 ```
  VIN ──► sample_hold ──HOLD──►┐
@@ -42,23 +42,23 @@ Each figure names whether it comes from the model, the schematic or the extracti
 pump, level_shifter) is simulated from its extraction (capacitance only), with its well
 junctions beside it and estimated wire loads only on the nets between cells. "Model"
 figures come from the model bench, whose parameters are fitted to block runs at the same
-corner. Every figure below is from `bash .ci/run` in a fresh clone at revision 72ed345 with
-an empty HOME. It exited 0 after 9.4 minutes and 51.7 CPU-minutes (doc/cpu.rst), and ended
+corner. Every figure below is from `bash .ci/run` in a fresh clone at revision REVA with
+an empty HOME. It exited 0 after REVWALL minutes and REVCPU CPU-minutes (doc/cpu.rst), and ended
 SIGNOFF PASS kahla, SIGNOFF PASS kahla_core and SIGNOFF PASS kahla_sleep, with
-signoff/pending empty. Fresh-clone runs at 4ba5389 and 701b908, whose layout scripts share
-more code but draw the same geometry, gave the same value in every row.
+signoff/pending empty.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | conversion error, three DC inputs | ±2 LSB | 0.64 | 0.47 | 0.39 | extracted | met |
-| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.31 to 0.64 | | | extracted | met |
+| conversion error, 4 mismatch samples at tt | ±2 LSB | 0.38 to 0.67 | | | extracted | met |
 | raw codes over 0 to 0.5 V | ≥ 256 | 403 | 487 | 327 | extracted | met |
 | burst from sleep, eight-step staircase | ±2 LSB | 0.77 | | | extracted | met |
-| analog active power | ≤ 150 uW | 32.4 | | | extracted | met |
+| analog active power | ≤ 150 uW | 35.4 | | | extracted | met |
 | sleep current, VDDA, VREF and the analog blocks' VDDD | ≤ 10 nA | 2.66 | 2.49 | 3.02 | extracted | met |
 | sleep current at typical (stretch) | ≤ 1 nA | 2.66 | | | extracted | not met, three attempts in doc/failures.rst |
 | gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 29.2 | extracted | met |
-| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.818 | 1.638 | 1.975 | extracted | met |
+| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.818 | 1.637 | 1.975 | extracted | met |
+| gated devices, gate to drain and source with no margin, through a wake, two conversions and a sleep entry (own row) | ≤ 1.98 V | | | 1.931 | extracted | met |
 | conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted | met |
 | mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted | met |
 | bias start-up | ≤ 10 us | 5.38 | 6.13 | 4.61 | extracted | met |
@@ -71,13 +71,13 @@ more code but draw the same geometry, gave the same value in every row.
 | drawn core converting alone (own row core_conversion_extracted) | ±2 LSB | 0.27 | 0.22 | 0.44 | extracted | met |
 | core_conversion_dc of the drawn-core configuration | ±2 LSB | 0.27 | 0.22 | 0.47 | extracted, as signoff judges it | met |
 | VNEG that the drawn pump holds in sleep (negative-rail configuration) | ≤ -0.225 V | -0.234 | -0.237 | -0.229 | extracted | met |
-| pump drive started in its wrong state recovers (own row) | ≤ 1 us | 0.007 | 0.166 | 0.003 | extracted | met |
+| pump drive started in its wrong state recovers (own row) | ≤ 1 us | 0.007 | 0.174 | 0.003 | extracted | met |
 | DRC (KLayout and Magic) and LVS of the seven analog cells | 0 errors, match | 0, match | | | layout | met |
 | INL over 0 to 0.5 V after two-point correction, in raw LSB | ±1 LSB | 0.86 | 0.70 | 0.89 | model | met |
 | INL (stretch) | ±0.5 LSB | 0.86 | 0.70 | 0.89 | model | not met |
 | DNL, in raw LSB | ±0.5 LSB | 0.008 | 0.008 | 0.010 | model | met |
 | model against transistor codes at 10, 250 and 490 mV | ≤ 1 LSB | 0.64 | 0 | 0 | model, extracted | met |
-| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.12 | 0.05 | 0.16 | model, extracted | met |
+| model trip time against the transistors' (own row) | ≤ 0.5 raw codes | 0.12 | 0.04 | 0.16 | model, extracted | met |
 | transistor trips on the clock edges against the logic's codes (own row) | 0 misses | 0 | 0 | 0 | extracted | met |
 | logic flow: routed violations, worst setup and hold slack over ss and ff cells with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 116.78, 0.089 | | | routed logic | met |
 | logic bench failures, reset unknowns on the synthesized netlist (own rows) | 0, 0 | 0, 0 | | | gate-level | met |
