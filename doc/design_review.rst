@@ -407,4 +407,4 @@ Gated devices while converting
      - moderate
      - A bleeder holds WAKE_NEG 57 mV under VDDA.
      - gated_stress_converting, ff_hot.
-     - closed: 1.931 V, fresh-clone run at REVA.
+     - closed: 1.931 V, fresh-clone run at 88cc11e.
