@@ -188,9 +188,12 @@ gate held at VDDA meets that limit exactly, and every edge puts it over: the res
 charge takes the ramp's nrs about 7.5 mV under VSS at each ramp release, and WAKE_NEG is
 coupled 4.6 mV over VDDA at wake and 6.1 mV at sleep entry (as the level shifter's xb rises
 and SLEEP lifts VSTK through nstp). No holder brings these to zero, so a diode-connected
-thick-oxide NMOS in the level shifter's VNEG p-well draws about 1.7 uA (tt) from the line's
-pull-ups while it is high and holds it 34 / 46 / 57 mV under VDDA at ss_cold / tt / ff_hot.
-In sleep its gate and source are both at VNEG and it is off. The row
+thick-oxide NMOS in the level shifter's VNEG p-well draws current from the line's pull-ups
+while it is high and holds it 34 / 46 / 57 mV under VDDA at ss_cold / tt / ff_hot
+(wake_neg_under_vdda_mv of ``signoff sim signoff/kahla.toml gated_stress`` at each corner
+at 2fbb02a, every cell extracted). The analog active power at
+tt rose by 3.0 uW, about 1.7 uA, between the fresh-clone runs at 72ed345 and 88cc11e. In
+sleep its gate and source are both at VNEG and it is off. The row
 gated_stress_converting holds this at ff_hot over a wake, two conversions and a sleep entry.
 
 Sleep entry raises the comparator's o2 by about 1.8 V in 40 ns, while the cascode bias

@@ -803,10 +803,11 @@ Gated devices over 1.98 V while converting
    separated. Each excursion is a few mV and none can be brought to zero with the gate at
    VDDA. Fix: a diode-connected thick-oxide NMOS (w 0.42 um, l 8 um) in the level
    shifter's VNEG p-well holds the line 34 / 46 / 57 mV under VDDA at ss_cold / tt /
-   ff_hot. On copies of the ff_hot deck the bleeder at l = 4, 8 and 16 um held the line
-   110, 57 and 29 mV down and gave 1.878, 1.930 and 1.958 V. With the drawn bleeder
-   (17af0ec) the row reads 1.931 V. Active power at tt rose from 32.4 to 35.4 uW; the sleep
-   current and the INL did not move.
+   ff_hot. On copies of the ff_hot deck, with the bleeder added to the extracted level
+   shifter's netlist at l = 4, 8 and 16 um, it held the line 110, 57 and 29 mV down and
+   gave 1.878, 1.930 and 1.958 V. With the drawn bleeder (17af0ec) the row reads 1.931 V.
+   Between the fresh-clone runs at 72ed345 and 88cc11e the active power at tt rose from
+   32.4 to 35.4 uW, and the sleep current and the INL did not move.
 
 CI cost
 -------
