@@ -187,7 +187,8 @@ The gated devices must stay within 1.98 V with no margin, awake as well as aslee
 gate held at VDDA meets that limit exactly, and every edge puts it over: the reset switch's
 charge takes the ramp's nrs about 7.5 mV under VSS at each ramp release, and WAKE_NEG is
 coupled 4.6 mV over VDDA at wake and 6.1 mV at sleep entry (as the level shifter's xb rises
-and SLEEP lifts VSTK through nstp). No holder brings these to zero, so a diode-connected
+and SLEEP lifts VSTK through nstp), all at ff_hot in the gated_stress bench at a795602,
+before the fix below, every cell extracted. No holder brings these to zero, so a diode-connected
 thick-oxide NMOS in the level shifter's VNEG p-well draws current from the line's pull-ups
 while it is high and holds it 34 / 46 / 57 mV under VDDA at ss_cold / tt / ff_hot
 (wake_neg_under_vdda_mv of ``signoff sim signoff/kahla.toml gated_stress`` at each corner
