@@ -3,21 +3,24 @@ CPU cost
 
 CI must pass on a machine with two cores inside its 120 minutes, so ``bash .ci/run`` is held
 to 120 CPU-minutes on an 8-core machine. The run below is the fresh-clone run at revision
-88cc11e, with an empty HOME, with every analog cell drawn and simulated from its extraction
+c62d78d, with an empty HOME, with every analog cell drawn and simulated from its extraction
 and the bench gated_stress added (one run at ff_hot, 34 CPU-s alone). Nothing else ran
-beside it. ``/usr/bin/time -v`` gave 5550 s of user and 78 s of system time, 93.8
-CPU-minutes, in 16.7 minutes of wall time. The spec check of the macro configuration took
-614 s of wall time and its fault check 165 s, the drawn-core configuration's spec check
-103 s and the negative-rail configuration's 97 s. It ended SIGNOFF PASS on all three
-configurations. Every value in the three values.csv files equals that of ``signoff run``
-on the same circuits in the working tree.
+beside it. ``/usr/bin/time -v`` gave 6564 s of user and 88 s of system time, 110.9
+CPU-minutes, in 19.4 minutes of wall time. The spec check of the macro configuration took
+770 s of wall time and its fault check 184 s, the drawn-core configuration's spec check
+88 s and the negative-rail configuration's 94 s. It ended SIGNOFF PASS on all three
+configurations. A fresh-clone run at 88cc11e, on the same circuits and benches with the
+stress scan still inside the gated_stress deck, gave the same value in every row of the
+three values.csv files in 5550 s of user and 78 s of system time, 93.8 CPU-minutes, and
+16.7 minutes of wall time.
 
-The same benches took more CPU time in this run than in the run at 72ed345 below. The
-bleeder does not slow the decks: the gated_stress deck took 34 CPU-s alone with and without
-it. The ripple deck at tt of this run, run again alone on the same machine after it, took
-183 CPU-s, while inside the run its deck and log were written 352 s apart with eight
-simulations on the eight cores. The rise was not traced further. As the runs at 62eef76
-and ca27c5b below show, the cost of one run moves with the machine it lands on.
+These runs took more CPU time than the run at 72ed345 below, and 110.9 CPU-minutes is
+close to the 120 that a 2-core machine allows. The bleeder does not slow the decks: the
+gated_stress deck took 34 CPU-s alone with and without it. The ripple deck at tt of the run
+at 88cc11e, run again alone on the same machine after it, took 183 CPU-s, while inside the
+run its deck and log were written 352 s apart with eight simulations on the eight cores.
+The rise was not traced further. As the runs at 62eef76 and ca27c5b below show, the cost of
+one run moves with the machine it lands on.
 
 The run at revision 72ed345, before the bleeder and gated_stress, gave 3039 s of user and
 60 s of system time, 51.7 CPU-minutes, in 9.4 minutes of wall time.

@@ -293,7 +293,7 @@ Electrical characteristics
 
 Every figure names its run:
 
-* A: ``bash .ci/run`` in a fresh clone at revision 88cc11e with an empty HOME, which runs
+* A: ``bash .ci/run`` in a fresh clone at revision c62d78d with an empty HOME, which runs
   ``make test`` (``signoff run`` on the three configurations). The model figures come from
   the model bench of the same run, whose parameters come from block runs at each corner and
   whose transistor codes come from the conversion deck that it runs on the extracted cells

@@ -403,8 +403,9 @@ Gated devices while converting
      - Test or run
      - Status
    * - R38
-     - Gated gates at VDDA saw 1.987 V at ff_hot at ramp releases, wake and sleep entry.
+     - Gated gates at VDDA saw 1.987 V at ff_hot at ramp releases, wake and sleep entry
+       (a795602).
      - moderate
      - A bleeder holds WAKE_NEG 57 mV under VDDA.
      - gated_stress_converting, ff_hot.
-     - closed: 1.931 V, fresh-clone run at 88cc11e.
+     - closed: 1.931 V, fresh-clone run at c62d78d.

@@ -42,8 +42,8 @@ Each figure names whether it comes from the model, the schematic or the extracti
 pump, level_shifter) is simulated from its extraction (capacitance only), with its well
 junctions beside it and estimated wire loads only on the nets between cells. "Model"
 figures come from the model bench, whose parameters are fitted to block runs at the same
-corner. Every figure below is from `bash .ci/run` in a fresh clone at revision 88cc11e with
-an empty HOME. It exited 0 after 16.7 minutes and 93.8 CPU-minutes (doc/cpu.rst), and ended
+corner. Every figure below is from `bash .ci/run` in a fresh clone at revision c62d78d with
+an empty HOME. It exited 0 after 19.4 minutes and 110.9 CPU-minutes (doc/cpu.rst), and ended
 SIGNOFF PASS kahla, SIGNOFF PASS kahla_core and SIGNOFF PASS kahla_sleep, with
 signoff/pending empty.
 
