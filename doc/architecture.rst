@@ -168,10 +168,13 @@ line carries about 1 pF of gates.
 Wake and sleep entry edges
 --------------------------
 
-Every 1.8 V device of the analog blocks must stay within 1.98 V from gate to drain and from
-gate to source whenever one of its nodes leaves the rails. At wake the footers once turned
-on within 3 ns, and long devices pushed their charge onto light nodes, which took nodes of
-the comparator up to 37 mV over VDDA and VBP 25 mV under VSS. Four changes address this:
+Through sleep entry, sleep and wake, every 1.8 V device of the analog blocks is to stay
+within 1.98 V from gate to drain and from gate to source whenever one of its nodes leaves
+the rails. Conversions are the exception: there the comparator's output inverter (xop, xon)
+and the ramp's reset stack device (xrs3), neither of them gated, exceed 1.98 V for a few ns
+at each trip and each ramp release at ff_hot. At wake the footers once turned on within 3
+ns, and long devices pushed their charge onto light nodes, which took nodes of the
+comparator up to 37 mV over VDDA and VBP 25 mV under VSS. Four changes address this:
 
 * WAKE_NEG rises in about 113 ns (10 to 90%), through an output pull-up at L = 2 in the
   level shifter, so that the footers turn on gradually. A thick-oxide device in the bias

@@ -165,7 +165,8 @@ check's slope carries the same information.
      - -0.2307
      - -0.2336
      - -0.2344
-   * - gate-oxide stress of 1.8 V analog devices outside the rails (V, at most 1.98)
+   * - gate-oxide stress of 1.8 V analog devices outside the rails, through sleep entry,
+       sleep and wake with no conversion (V, at most 1.98)
      - 1.637
      - 1.639
      - 1.977

@@ -423,7 +423,8 @@ after the two-point correction below.
      - 29.2
      - extracted
      - A
-   * - gate-oxide stress of 1.8 V analog devices outside the rails (V)
+   * - gate-oxide stress of 1.8 V analog devices outside the rails, through sleep entry,
+       sleep and wake with no conversion (V)
      - ≤ 1.98
      - 1.82
      - 1.64
@@ -699,10 +700,11 @@ Limits of use
 * **VIN source.** The benches drive VIN through 10 kOhm into about 15 pF of hold
   capacitance, a time constant of 150 ns plus the sample switch. Eight cycles of tracking
   (3.125 us) are about 21 time constants. A full-scale step settles to a quarter of an LSB
-  in about 6.9 time constants, which allows about 30 kOhm of source and switch resistance.
-  Only 10 kOhm has been simulated. The hold capacitor keeps the previous sample, so each
-  conversion takes up to 15 pF times the step from the source, and a source capacitor at
-  the pin must recover that charge inside the same time.
+  in about 6.9 time constants, which allows about 30 kOhm of source and switch resistance at
+  typical. At ss_cold a full-scale step through 30 kOhm leaves more than a quarter of an
+  LSB. The hold capacitor keeps the previous sample, so each conversion takes up to 15 pF
+  times the step from the source, and a source capacitor at the pin must recover that charge
+  inside the same time.
 * **Input range.** Only 0 to 0.5 V is specified. Above it the code rises to 610 and then
   reads 1023 with OVR, at an input that depends on the corner.
 * **Conversion after a 0 V input.** After a trip the comparator must fall again when the

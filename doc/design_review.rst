@@ -316,7 +316,7 @@ and the crossed corners are from ``make mismatch`` at 174fa77 and ``make crossed
      - sleep bench at every corner.
      - closed: the stress row reads 1.818 / 1.637 / 1.973 V at tt / ss_cold / ff_hot in
        run A, with every 1.8 V analog device scanned. VSTK peaks at 1.980 to 1.988 V at the
-       three wakes at ff_hot, so the stack devices are inside the limit. The last cause was
+       three wakes at ff_hot, inside the scan's 10 mV window. The last cause was
        the comparator's vcd, lifted 15 mV over VDDA at sleep entry by the o2 and x tracks
        beside it in the drawn cell. Its track now runs beside VDDA (Design failures,
        section Wake, stress and release). At the crossed corner ff_passives_high VSTK
@@ -409,3 +409,10 @@ Gated devices while converting
      - A bleeder holds WAKE_NEG 57 mV under VDDA.
      - gated_stress_converting, ff_hot.
      - closed: 1.931 V, fresh-clone run at c62d78d.
+   * - R39
+     - The stress row claimed every 1.8 V device, including conversions; the VIN note
+       allowed 30 kOhm at every corner.
+     - moderate
+     - Both narrowed: sleep and wake only; 30 kOhm at typical.
+     - documents only.
+     - closed.

@@ -57,7 +57,7 @@ signoff/pending empty.
 | sleep current, VDDA, VREF and the analog blocks' VDDD | ≤ 10 nA | 2.66 | 2.49 | 3.02 | extracted | met |
 | sleep current at typical (stretch) | ≤ 1 nA | 2.66 | | | extracted | not met, three attempts in doc/failures.rst |
 | gated-core leakage ratio, gated line on the pumped VNEG | ≥ 20 | | | 29.2 | extracted | met |
-| gate-oxide stress of every 1.8 V analog device outside the rails | ≤ 1.98 V | 1.818 | 1.637 | 1.975 | extracted | met |
+| gate-oxide stress of 1.8 V analog devices outside the rails, through sleep entry, sleep and wake with no conversion | ≤ 1.98 V | 1.818 | 1.637 | 1.975 | extracted | met |
 | gated devices, gate to drain and source with no margin, through a wake, two conversions and a sleep entry (own row) | ≤ 1.98 V | | | 1.931 | extracted | met |
 | conversion 20.0 us after wake from a settled sleep | ±2 LSB | 0 | 0 | 0 | extracted | met |
 | mid-scale shift under 50 mV 1 MHz supply square | ≤ 1 LSB | 0 | 0 | 0 | extracted | met |
@@ -90,12 +90,17 @@ bench (each run's cells.spice says so). The drawn-core and negative-rail configu
 label theirs "layout".
 
 The stress row scans gate to drain and gate to source of every 1.8 V device of the analog
-blocks, wherever a node of the device is more than 10 mV outside the rails or its gate is
-on the gated line below VSS. At ff_hot it reads 1.975 V, set by the comparator's hysteresis
-source xhys as VBP starts to rise at wake. The repairs that brought the figure down from
-2.15 V are in doc/failures.rst. At the crossed corner ff_passives_high, outside CI, it reads
-1.991 V on the comparator's stack device xs2k, because VSTK overshoots VDDA at wake
-(doc/crossed_corners.rst). That is not repaired yet.
+blocks, wherever a node of the device is more than 10 mV outside the rails or its gate is on
+the gated line below VSS. It comes from the sleep bench, which runs sleep entry, sleep and
+wake with START low and converts nothing. During a conversion at ff_hot the comparator's
+output inverter (xop, xon) and the ramp's reset stack device (xrs3) exceed 1.98 V for a few
+ns at each trip and each ramp release. Neither is a gated device, which the specification
+bounds; the gated devices have their own row, which covers conversions. At ff_hot the stress
+row reads 1.975 V, set by the comparator's hysteresis source xhys as VBP starts to rise at
+wake. The repairs that brought the figure down from 2.15 V are in doc/failures.rst. At the
+crossed corner ff_passives_high, outside CI, it reads 1.991 V on the comparator's stack
+device xs2k, because VSTK overshoots VDDA at wake (doc/crossed_corners.rst). That is not
+repaired yet.
 
 With every cell extracted the sleep current at tt rose from 2.09 nA (fresh-clone run at
 cd73367, ramp, sample_hold and comparator extracted) to 2.66 nA (run above), almost all of it
