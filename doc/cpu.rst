@@ -14,13 +14,20 @@ stress scan still inside the gated_stress deck, gave the same value in every row
 three values.csv files in 5550 s of user and 78 s of system time, 93.8 CPU-minutes, and
 16.7 minutes of wall time.
 
-These runs took more CPU time than the run at 72ed345 below, and 110.9 CPU-minutes is
-close to the 120 that a 2-core machine allows. The bleeder does not slow the decks: the
-gated_stress deck took 34 CPU-s alone with and without it. The ripple deck at tt of the run
-at 88cc11e, run again alone on the same machine after it, took 183 CPU-s, while inside the
-run its deck and log were written 352 s apart with eight simulations on the eight cores.
-The rise was not traced further. As the runs at 62eef76 and ca27c5b below show, the cost of
-one run moves with the machine it lands on.
+A later fresh-clone run at d07cd1f, where only documents had changed since c62d78d, gave
+every figure of the README's Results table to the digits it prints, ended SIGNOFF PASS on
+all three configurations, and took 4735 s of user and 68 s of system time, 80.1 CPU-minutes,
+in 14.4 minutes of wall time; a duplicate-code scan of a few seconds ran beside its start.
+The macro configuration's spec check took 533 s and its fault check 148 s. The same work
+cost 30.8 CPU-minutes less than at c62d78d.
+
+The runs at c62d78d and 88cc11e took more CPU time than the run at 72ed345 below, and 110.9
+CPU-minutes is close to the 120 that a 2-core machine allows. The bleeder does not slow the
+decks: the gated_stress deck took 34 CPU-s alone with and without it. The ripple deck at tt
+of the run at 88cc11e, run again alone on the same machine after it, took 183 CPU-s, while
+inside the run its deck and log were written 352 s apart with eight simulations on the eight
+cores. The rise was not traced further. As the runs at 62eef76 and ca27c5b below show, the
+cost of one run moves with the machine it lands on.
 
 The run at revision 72ed345, before the bleeder and gated_stress, gave 3039 s of user and
 60 s of system time, 51.7 CPU-minutes, in 9.4 minutes of wall time.
